@@ -1,0 +1,35 @@
+// ============================================================================
+// column_ctrl.sv  Conversion control of one column
+// ============================================================================
+
+module column_ctrl
+  import column_pkg::*;
+(
+  input  logic                clock,
+  input  logic                reset_n,
+  input  logic                start,
+  input  logic [1:0]          gain,
+  input  logic                high,
+  input  logic                low,
+  output logic [SWITCHES-1:0] enable,
+  output logic                strobe_enable,
+  output logic [9:0]          code,
+  output logic                valid,
+  output logic                flag
+);
+
+  logic   load;
+  phase_t phase;
+  logic   sign_cycle;
+  logic   last_clock;
+
+  column_seq sequencer (
+    .clock, .reset_n, .start, .load, .phase, .strobe_enable, .sign_cycle, .last_clock
+  );
+
+  column_digital digital (
+    .clock, .reset_n, .load, .gain, .phase, .strobe_enable, .sign_cycle, .last_clock,
+    .high, .low, .enable, .code, .valid, .flag
+  );
+
+endmodule
