@@ -4,14 +4,44 @@
 
 SHELL      := /bin/bash
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+VLNGGEN    := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+LEVELS     := $(basename $(notdir $(wildcard benches/levels/*.csv)))
+STIMULI    := $(LEVELS:%=build/stim/%.sp)
+RTL        := rtl/column_pkg.sv rtl/column_seq.sv rtl/column_digital.sv rtl/column_ctrl.sv \
+              rtl/column_ctrl_cosim.sv
+CONTROL    := build/rtl/column_ctrl.so
+CONFIGS    := $(wildcard signoff/*.toml)
 
 # ---------------------------------------------------------------- top targets
-.PHONY: all netlist
-all: netlist
+.PHONY: all build netlist conversion check test signoff pending clean
+all: conversion
+
+build: $(NETLISTS) $(STIMULI) $(CONTROL)
 
 netlist: $(NETLISTS)
+
+# one conversion of the whole column at typical, printing its code
+conversion: build
+	signoff sim signoff/column.toml one --corner tt
+
+check: build test signoff pending
+
+test:
+	python3 -m pytest -q tests
+
+signoff: build
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build
 
 # ---------------------------------------------------------------- xschem netlists
 # xschem exits 0 even when it writes nothing, so the rule checks the file.
@@ -20,3 +50,17 @@ build/netlist/%.spice: xschem/%.sch
 	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat $(@D)/$*.log; echo "netlist of $* missing"; exit 1; }
+
+# ---------------------------------------------------------------- bench stimulus
+build/stim/%.sp: benches/levels/%.csv scripts/stimulus.py
+	@mkdir -p $(@D)
+	python3 scripts/stimulus.py $< $@
+
+# ---------------------------------------------------------------- control for d_cosim
+# vlnggen names its library after the first .v file, and there is none.
+$(CONTROL): $(RTL)
+	@rm -rf build/rtl/verilator && mkdir -p build/rtl/verilator
+	cd build/rtl/verilator && ngspice -b -- $(VLNGGEN) --top-module column_ctrl_cosim -Wno-fatal \
+	  $(abspath $(RTL)) >build.log 2>&1 || { cat build.log; exit 1; }
+	@test -f build/rtl/verilator/.so || { cat build/rtl/verilator/build.log; echo "control library missing"; exit 1; }
+	mv build/rtl/verilator/.so $@

@@ -1,15 +1,18 @@
 // ============================================================================
-// column_ctrl_cosim.sv  Vector wrapper of the control for d_cosim
+// column_ctrl_cosim.sv  Port wrapper of the control for d_cosim
 // ============================================================================
 
-`timescale 1ns/1ps
-
-// d_cosim maps its port lists onto one input and one output vector, most
-// significant bit first, because separate ports can be reordered.
+// The Verilator shim of d_cosim reads bit 31 and above wrongly and orders
+// ports by name, so every port is under 31 bits and the names sort in
+// declaration order. The ports reach the bench most significant bit first.
 module column_ctrl_cosim (
-  input  logic [6:0]  inputs,     // clock reset_n start gain[1:0] high low
-  output logic [44:0] outputs     // enable[31:0] strobe_enable flag valid code[9:0]
+  input  logic [6:0]  inputs,         // clock reset_n start gain[1:0] high low
+  output logic [15:0] enables_high,   // enable[31:16]
+  output logic [15:0] enables_low,    // enable[15:0]
+  output logic [12:0] status          // strobe_enable flag valid code[9:0]
 );
+
+  logic [31:0] enable;
 
   column_ctrl control (
     .clock         (inputs[6]),
@@ -18,11 +21,14 @@ module column_ctrl_cosim (
     .gain          (inputs[3:2]),
     .high          (inputs[1]),
     .low           (inputs[0]),
-    .enable        (outputs[44:13]),
-    .strobe_enable (outputs[12]),
-    .flag          (outputs[11]),
-    .valid         (outputs[10]),
-    .code          (outputs[9:0])
+    .enable        (enable),
+    .strobe_enable (status[12]),
+    .flag          (status[11]),
+    .valid         (status[10]),
+    .code          (status[9:0])
   );
+
+  assign enables_high = enable[31:16];
+  assign enables_low  = enable[15:0];
 
 endmodule

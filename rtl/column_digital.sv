@@ -9,7 +9,9 @@ module column_digital
   input  logic                reset_n,
   input  logic                load,
   input  logic [1:0]          gain,
-  input  phase_t              phase,
+  input  phase_t              next_phase,
+  input  logic                next_load,
+  input  logic                next_sign,
   input  logic                strobe_enable,
   input  logic                sign_cycle,
   input  logic                last_clock,
@@ -22,28 +24,23 @@ module column_digital
 );
 
   logic [1:0]  gain_held;
-  logic [1:0]  digit;           // 10 for +1, 01 for -1, 00 for 0
   logic [11:0] sum;             // C, two's complement, -1023 to 1023
 
   // ---------------------------------------------------------------- decisions
-  // HI and LO are both high only on a fault; the digit is taken as 0 and flagged.
+  // HI and LO both high is a fault, taken as a zero digit and flagged.
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       gain_held <= '0;
-      digit     <= '0;
       sum       <= '0;
       flag      <= 1'b0;
     end else if (load) begin
       gain_held <= gain;
-      digit     <= '0;
       sum       <= '0;
       flag      <= 1'b0;
     end else if (strobe_enable) begin
       if (sign_cycle) begin
-        digit <= high ? 2'b10 : 2'b01;
         sum   <= {sum[10:0], 1'b0} + (high ? 12'd1 : 12'hfff);
       end else begin
-        digit <= (high && !low) ? 2'b10 : (low && !high) ? 2'b01 : 2'b00;
         sum   <= {sum[10:0], 1'b0} + ((high && !low) ? 12'd1 : (low && !high) ? 12'hfff : 12'd0);
         flag  <= flag || (high && low);
       end
@@ -65,66 +62,100 @@ module column_digital
       valid <= 1'b1;
     end
 
-  // ---------------------------------------------------------------- switch enables
+  // ---------------------------------------------------------------- switch pattern
+  // Idle groups C to F keep their bottoms on Y with their tops on VCMI until the
+  // cycles begin. They load the loop in idle and in S1, where it would otherwise
+  // carry little more than the comparator gates, and because they track Y they
+  // add no step when S1 begins.
+  // Built in always_comb, not in a function called from the register: libvvp
+  // under d_cosim stalls at time zero on the latter.
+  logic [1:0]          next_gain;
+  logic [SWITCHES-1:0] on;
+
+  assign next_gain = next_load ? gain : gain_held;
+
   always_comb begin
-    enable = '0;
-    enable[SW_THR_P] = !sign_cycle;
-    enable[SW_THR_V] = sign_cycle;
+    on = '0;
+    on[SW_THR_P] = !next_sign;
+    on[SW_THR_V] = next_sign;
 
-    case (phase)
+    case (next_phase)
       IDLE, FINISH: begin
-        enable[SW_RST] = 1'b1;
-        for (int g = 0; g < 7; g++) enable[SW_TV + g] = 1'b1;
+        on[SW_RST] = 1'b1;
+        for (int g = 0; g < 7; g++) on[SW_TV + g] = 1'b1;
+        for (int g = int'(GROUP_C); g <= int'(GROUP_F); g++) on[y_switch(group_t'(g))] = 1'b1;
       end
 
-      RESET, SIGNAL, PARK, TRANSFER: begin
-        enable[SW_RST] = (phase == RESET);
-        for (int g = 0; g < 7; g++) begin
-          case (group_role(group_t'(g), gain_held))
-            ROLE_FEEDBACK: begin
-              enable[SW_TX + g] = 1'b1;
-              enable[y_switch(group_t'(g))] = 1'b1;
-            end
-            ROLE_INPUT:
-              if (phase == RESET || phase == SIGNAL) begin
-                enable[SW_TX + g] = 1'b1;
-                enable[vin_switch(group_t'(g))] = 1'b1;
-              end else begin
-                enable[SW_TV + g] = 1'b1;
-                // A and B park on VCM for one clock, then sample Y
-                if (group_t'(g) == GROUP_A)
-                  enable[phase == PARK ? SW_A_VCM : SW_A_Y] = 1'b1;
-                if (group_t'(g) == GROUP_B)
-                  enable[phase == PARK ? SW_B_VCM : SW_B_Y] = 1'b1;
+      RESET, SIGNAL, PARK, TRANSFER:
+        begin
+          on[SW_RST] = (next_phase == RESET);
+          for (int g = 0; g < 7; g++) begin
+            case (group_role(group_t'(g), next_gain))
+              ROLE_FEEDBACK: begin
+                on[SW_TX + g] = 1'b1;
+                on[y_switch(group_t'(g))] = 1'b1;
               end
-            default:
-              enable[SW_TV + g] = 1'b1;
-          endcase
+              ROLE_INPUT:
+                if (next_phase == RESET || next_phase == SIGNAL) begin
+                  on[SW_TX + g] = 1'b1;
+                  on[vin_switch(group_t'(g))] = 1'b1;
+                end else begin
+                  on[SW_TV + g] = 1'b1;
+                  // A and B park on VCM for one clock, then sample Y
+                  if (group_t'(g) == GROUP_A)      on[next_phase == PARK ? SW_A_VCM : SW_A_Y] = 1'b1;
+                  else if (group_t'(g) == GROUP_B) on[next_phase == PARK ? SW_B_VCM : SW_B_Y] = 1'b1;
+                end
+              default: begin
+                on[SW_TV + g] = 1'b1;
+                if (group_t'(g) != GROUP_G) on[y_switch(group_t'(g))] = 1'b1;
+              end
+            endcase
+          end
         end
-      end
 
       AMPLIFY: begin
-        enable[SW_TX + int'(GROUP_A)] = 1'b1;
-        enable[SW_TX + int'(GROUP_B)] = 1'b1;
-        enable[SW_B_Y]          = 1'b1;
-        case (digit)
-          2'b10:   enable[SW_A_VRP] = 1'b1;
-          2'b01:   enable[SW_A_VRN] = 1'b1;
-          default: enable[SW_A_VCM] = 1'b1;
-        endcase
-        for (int g = int'(GROUP_C); g <= int'(GROUP_G); g++) enable[SW_TV + g] = 1'b1;
+        on[SW_TX + int'(GROUP_A)] = 1'b1;
+        on[SW_TX + int'(GROUP_B)] = 1'b1;
+        on[SW_B_Y]                = 1'b1;
+        for (int g = int'(GROUP_C); g <= int'(GROUP_G); g++) on[SW_TV + g] = 1'b1;
       end
 
       SAMPLE: begin
-        enable[SW_TV + int'(GROUP_A)] = 1'b1;
-        enable[SW_A_Y]          = 1'b1;
-        enable[SW_TX + int'(GROUP_B)] = 1'b1;
-        enable[SW_B_Y]          = 1'b1;
-        for (int g = int'(GROUP_C); g <= int'(GROUP_G); g++) enable[SW_TV + g] = 1'b1;
+        on[SW_TV + int'(GROUP_A)] = 1'b1;
+        on[SW_A_Y]                = 1'b1;
+        on[SW_TX + int'(GROUP_B)] = 1'b1;
+        on[SW_B_Y]                = 1'b1;
+        for (int g = int'(GROUP_C); g <= int'(GROUP_G); g++) on[SW_TV + g] = 1'b1;
       end
 
       default: ;
     endcase
+  end
+
+  // ---------------------------------------------------------------- switch enables
+  // Registered at the falling edge for the phase that starts at the next rising
+  // edge. The DAC level of A comes straight from the latched decisions, which
+  // settle a few ns after the same falling edge and hold through the amplify
+  // phase because the comparators strobe only in sampling phases.
+  logic [SWITCHES-1:0] enable_held;
+  logic                amplify_held;
+
+  always_ff @(negedge clock or negedge reset_n)
+    if (!reset_n) begin
+      enable_held  <= IDLE_PATTERN;
+      amplify_held <= 1'b0;
+    end else begin
+      enable_held  <= on;
+      amplify_held <= next_phase == AMPLIFY;
+    end
+
+  always_comb begin
+    enable = enable_held;
+    if (amplify_held) begin
+      enable[SW_A_VRP] = high && !low;
+      enable[SW_A_VRN] = low && !high;
+      enable[SW_A_VCM] = high == low;
+    end
   end
 
 endmodule

@@ -51,6 +51,11 @@ package column_pkg;
   localparam int SW_THR_V = 31;   // high comparator threshold on VCM, sign decision
   localparam int SWITCHES = 32;
 
+  // idle: reset on, tops on VCMI, C to F loading Y
+  localparam logic [SWITCHES-1:0] IDLE_PATTERN =
+      (32'd1 << SW_RST) | (32'h7f << SW_TV) | (32'd1 << SW_C_Y) | (32'd1 << SW_D_Y)
+    | (32'd1 << SW_E_Y) | (32'd1 << SW_F_Y) | (32'd1 << SW_THR_P);
+
   // bottom-plate switch onto Y and onto VIN of each group, where it has one
   function automatic int y_switch(input group_t group);
     case (group)

@@ -9,15 +9,17 @@ module column_seq
   input  logic       reset_n,
   input  logic       start,
   output logic       load,
-  output phase_t     phase,
+  output phase_t     next_phase,
+  output logic       next_load,
+  output logic       next_sign,
   output logic       strobe_enable,
   output logic       sign_cycle,
   output logic       last_clock
 );
 
   logic       busy;
+  phase_t     phase;
   logic [5:0] count;
-  logic       odd;
 
   // START is taken in idle and in the last clock, so rows can run back to back
   assign load = start && (!busy || last_clock);
@@ -36,18 +38,28 @@ module column_seq
     end
 
   // phase decode
-  assign odd = count[0];
+  function automatic phase_t decode(input logic active, input logic [5:0] clocks);
+    if (!active)                            return IDLE;
+    else if (clocks < 6'(RESET_CLOCKS))     return RESET;
+    else if (clocks < 6'(PARK_AT))          return SIGNAL;
+    else if (clocks == 6'(PARK_AT))         return PARK;
+    else if (clocks <= 6'(FIRST_STROBE))    return TRANSFER;
+    else if (clocks > 6'(LAST_SAMPLE))      return FINISH;
+    else if (clocks[0])                     return AMPLIFY;
+    else                                    return SAMPLE;
+  endfunction
 
+  assign phase = decode(busy, count);
+
+  // The switch enables are launched at the falling edge, half a clock ahead of
+  // the break and make strobes, so they are decoded from the count to come.
+  assign next_load  = load;
   always_comb begin
-    if (!busy)                              phase = IDLE;
-    else if (count < 6'(RESET_CLOCKS))      phase = RESET;
-    else if (count < 6'(PARK_AT))           phase = SIGNAL;
-    else if (count == 6'(PARK_AT))          phase = PARK;
-    else if (count <= 6'(FIRST_STROBE))     phase = TRANSFER;
-    else if (count > 6'(LAST_SAMPLE))       phase = FINISH;
-    else if (odd)                           phase = AMPLIFY;
-    else                                    phase = SAMPLE;
+    if (load) next_phase = RESET;
+    else      next_phase = decode(busy && !last_clock, count + 6'd1);
   end
+
+  assign next_sign  = !load && busy && count + 6'd1 == 6'(LAST_SAMPLE);
 
   assign strobe_enable = busy && (count == 6'(FIRST_STROBE) || phase == SAMPLE);
   assign sign_cycle    = busy && count == 6'(LAST_SAMPLE);

@@ -4,21 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {nsw.sch  Top-plate NMOS switch with antiphase dummy} -200 -260 0 0 0.4 0.4 {}
-C {iopin.sym} -200 -200 0 0 {name=p900 lab=a}
-C {iopin.sym} -200 -180 0 0 {name=p901 lab=b}
-C {ipin.sym} -200 -160 0 0 {name=p902 lab=g}
-C {ipin.sym} -200 -140 0 0 {name=p903 lab=gb}
-C {iopin.sym} -200 -120 0 0 {name=p904 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=1.0 nf=1 model=nfet_01v8 spiceprefix=X}
+T {nsw.sch  Top-plate NMOS switch with antiphase dummy} -200 -360 0 0 0.4 0.4 {}
+C {iopin.sym} -200 -300 0 0 {name=p900 lab=a}
+C {iopin.sym} -200 -280 0 0 {name=p901 lab=b}
+C {ipin.sym} -200 -260 0 0 {name=p902 lab=g}
+C {ipin.sym} -200 -240 0 0 {name=p903 lab=gb}
+C {iopin.sym} -200 -220 0 0 {name=p904 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=a}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=g}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=b}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {about 2 kohm at 0.46 V} 245 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=a}
-C {lab_pin.sym} 480 0 0 0 {name=l6 lab=gb}
-C {lab_pin.sym} 520 30 0 1 {name=l7 lab=a}
-C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vss}
-T {half size, takes back the charge released on a} 545 -45 0 0 0.2 0.2 {}
+T {1/0.15 for about 2 kohm at 0.46 V} 245 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=a}
+C {lab_pin.sym} 580 0 0 0 {name=l6 lab=gb}
+C {lab_pin.sym} 620 30 0 1 {name=l7 lab=a}
+C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
+T {half size, takes back the charge the switch leaves on a} 645 -75 0 0 0.2 0.2 {}

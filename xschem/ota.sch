@@ -4,121 +4,140 @@ K {}
 V {}
 S {}
 E {}
-T {ota.sch  Folded-cascode OTA of the column} -400 -360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ota.sch  Folded-cascode OTA of the column} -400 -460 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -380 0 0 {name=p900 lab=inp}
+C {ipin.sym} -400 -360 0 0 {name=p901 lab=inn}
+C {opin.sym} -400 -340 0 0 {name=p902 lab=out}
+C {iopin.sym} -400 -320 0 0 {name=p903 lab=ib}
+C {iopin.sym} -400 -300 0 0 {name=p904 lab=vdd}
+C {iopin.sym} -400 -280 0 0 {name=p905 lab=vss}
+T {bias legs} -20 -110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=8 nf=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {bias diode, 10 uA} 90 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MB2 L=1 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} -20 220 0 0 {name=l6 lab=ib}
-C {lab_pin.sym} 20 250 0 1 {name=l7 lab=bias_n}
-C {lab_pin.sym} 20 220 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MB4 L=1 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} -20 440 0 0 {name=l10 lab=ib}
-C {lab_pin.sym} 20 470 0 1 {name=l11 lab=casc_n}
-C {lab_pin.sym} 20 440 0 1 {name=l12 lab=vdd}
-T {5 uA} 90 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 220 0 0 {name=MB3C L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 190 0 1 {name=l13 lab=bias_n}
-C {lab_pin.sym} 460 220 0 0 {name=l14 lab=casc_n}
-C {lab_pin.sym} 500 250 0 1 {name=l15 lab=bias_low}
-C {lab_pin.sym} 500 220 0 1 {name=l16 lab=vss}
-T {sets MB3 at the sinks Vds} 570 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 440 0 0 {name=MB3 L=2 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 410 0 1 {name=l17 lab=bias_low}
-C {lab_pin.sym} 460 440 0 0 {name=l18 lab=bias_n}
-C {lab_pin.sym} 500 470 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 500 440 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 660 0 0 {name=MB5 L=3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 630 0 1 {name=l21 lab=casc_n}
-C {lab_pin.sym} 460 660 0 0 {name=l22 lab=casc_n}
-C {lab_pin.sym} 500 690 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 500 660 0 1 {name=l24 lab=vss}
-T {low W/L, gate about 0.3 V above a cascode Vgs} 570 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 660 0 0 {name=MB6 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 630 0 1 {name=l25 lab=casc_p}
-C {lab_pin.sym} 940 660 0 0 {name=l26 lab=bias_n}
-C {lab_pin.sym} 980 690 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 980 660 0 1 {name=l28 lab=vss}
-T {5 uA} 1050 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 440 0 0 {name=MB7 L=1 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 410 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 940 440 0 0 {name=l30 lab=casc_p}
-C {lab_pin.sym} 980 470 0 1 {name=l31 lab=casc_p}
-C {lab_pin.sym} 980 440 0 1 {name=l32 lab=vdd}
-T {low W/L, VDD-referenced} 1050 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MT L=1 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 1420 0 0 0 {name=l34 lab=ib}
-C {lab_pin.sym} 1460 30 0 1 {name=l35 lab=tail_top}
-C {lab_pin.sym} 1460 0 0 1 {name=l36 lab=vdd}
-T {40 uA, slew current} 1530 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 220 0 0 {name=MTC L=0.5 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 190 0 1 {name=l37 lab=tail_top}
-C {lab_pin.sym} 1420 220 0 0 {name=l38 lab=casc_p}
-C {lab_pin.sym} 1460 250 0 1 {name=l39 lab=tail}
-C {lab_pin.sym} 1460 220 0 1 {name=l40 lab=vdd}
-T {supply rejection of the tail} 1530 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 440 0 0 {name=M1 L=0.5 W=24 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1460 410 0 1 {name=l41 lab=tail}
-C {lab_pin.sym} 1420 440 0 0 {name=l42 lab=inp}
-C {lab_pin.sym} 1460 470 0 1 {name=l43 lab=fold_plus}
-C {lab_pin.sym} 1460 440 0 1 {name=l44 lab=tail}
-T {near weak inversion, well on tail} 1530 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 440 0 0 {name=M2 L=0.5 W=24 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1940 410 0 1 {name=l45 lab=tail}
-C {lab_pin.sym} 1900 440 0 0 {name=l46 lab=inn}
-C {lab_pin.sym} 1940 470 0 1 {name=l47 lab=fold_minus}
-C {lab_pin.sym} 1940 440 0 1 {name=l48 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 880 0 0 {name=M3 L=2 W=14 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 850 0 1 {name=l49 lab=fold_plus}
-C {lab_pin.sym} 1420 880 0 0 {name=l50 lab=bias_n}
-C {lab_pin.sym} 1460 910 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1460 880 0 1 {name=l52 lab=vss}
-T {low gm/Id, long L for flicker} 1530 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 880 0 0 {name=M4 L=2 W=14 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 850 0 1 {name=l53 lab=fold_minus}
-C {lab_pin.sym} 1900 880 0 0 {name=l54 lab=bias_n}
-C {lab_pin.sym} 1940 910 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 1940 880 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 660 0 0 {name=M5 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 630 0 1 {name=l57 lab=mirror}
-C {lab_pin.sym} 1420 660 0 0 {name=l58 lab=casc_n}
-C {lab_pin.sym} 1460 690 0 1 {name=l59 lab=fold_plus}
-C {lab_pin.sym} 1460 660 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 660 0 0 {name=M6 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 630 0 1 {name=l61 lab=out}
-C {lab_pin.sym} 1900 660 0 0 {name=l62 lab=casc_n}
-C {lab_pin.sym} 1940 690 0 1 {name=l63 lab=fold_minus}
-C {lab_pin.sym} 1940 660 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 440 0 0 {name=M7 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 410 0 1 {name=l65 lab=load_plus}
-C {lab_pin.sym} 2380 440 0 0 {name=l66 lab=casc_p}
-C {lab_pin.sym} 2420 470 0 1 {name=l67 lab=mirror}
-C {lab_pin.sym} 2420 440 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2880 440 0 0 {name=M8 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2900 410 0 1 {name=l69 lab=load_minus}
-C {lab_pin.sym} 2860 440 0 0 {name=l70 lab=casc_p}
-C {lab_pin.sym} 2900 470 0 1 {name=l71 lab=out}
-C {lab_pin.sym} 2900 440 0 1 {name=l72 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 220 0 0 {name=M9 L=2 W=15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 190 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 2380 220 0 0 {name=l74 lab=mirror}
-C {lab_pin.sym} 2420 250 0 1 {name=l75 lab=load_plus}
-C {lab_pin.sym} 2420 220 0 1 {name=l76 lab=vdd}
-T {low gm/Id, long L for flicker} 2490 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2880 220 0 0 {name=M10 L=2 W=15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2900 190 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 2860 220 0 0 {name=l78 lab=mirror}
-C {lab_pin.sym} 2900 250 0 1 {name=l79 lab=load_minus}
-C {lab_pin.sym} 2900 220 0 1 {name=l80 lab=vdd}
-C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 -180 0 0 {name=p2 lab=inn}
-C {opin.sym} -400 -160 0 0 {name=p3 lab=out}
-C {iopin.sym} -400 -140 0 0 {name=p4 lab=ib}
-C {iopin.sym} -400 -120 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
+T {diode for the 10 uA from the bias block} 45 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MB2 L=1 W=8 nf=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 460 0 0 0 {name=l6 lab=ib}
+C {lab_pin.sym} 500 30 0 1 {name=l7 lab=bias_n}
+C {lab_pin.sym} 500 0 0 1 {name=l8 lab=vdd}
+T {10 uA into the sink reference} 525 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MB4 L=1 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 940 0 0 0 {name=l10 lab=ib}
+C {lab_pin.sym} 980 30 0 1 {name=l11 lab=casc_n}
+C {lab_pin.sym} 980 0 0 1 {name=l12 lab=vdd}
+T {2.5 uA into the NMOS cascode gate} 1005 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MB7 L=0.8 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 1420 0 0 0 {name=l14 lab=casc_p}
+C {lab_pin.sym} 1460 30 0 1 {name=l15 lab=casc_p}
+C {lab_pin.sym} 1460 0 0 1 {name=l16 lab=vdd}
+T {long narrow diode, VDD-referenced, loads at about 0.25 V} 1485 -75 0 0 0.2 0.2 {}
+T {sink reference and cascode gates} -20 210 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MB3C L=1 W=15 nf=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l17 lab=bias_n}
+C {lab_pin.sym} -20 320 0 0 {name=l18 lab=casc_n}
+C {lab_pin.sym} 20 350 0 1 {name=l19 lab=bias_low}
+C {lab_pin.sym} 20 320 0 1 {name=l20 lab=vss}
+T {same current density as M5 and M6} 45 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 320 0 0 {name=MB3 L=2 W=5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 290 0 1 {name=l21 lab=bias_low}
+C {lab_pin.sym} 460 320 0 0 {name=l22 lab=bias_n}
+C {lab_pin.sym} 500 350 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 500 320 0 1 {name=l24 lab=vss}
+T {sink reference, a quarter of M3} 525 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 320 0 0 {name=MB5 L=4 W=0.7 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 290 0 1 {name=l25 lab=casc_n}
+C {lab_pin.sym} 940 320 0 0 {name=l26 lab=casc_n}
+C {lab_pin.sym} 980 350 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 980 320 0 1 {name=l28 lab=vss}
+T {long narrow diode, sinks at 0.25 V} 1005 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 320 0 0 {name=MB6 L=2 W=2.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 290 0 1 {name=l29 lab=casc_p}
+C {lab_pin.sym} 1420 320 0 0 {name=l30 lab=bias_n}
+C {lab_pin.sym} 1460 350 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1460 320 0 1 {name=l32 lab=vss}
+T {5 uA into MB7} 1485 245 0 0 0.2 0.2 {}
+T {tail and input pair} -20 530 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MT L=1 W=40 nf=10 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 610 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} -20 640 0 0 {name=l34 lab=ib}
+C {lab_pin.sym} 20 670 0 1 {name=l35 lab=tail_top}
+C {lab_pin.sym} 20 640 0 1 {name=l36 lab=vdd}
+T {50 uA tail, the slew current} 45 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 640 0 0 {name=MTC L=0.5 W=40 nf=10 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 610 0 1 {name=l37 lab=tail_top}
+C {lab_pin.sym} 460 640 0 0 {name=l38 lab=casc_p}
+C {lab_pin.sym} 500 670 0 1 {name=l39 lab=tail}
+C {lab_pin.sym} 500 640 0 1 {name=l40 lab=vdd}
+T {holds the tail current against VDD} 525 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 640 0 0 {name=M1 L=0.7 W=100 nf=20 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 610 0 1 {name=l41 lab=tail}
+C {lab_pin.sym} 940 640 0 0 {name=l42 lab=inp}
+C {lab_pin.sym} 980 670 0 1 {name=l43 lab=fold_plus}
+C {lab_pin.sym} 980 640 0 1 {name=l44 lab=tail}
+T {lvt, gm/Id near 15, well on the tail} 1005 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 640 0 0 {name=M2 L=0.7 W=100 nf=20 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 610 0 1 {name=l45 lab=tail}
+C {lab_pin.sym} 1420 640 0 0 {name=l46 lab=inn}
+C {lab_pin.sym} 1460 670 0 1 {name=l47 lab=fold_minus}
+C {lab_pin.sym} 1460 640 0 1 {name=l48 lab=tail}
+T {matches M1} 1485 565 0 0 0.2 0.2 {}
+T {folding sinks and cascodes} -20 850 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=M3 L=2 W=20 nf=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l49 lab=fold_plus}
+C {lab_pin.sym} -20 960 0 0 {name=l50 lab=bias_n}
+C {lab_pin.sym} 20 990 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 20 960 0 1 {name=l52 lab=vss}
+T {40 uA, gm/Id near 10, long for flicker} 45 885 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 960 0 0 {name=M4 L=2 W=20 nf=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 930 0 1 {name=l53 lab=fold_minus}
+C {lab_pin.sym} 460 960 0 0 {name=l54 lab=bias_n}
+C {lab_pin.sym} 500 990 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 500 960 0 1 {name=l56 lab=vss}
+T {matches M3} 525 885 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=M5 L=1 W=24 nf=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 930 0 1 {name=l57 lab=mirror}
+C {lab_pin.sym} 940 960 0 0 {name=l58 lab=casc_n}
+C {lab_pin.sym} 980 990 0 1 {name=l59 lab=fold_plus}
+C {lab_pin.sym} 980 960 0 1 {name=l60 lab=vss}
+T {L of 1 um for cascode gain} 1005 885 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 960 0 0 {name=M6 L=1 W=24 nf=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 930 0 1 {name=l61 lab=out}
+C {lab_pin.sym} 1420 960 0 0 {name=l62 lab=casc_n}
+C {lab_pin.sym} 1460 990 0 1 {name=l63 lab=fold_minus}
+C {lab_pin.sym} 1460 960 0 1 {name=l64 lab=vss}
+T {matches M5} 1485 885 0 0 0.2 0.2 {}
+T {cascode mirror load} -20 1170 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=M7 L=0.5 W=24 nf=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1250 0 1 {name=l65 lab=load_plus}
+C {lab_pin.sym} -20 1280 0 0 {name=l66 lab=casc_p}
+C {lab_pin.sym} 20 1310 0 1 {name=l67 lab=mirror}
+C {lab_pin.sym} 20 1280 0 1 {name=l68 lab=vdd}
+T {short, keeps the pole at the load node above 200 MHz} 45 1205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1280 0 0 {name=M8 L=0.5 W=24 nf=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1250 0 1 {name=l69 lab=load_minus}
+C {lab_pin.sym} 460 1280 0 0 {name=l70 lab=casc_p}
+C {lab_pin.sym} 500 1310 0 1 {name=l71 lab=out}
+C {lab_pin.sym} 500 1280 0 1 {name=l72 lab=vdd}
+T {matches M7} 525 1205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1280 0 0 {name=M9 L=1 W=16 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 1250 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 940 1280 0 0 {name=l74 lab=mirror}
+C {lab_pin.sym} 980 1310 0 1 {name=l75 lab=load_plus}
+C {lab_pin.sym} 980 1280 0 1 {name=l76 lab=vdd}
+T {lvt keeps the mirror node above M5, short so the mirror pole sits near 150 MHz} 1005 1205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1280 0 0 {name=M10 L=1 W=16 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 1250 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1420 1280 0 0 {name=l78 lab=mirror}
+C {lab_pin.sym} 1460 1310 0 1 {name=l79 lab=load_minus}
+C {lab_pin.sym} 1460 1280 0 1 {name=l80 lab=vdd}
+T {matches M9} 1485 1205 0 0 0.2 0.2 {}
+T {output compensation} -20 1490 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CC model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 1 {name=l81 lab=out}
+C {lab_pin.sym} 0 1630 0 1 {name=l82 lab=vss}
+T {about 300 fF, holds unity feedback on a light Y to 60 degrees} 45 1525 0 0 0.2 0.2 {}

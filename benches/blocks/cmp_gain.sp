@@ -1,28 +1,29 @@
 cmp preamp gain and operating point
 * ============================================================================
-* cmp_gain.sp  Preamp gain and headroom of the comparator
+* cmp_gain.sp  Preamp gain and device headroom of the comparator
 * ============================================================================
 
 * ---------------------------------------------------------------- sources
-Vdd   vdd   0     {vdd}
-Ib    ib    0     5u
-Vstb  stb   0     0
-Vthr  thr_s 0     0.965
-Rthr  thr_s thr   200
-Vy    y_s   0     0.965
-Ry    y_s   y     2k
-Cy    y     0     1p
+Vdd   vdd    0      {vdd}
+Ib    ib     0      10u
+Vstb  stb    0      0
+Vthr  thr_s  0      0.965
+Rthr  thr_s  thr    200
+Vy    y_s    0      0.965
+Ry    y_s    y      200
 
 * ---------------------------------------------------------------- device
 Xdut  y thr stb out ib vdd 0  cmp
-Cout  out 0   5f
+Cout  out    0      10f
 
 * ---------------------------------------------------------------- measures
+* Supply current is left to cmp_idle. With the strobe low the operating point
+* may put the SR latch at its metastable point.
 .control
 set num_threads=1
-save v(xdut.pa_p) v(xdut.pa_n) v(xdut.tail) v(xdut.nb) v(ib) v(thr) v(y) i(vdd)
+save v(xdut.pa_p) v(xdut.pa_n) v(xdut.tail) v(ib) v(y)
 
-* gain at each threshold, threshold on inn
+* gain around each threshold
 foreach tag 755 860 965
   let vt = $tag / 1000
   alter vthr dc = vt
@@ -33,22 +34,33 @@ foreach tag 755 860 965
   let gain = (vd[8] - vd[0]) / (v(y)[8] - v(y)[0])
   let pacm = (v(xdut.pa_p)[4] + v(xdut.pa_n)[4]) / 2
   let vtail = v(xdut.tail)[4]
-  let idd = -i(vdd)[4] * 1e6
   echo "gain_$tag = $&gain"
   echo "pa_cm_$tag = $&pacm"
   echo "tail_$tag = $&vtail"
-  echo "idd_ua_$tag = $&idd"
 end
+let vib = v(ib)[4]
+echo "ib_v = $&vib"
 
-* tail headroom with the other input at each end
+* saturation margin Vds - Vdsat with Y at each end of its swing
+* The input device that Y turns off is not reported at that end, and the loads
+* are diodes or near them.
 foreach tag 755 965
+foreach level 420 1300
+  set case = t{$tag}_y{$level}
   let vt = $tag / 1000
+  let vl = $level / 1000
   alter vthr dc = vt
-  dc vy 0.42 1.30 0.44
-  let t0 = v(xdut.tail)[0]
-  let t2 = v(xdut.tail)[2]
-  echo "tail_y042_$tag = $&t0"
-  echo "tail_y130_$tag = $&t2"
+  alter vy dc = vl
+  op
+  let mb3 = @m.xdut.xmb3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmb3.msky130_fd_pr__nfet_01v8[vdsat]
+  let mb4 = @m.xdut.xmb4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmb4.msky130_fd_pr__nfet_01v8[vdsat]
+  let m1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m2 = @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let on_side = m1 * ($level gt $tag) + m2 * ($level le $tag)
+  echo "vdsm_mb4_$case = $&mb4"
+  echo "vdsm_pair_$case = $&on_side"
+  echo "vdsm_mb3_$case = $&mb3"
+end
 end
 .endc
 .end

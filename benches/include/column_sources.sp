@@ -1,0 +1,38 @@
+* ============================================================================
+* column_sources.sp  Supply, references, clock and pixel line of the column
+* ============================================================================
+
+* ---------------------------------------------------------------- supply
+* The supply ramps from zero, so every bench starts the column from power-up.
+Vsupply   vdd_source  0           PWL(0 0  200n {vdd})
+Rsupply   vdd_source  vdd         1
+
+* ---------------------------------------------------------------- references
+Vvrp      vrp_source  0           PWL(0 0  200n 1.28)
+Vvcm      vcm_source  0           PWL(0 0  200n 0.86)
+Vvrn      vrn_source  0           PWL(0 0  200n 0.44)
+Vvthp     vthp_source 0           PWL(0 0  200n 0.965)
+Vvthn     vthn_source 0           PWL(0 0  200n 0.755)
+Vvcmi     vcmi_source 0           PWL(0 0  200n 0.46)
+Rvrp      vrp_source  vrp         200
+Rvcm      vcm_source  vcm         200
+Rvrn      vrn_source  vrn         200
+Rvthp     vthp_source vthp        200
+Rvthn     vthn_source vthn        200
+Rvcmi     vcmi_source vcmi        200
+
+* ---------------------------------------------------------------- bias
+* Drawn from the column supply, so the measured power includes it.
+Iref      vdd         iref        PWL(0 0  200n 10u)
+
+* ---------------------------------------------------------------- clock
+* Rising edges at 100 ns * k + 50 ns.
+Vclock    clk_source  0           PULSE(0 {vdd} 49.5n 1n 1n 49n 100n)
+Rclock    clk_source  clk         100
+
+* ---------------------------------------------------------------- pixel line
+* Follower output resistance onto the loaded column line. The source node
+* pixel comes from the stimulus of each bench.
+Rpixel    pixel       vin         5k
+Cline     vin         0           2p
+Isink     vin         0           5u

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# ============================================================================
+# column_post.py  Code error, offsets and steps of a column bench
+# ============================================================================
+"""Reads rows.txt that a column deck wrote in $SIGNOFF_DIR and prints figures.
+
+The ideal code is the unclipped conversion of Y at the end of SIG,
+floor(512 (Y - VCM) / Vref + 512) with Vref = (VRP - VRN) / 2. Each gain's
+offset is the error of its dark row, and err_lsb is the largest error left
+after it.
+"""
+
+import csv
+import math
+import os
+import sys
+
+import numpy as np
+
+FIELDS = ("row", "gain", "y_signal", "y_s1", "x_min", "vrp", "vcm", "vrn", "code", "flag")
+GAINS = (1, 2, 4, 8)
+
+
+def read_rows(path):
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or tuple(lines[0]) != FIELDS:
+        raise ValueError(f"{path}: header is not {' '.join(FIELDS)}")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(FIELDS):
+            raise ValueError(f"{path}:{number}: {len(words)} fields, not {len(FIELDS)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unreadable number")
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: value not finite")
+        rows.append(dict(zip(FIELDS, values)))
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    return rows
+
+
+def read_kinds(path):
+    with open(path, newline="") as handle:
+        return [(record["kind"].strip(), int(record["gain"])) for record in csv.DictReader(handle)]
+
+
+def ideal_code(y_signal, vrp, vcm, vrn):
+    reference = (vrp - vrn) / 2
+    return math.floor(512 * (y_signal - vcm) / reference + 512)
+
+
+def figures(rows, kinds):
+    if len(rows) != len(kinds):
+        raise ValueError(f"{len(rows)} rows converted, {len(kinds)} in the level table")
+
+    results = {}
+    errors, offsets = [], {}
+    for row, (kind, gain) in zip(rows, kinds):
+        if int(row["gain"]) != gain:
+            raise ValueError(f"row {int(row['row'])} ran at gain {int(row['gain'])}, table says {gain}")
+        if not 0 <= row["code"] <= 1023 or row["code"] != int(row["code"]):
+            raise ValueError(f"row {int(row['row'])} code {row['code']} is not a 10-bit code")
+        error = row["code"] - ideal_code(row["y_signal"], row["vrp"], row["vcm"], row["vrn"])
+        errors.append(error)
+        if kind == "dark" and gain not in offsets:
+            offsets[gain] = error
+        if kind in ("dark", "full"):
+            results.setdefault(f"code_{kind}_g{gain}", int(row["code"]))
+
+    missing = sorted({gain for _, gain in kinds} - set(offsets))
+    if missing:
+        raise ValueError(f"no dark row at gain {missing}")
+
+    residual = [abs(error - offsets[gain]) for error, (_, gain) in zip(errors, kinds)]
+    results["err_lsb"] = max(residual)
+    for gain in GAINS:
+        if gain in offsets:
+            results[f"offset_lsb_g{gain}"] = offsets[gain]
+
+    # S1 step and lowest X
+    for gain in GAINS:
+        steps = [1e3 * (row["y_s1"] - row["y_signal"]) for row, (_, g) in zip(rows, kinds) if g == gain]
+        if steps:
+            results[f"s1_step_mv_g{gain}"] = float(np.mean(steps))
+            if len(steps) > 1:
+                results[f"s1_step_spread_mv_g{gain}"] = float(np.ptp(steps))
+    results["x_min_v"] = min(row["x_min"] for row in rows)
+    results["flagged_rows"] = int(sum(row["flag"] > 0.5 for row in rows))
+    return results
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: column_post.py LEVELS.csv   (reads $SIGNOFF_DIR/rows.txt)")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    try:
+        results = figures(read_rows(os.path.join(folder, "rows.txt")), read_kinds(argv[1]))
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"column_post: {error}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

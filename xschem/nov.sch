@@ -1,0 +1,294 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {nov.sch  Break and make strobes from the clock} -200 -360 0 0 0.4 0.4 {}
+C {ipin.sym} -200 -300 0 0 {name=p900 lab=clk}
+C {ipin.sym} -200 -280 0 0 {name=p901 lab=cmp_en}
+C {opin.sym} -200 -260 0 0 {name=p902 lab=brk_t}
+C {opin.sym} -200 -240 0 0 {name=p903 lab=brk_b}
+C {opin.sym} -200 -220 0 0 {name=p904 lab=mk}
+C {opin.sym} -200 -200 0 0 {name=p905 lab=strobe}
+C {iopin.sym} -200 -180 0 0 {name=p906 lab=vdd}
+C {iopin.sym} -200 -160 0 0 {name=p907 lab=vss}
+T {clock input} 200 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP1 L=0.15 W=1.68 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=clk}
+C {lab_pin.sym} 220 -170 0 1 {name=l3 lab=ckb}
+C {lab_pin.sym} 220 -200 0 1 {name=l4 lab=vdd}
+T {sharpens the 1 ns bench edge} 245 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1 L=0.15 W=0.84 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=ckb}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=clk}
+C {lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MP2 L=0.15 W=1.68 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -230 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 480 -200 0 0 {name=l10 lab=ckb}
+C {lab_pin.sym} 520 -170 0 1 {name=l11 lab=ck}
+C {lab_pin.sym} 520 -200 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MN2 L=0.15 W=0.84 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l13 lab=ck}
+C {lab_pin.sym} 480 0 0 0 {name=l14 lab=ckb}
+C {lab_pin.sym} 520 30 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 520 0 0 1 {name=l16 lab=vss}
+T {delay chain} 200 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MP3 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 470 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 180 500 0 0 {name=l18 lab=ck}
+C {lab_pin.sym} 220 530 0 1 {name=l19 lab=s1}
+C {lab_pin.sym} 220 500 0 1 {name=l20 lab=vdd}
+T {long channel sets about 0.6 ns a stage at tt} 245 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MN3 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 670 0 1 {name=l21 lab=s1}
+C {lab_pin.sym} 180 700 0 0 {name=l22 lab=ck}
+C {lab_pin.sym} 220 730 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 220 700 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MP4 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 470 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 480 500 0 0 {name=l26 lab=s1}
+C {lab_pin.sym} 520 530 0 1 {name=l27 lab=s2}
+C {lab_pin.sym} 520 500 0 1 {name=l28 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MN4 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 670 0 1 {name=l29 lab=s2}
+C {lab_pin.sym} 480 700 0 0 {name=l30 lab=s1}
+C {lab_pin.sym} 520 730 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 520 700 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MP5 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 470 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 780 500 0 0 {name=l34 lab=s2}
+C {lab_pin.sym} 820 530 0 1 {name=l35 lab=s3}
+C {lab_pin.sym} 820 500 0 1 {name=l36 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=MN5 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 670 0 1 {name=l37 lab=s3}
+C {lab_pin.sym} 780 700 0 0 {name=l38 lab=s2}
+C {lab_pin.sym} 820 730 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 820 700 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 500 0 0 {name=MP6 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 470 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1080 500 0 0 {name=l42 lab=s3}
+C {lab_pin.sym} 1120 530 0 1 {name=l43 lab=s4}
+C {lab_pin.sym} 1120 500 0 1 {name=l44 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=MN6 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 670 0 1 {name=l45 lab=s4}
+C {lab_pin.sym} 1080 700 0 0 {name=l46 lab=s3}
+C {lab_pin.sym} 1120 730 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1120 700 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=MP7 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 470 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 1380 500 0 0 {name=l50 lab=s4}
+C {lab_pin.sym} 1420 530 0 1 {name=l51 lab=s5}
+C {lab_pin.sym} 1420 500 0 1 {name=l52 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MN7 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 1 {name=l53 lab=s5}
+C {lab_pin.sym} 1380 700 0 0 {name=l54 lab=s4}
+C {lab_pin.sym} 1420 730 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1420 700 0 1 {name=l56 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 500 0 0 {name=MP8 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 470 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1680 500 0 0 {name=l58 lab=s5}
+C {lab_pin.sym} 1720 530 0 1 {name=l59 lab=s6}
+C {lab_pin.sym} 1720 500 0 1 {name=l60 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 700 0 0 {name=MN8 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 670 0 1 {name=l61 lab=s6}
+C {lab_pin.sym} 1680 700 0 0 {name=l62 lab=s5}
+C {lab_pin.sym} 1720 730 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1720 700 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 500 0 0 {name=MP9 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 1980 500 0 0 {name=l66 lab=s6}
+C {lab_pin.sym} 2020 530 0 1 {name=l67 lab=s7}
+C {lab_pin.sym} 2020 500 0 1 {name=l68 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 700 0 0 {name=MN9 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 670 0 1 {name=l69 lab=s7}
+C {lab_pin.sym} 1980 700 0 0 {name=l70 lab=s6}
+C {lab_pin.sym} 2020 730 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2020 700 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 500 0 0 {name=MP10 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 470 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 2280 500 0 0 {name=l74 lab=s7}
+C {lab_pin.sym} 2320 530 0 1 {name=l75 lab=s8}
+C {lab_pin.sym} 2320 500 0 1 {name=l76 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 700 0 0 {name=MN10 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 670 0 1 {name=l77 lab=s8}
+C {lab_pin.sym} 2280 700 0 0 {name=l78 lab=s7}
+C {lab_pin.sym} 2320 730 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 2320 700 0 1 {name=l80 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 500 0 0 {name=MP11 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 470 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 2580 500 0 0 {name=l82 lab=s8}
+C {lab_pin.sym} 2620 530 0 1 {name=l83 lab=s9}
+C {lab_pin.sym} 2620 500 0 1 {name=l84 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 700 0 0 {name=MN11 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 670 0 1 {name=l85 lab=s9}
+C {lab_pin.sym} 2580 700 0 0 {name=l86 lab=s8}
+C {lab_pin.sym} 2620 730 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 2620 700 0 1 {name=l88 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 500 0 0 {name=MP12 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 470 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 2880 500 0 0 {name=l90 lab=s9}
+C {lab_pin.sym} 2920 530 0 1 {name=l91 lab=s10}
+C {lab_pin.sym} 2920 500 0 1 {name=l92 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 700 0 0 {name=MN12 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 670 0 1 {name=l93 lab=s10}
+C {lab_pin.sym} 2880 700 0 0 {name=l94 lab=s9}
+C {lab_pin.sym} 2920 730 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 2920 700 0 1 {name=l96 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 500 0 0 {name=MP13 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 470 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 3180 500 0 0 {name=l98 lab=s10}
+C {lab_pin.sym} 3220 530 0 1 {name=l99 lab=s11}
+C {lab_pin.sym} 3220 500 0 1 {name=l100 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 700 0 0 {name=MN13 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 670 0 1 {name=l101 lab=s11}
+C {lab_pin.sym} 3180 700 0 0 {name=l102 lab=s10}
+C {lab_pin.sym} 3220 730 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 3220 700 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 500 0 0 {name=MP14 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 470 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 3480 500 0 0 {name=l106 lab=s11}
+C {lab_pin.sym} 3520 530 0 1 {name=l107 lab=s12}
+C {lab_pin.sym} 3520 500 0 1 {name=l108 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 700 0 0 {name=MN14 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 670 0 1 {name=l109 lab=s12}
+C {lab_pin.sym} 3480 700 0 0 {name=l110 lab=s11}
+C {lab_pin.sym} 3520 730 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 3520 700 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 500 0 0 {name=MP15 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 470 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 3780 500 0 0 {name=l114 lab=s12}
+C {lab_pin.sym} 3820 530 0 1 {name=l115 lab=s13}
+C {lab_pin.sym} 3820 500 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 700 0 0 {name=MN15 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 670 0 1 {name=l117 lab=s13}
+C {lab_pin.sym} 3780 700 0 0 {name=l118 lab=s12}
+C {lab_pin.sym} 3820 730 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 3820 700 0 1 {name=l120 lab=vss}
+T {pulse gates} 200 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MP16a L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 180 1200 0 0 {name=l122 lab=ck}
+C {lab_pin.sym} 220 1230 0 1 {name=l123 lab=nbt}
+C {lab_pin.sym} 220 1200 0 1 {name=l124 lab=vdd}
+T {rising clock and a later inverted tap, so the falling edge gives nothing} 245 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=MP16b L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 480 1200 0 0 {name=l126 lab=s5}
+C {lab_pin.sym} 520 1230 0 1 {name=l127 lab=nbt}
+C {lab_pin.sym} 520 1200 0 1 {name=l128 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MN16a L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 1 {name=l129 lab=nbt}
+C {lab_pin.sym} 180 1400 0 0 {name=l130 lab=ck}
+C {lab_pin.sym} 220 1430 0 1 {name=l131 lab=xbt}
+C {lab_pin.sym} 220 1400 0 1 {name=l132 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MN16b L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1570 0 1 {name=l133 lab=xbt}
+C {lab_pin.sym} 180 1600 0 0 {name=l134 lab=s5}
+C {lab_pin.sym} 220 1630 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 220 1600 0 1 {name=l136 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MP17 L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 780 1200 0 0 {name=l138 lab=nbt}
+C {lab_pin.sym} 820 1230 0 1 {name=l139 lab=brk_t}
+C {lab_pin.sym} 820 1200 0 1 {name=l140 lab=vdd}
+T {drives the brk inputs of the top-plate drivers} 845 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MN17 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 1 {name=l141 lab=brk_t}
+C {lab_pin.sym} 780 1400 0 0 {name=l142 lab=nbt}
+C {lab_pin.sym} 820 1430 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 820 1400 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MP18a L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 1180 1200 0 0 {name=l146 lab=s2}
+C {lab_pin.sym} 1220 1230 0 1 {name=l147 lab=nbb}
+C {lab_pin.sym} 1220 1200 0 1 {name=l148 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=MP18b L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 1480 1200 0 0 {name=l150 lab=s7}
+C {lab_pin.sym} 1520 1230 0 1 {name=l151 lab=nbb}
+C {lab_pin.sym} 1520 1200 0 1 {name=l152 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MN18a L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 1 {name=l153 lab=nbb}
+C {lab_pin.sym} 1180 1400 0 0 {name=l154 lab=s2}
+C {lab_pin.sym} 1220 1430 0 1 {name=l155 lab=xbb}
+C {lab_pin.sym} 1220 1400 0 1 {name=l156 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MN18b L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 1 {name=l157 lab=xbb}
+C {lab_pin.sym} 1180 1600 0 0 {name=l158 lab=s7}
+C {lab_pin.sym} 1220 1630 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 1220 1600 0 1 {name=l160 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MP19 L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 1780 1200 0 0 {name=l162 lab=nbb}
+C {lab_pin.sym} 1820 1230 0 1 {name=l163 lab=brk_b}
+C {lab_pin.sym} 1820 1200 0 1 {name=l164 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MN19 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 1 {name=l165 lab=brk_b}
+C {lab_pin.sym} 1780 1400 0 0 {name=l166 lab=nbb}
+C {lab_pin.sym} 1820 1430 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 1820 1400 0 1 {name=l168 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=MP20a L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1170 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 2180 1200 0 0 {name=l170 lab=s8}
+C {lab_pin.sym} 2220 1230 0 1 {name=l171 lab=nmk}
+C {lab_pin.sym} 2220 1200 0 1 {name=l172 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1200 0 0 {name=MP20b L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 1170 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 2480 1200 0 0 {name=l174 lab=s13}
+C {lab_pin.sym} 2520 1230 0 1 {name=l175 lab=nmk}
+C {lab_pin.sym} 2520 1200 0 1 {name=l176 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=MN20a L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1370 0 1 {name=l177 lab=nmk}
+C {lab_pin.sym} 2180 1400 0 0 {name=l178 lab=s8}
+C {lab_pin.sym} 2220 1430 0 1 {name=l179 lab=xmk}
+C {lab_pin.sym} 2220 1400 0 1 {name=l180 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1600 0 0 {name=MN20b L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1570 0 1 {name=l181 lab=xmk}
+C {lab_pin.sym} 2180 1600 0 0 {name=l182 lab=s13}
+C {lab_pin.sym} 2220 1630 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 2220 1600 0 1 {name=l184 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MP21 L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1170 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 2780 1200 0 0 {name=l186 lab=nmk}
+C {lab_pin.sym} 2820 1230 0 1 {name=l187 lab=mk}
+C {lab_pin.sym} 2820 1200 0 1 {name=l188 lab=vdd}
+T {drives all 32 mk inputs} 2845 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1400 0 0 {name=MN21 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1370 0 1 {name=l189 lab=mk}
+C {lab_pin.sym} 2780 1400 0 0 {name=l190 lab=nmk}
+C {lab_pin.sym} 2820 1430 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 2820 1400 0 1 {name=l192 lab=vss}
+T {comparator strobe} 200 1800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2000 0 0 {name=MP22a L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1970 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 180 2000 0 0 {name=l194 lab=cmp_en}
+C {lab_pin.sym} 220 2030 0 1 {name=l195 lab=nst}
+C {lab_pin.sym} 220 2000 0 1 {name=l196 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2000 0 0 {name=MP22b L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1970 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 480 2000 0 0 {name=l198 lab=ckb}
+C {lab_pin.sym} 520 2030 0 1 {name=l199 lab=nst}
+C {lab_pin.sym} 520 2000 0 1 {name=l200 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=MN22a L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2170 0 1 {name=l201 lab=nst}
+C {lab_pin.sym} 180 2200 0 0 {name=l202 lab=cmp_en}
+C {lab_pin.sym} 220 2230 0 1 {name=l203 lab=xst}
+C {lab_pin.sym} 220 2200 0 1 {name=l204 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2400 0 0 {name=MN22b L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2370 0 1 {name=l205 lab=xst}
+C {lab_pin.sym} 180 2400 0 0 {name=l206 lab=ckb}
+C {lab_pin.sym} 220 2430 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 220 2400 0 1 {name=l208 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MP23 L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1970 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 780 2000 0 0 {name=l210 lab=nst}
+C {lab_pin.sym} 820 2030 0 1 {name=l211 lab=strobe}
+C {lab_pin.sym} 820 2000 0 1 {name=l212 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=MN23 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2170 0 1 {name=l213 lab=strobe}
+C {lab_pin.sym} 780 2200 0 0 {name=l214 lab=nst}
+C {lab_pin.sym} 820 2230 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 820 2200 0 1 {name=l216 lab=vss}
