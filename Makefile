@@ -52,9 +52,12 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { cat $(@D)/$*.log; echo "netlist of $* missing"; exit 1; }
 
 # ---------------------------------------------------------------- bench stimulus
+# The PGA rows stop after SIG.
+build/stim/pga.sp: STIMULUS_FLAGS := --cut-ns 2000
+
 build/stim/%.sp: benches/levels/%.csv scripts/stimulus.py
 	@mkdir -p $(@D)
-	python3 scripts/stimulus.py $< $@
+	python3 scripts/stimulus.py $(STIMULUS_FLAGS) $< $@
 
 # ---------------------------------------------------------------- control for d_cosim
 # vlnggen names its library after the first .v file, and there is none.

@@ -4,14 +4,18 @@ alevin-column whole-column conversions at each gain
 * ============================================================================
 
 .include "$ROOT/benches/include/column_sources.sp"
+.include "$ROOT/benches/include/column_clock.sp"
 .include "$ROOT/build/stim/column.sp"
 .include "$ROOT/benches/include/column_dut.sp"
+
+* ---------------------------------------------------------------- options
+* The bridges of d_cosim would force trtol to 1 and double the run time.
+* Gear integration keeps Y within 0.1 mV of such a run.
+.options method=gear xtrtol=7
 
 * ---------------------------------------------------------------- measures
 * Each row goes to rows.txt for scripts/column_post.py: Y at the end of SIG
 * and of S1, the lowest X in S1, the references and the code.
-.options method=gear xtrtol=7
-
 .control
 set num_threads=1
 save xcore.y xcore.x vrp vcm vrn gain1 gain0 valid flag vdd

@@ -30,12 +30,12 @@ C {lab_pin.sym} 940 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 980 30 0 1 {name=l11 lab=casc_n}
 C {lab_pin.sym} 980 0 0 1 {name=l12 lab=vdd}
 T {2.5 uA into the NMOS cascode gate} 1005 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MB7 L=0.8 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MB7 L=0.8 W=0.7 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l14 lab=casc_p}
 C {lab_pin.sym} 1460 30 0 1 {name=l15 lab=casc_p}
 C {lab_pin.sym} 1460 0 0 1 {name=l16 lab=vdd}
-T {long narrow diode, VDD-referenced, loads at about 0.25 V} 1485 -75 0 0 0.2 0.2 {}
+T {VDD-referenced, splits the room between M10 and M8 at ss_hot} 1485 -75 0 0 0.2 0.2 {}
 T {sink reference and cascode gates} -20 210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MB3C L=1 W=15 nf=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l17 lab=bias_n}
@@ -49,12 +49,12 @@ C {lab_pin.sym} 460 320 0 0 {name=l22 lab=bias_n}
 C {lab_pin.sym} 500 350 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 500 320 0 1 {name=l24 lab=vss}
 T {sink reference, a quarter of M3} 525 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 320 0 0 {name=MB5 L=4 W=0.7 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 320 0 0 {name=MB5 L=4 W=0.9 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 290 0 1 {name=l25 lab=casc_n}
 C {lab_pin.sym} 940 320 0 0 {name=l26 lab=casc_n}
 C {lab_pin.sym} 980 350 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 980 320 0 1 {name=l28 lab=vss}
-T {long narrow diode, sinks at 0.25 V} 1005 245 0 0 0.2 0.2 {}
+T {long narrow diode, splits the room between M4 and M6 at 0.42 V} 1005 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 320 0 0 {name=MB6 L=2 W=2.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 290 0 1 {name=l29 lab=casc_p}
 C {lab_pin.sym} 1420 320 0 0 {name=l30 lab=bias_n}
@@ -68,12 +68,12 @@ C {lab_pin.sym} -20 640 0 0 {name=l34 lab=ib}
 C {lab_pin.sym} 20 670 0 1 {name=l35 lab=tail_top}
 C {lab_pin.sym} 20 640 0 1 {name=l36 lab=vdd}
 T {50 uA tail, the slew current} 45 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 640 0 0 {name=MTC L=0.5 W=40 nf=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 640 0 0 {name=MTC L=0.5 W=60 nf=12 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 610 0 1 {name=l37 lab=tail_top}
 C {lab_pin.sym} 460 640 0 0 {name=l38 lab=casc_p}
 C {lab_pin.sym} 500 670 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 500 640 0 1 {name=l40 lab=vdd}
-T {holds the tail current against VDD} 525 565 0 0 0.2 0.2 {}
+T {holds the tail current against VDD, wide to leave MT room} 525 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 640 0 0 {name=M1 L=0.7 W=100 nf=20 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 610 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 940 640 0 0 {name=l42 lab=inp}
@@ -112,13 +112,13 @@ C {lab_pin.sym} 1460 990 0 1 {name=l63 lab=fold_minus}
 C {lab_pin.sym} 1460 960 0 1 {name=l64 lab=vss}
 T {matches M5} 1485 885 0 0 0.2 0.2 {}
 T {cascode mirror load} -20 1170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=M7 L=0.5 W=24 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=M7 L=0.5 W=36 nf=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l65 lab=load_plus}
 C {lab_pin.sym} -20 1280 0 0 {name=l66 lab=casc_p}
 C {lab_pin.sym} 20 1310 0 1 {name=l67 lab=mirror}
 C {lab_pin.sym} 20 1280 0 1 {name=l68 lab=vdd}
-T {short, keeps the pole at the load node above 200 MHz} 45 1205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1280 0 0 {name=M8 L=0.5 W=24 nf=4 model=pfet_01v8 spiceprefix=X}
+T {short for a fast load node, wide for headroom at 1.30 V} 45 1205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1280 0 0 {name=M8 L=0.5 W=36 nf=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1250 0 1 {name=l69 lab=load_minus}
 C {lab_pin.sym} 460 1280 0 0 {name=l70 lab=casc_p}
 C {lab_pin.sym} 500 1310 0 1 {name=l71 lab=out}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 980 1250 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 940 1280 0 0 {name=l74 lab=mirror}
 C {lab_pin.sym} 980 1310 0 1 {name=l75 lab=load_plus}
 C {lab_pin.sym} 980 1280 0 1 {name=l76 lab=vdd}
-T {lvt keeps the mirror node above M5, short so the mirror pole sits near 150 MHz} 1005 1205 0 0 0.2 0.2 {}
+T {lvt keeps the mirror node above M5, short to put the mirror pole well past the crossover} 1005 1205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1280 0 0 {name=M10 L=1 W=16 nf=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 1250 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1420 1280 0 0 {name=l78 lab=mirror}

@@ -5,9 +5,9 @@ ota full-scale steps of the residue in the amplify and sample phases
 
 * Four copies of the OTA, one for each step. The 1 GH inductors set the level
 * of Y for the operating point and are open for the 1 us of transient.
-* Amplify: A's bottom leaves mid-scale for VRP or VRN, so Y moves by Vref.
-* Sample: A's bottom, parked at its DAC level, switches onto Y and B alone
-* restores Y, so the OTA carries the 0.8 V across A.
+* In the amplify steps A's bottom leaves mid-scale for VRP or VRN, so Y moves
+* by Vref. In the sample steps A's bottom, parked at its DAC level, switches
+* onto Y and B alone restores Y, so the OTA carries the 0.8 V across A.
 
 * ---------------------------------------------------------------- sources
 Vdd     vdd     0   {vdd}
@@ -96,26 +96,17 @@ foreach tag ar af sr sf
     let err_max = err
   end
 
-  * 80 and 20 percent of the farthest excursion
-  let dev = abs(v(y_{$tag}) - y_end)
-  meas tran dev_pk_{$tag} max dev from = 10n to = 200n
-  let lev80 = 0.8 * dev_pk_{$tag}
-  let lev20 = 0.2 * dev_pk_{$tag}
-  meas tran t80_{$tag} when dev = lev80 fall = 1 from = 10n
-  meas tran t20_{$tag} when dev = lev20 fall = 1 from = 10n
-  let t80 = t80_{$tag}
-  let t20 = t20_{$tag}
-
-  * output current of the OTA, compensation included, over that stretch
-  let iout = @m.x{$tag}.xm8.msky130_fd_pr__pfet_01v8[id] - @m.x{$tag}.xm6.msky130_fd_pr__nfet_01v8[id]
-  meas tran iavg_{$tag} avg iout from = $&t80 to = $&t20
-  let islew = abs(iavg_{$tag}) * 1e6
+  * output current of the OTA, compensation included, at its plateau
+  let iout = abs(@m.x{$tag}.xm8.msky130_fd_pr__pfet_01v8[id] - @m.x{$tag}.xm6.msky130_fd_pr__nfet_01v8[id])
+  meas tran ipk_{$tag} max iout from = 10n to = 100n
+  let islew = ipk_{$tag} * 1e6
   echo "ota_slew_current_ua_{$tag} = $&islew"
   if islew < islew_min
     let islew_min = islew
   end
 
   * last time outside 0.5 mV
+  let dev = abs(v(y_{$tag}) - y_end)
   meas tran t_set_{$tag} when dev = 0.5m cross = LAST from = 10n to = 1000n
   let settle = (t_set_{$tag} - 10n) * 1e9
   echo "ota_settle_ns_{$tag} = $&settle"

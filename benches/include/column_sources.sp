@@ -1,5 +1,5 @@
 * ============================================================================
-* column_sources.sp  Supply, references, clock and pixel line of the column
+* column_sources.sp  Supply, references and pixel line of the column
 * ============================================================================
 
 * ---------------------------------------------------------------- supply
@@ -24,11 +24,6 @@ Rvcmi     vcmi_source vcmi        200
 * ---------------------------------------------------------------- bias
 * Drawn from the column supply, so the measured power includes it.
 Iref      vdd         iref        PWL(0 0  200n 10u)
-
-* ---------------------------------------------------------------- clock
-* Rising edges at 100 ns * k + 50 ns.
-Vclock    clk_source  0           PULSE(0 {vdd} 49.5n 1n 1n 49n 100n)
-Rclock    clk_source  clk         100
 
 * ---------------------------------------------------------------- pixel line
 * Follower output resistance onto the loaded column line. The source node
