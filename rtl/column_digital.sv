@@ -47,7 +47,8 @@ module column_digital
     end
 
   // ---------------------------------------------------------------- output code
-  // D = (C + 1023) / 2, exact because the sign decision makes C odd.
+  // D = (C + 1023) / 2, exact because the sign decision makes C odd. The last
+  // clock takes precedence over a START that begins the next row at the same edge.
   logic [11:0] offset_sum;     // bit 0 is always 1, bit 11 always 0
   assign offset_sum = sum + 12'd1023;
 
@@ -55,11 +56,11 @@ module column_digital
     if (!reset_n) begin
       code  <= '0;
       valid <= 1'b0;
-    end else if (load) begin
-      valid <= 1'b0;
     end else if (last_clock) begin
       code  <= offset_sum[10:1];
       valid <= 1'b1;
+    end else if (load) begin
+      valid <= 1'b0;
     end
 
   // ---------------------------------------------------------------- switch pattern

@@ -26,13 +26,25 @@ VDD_STEP = 0.01
 
 
 # ---------------------------------------------------------------- deck assembly
+INCLUDE = re.compile(r'^\.include "\$ROOT/([^"]+)"\s*$', re.M)
+
+
+def inline(text):
+    """Project includes in place, with $ROOT resolved, as signoff does for its decks."""
+    def expand(match):
+        return inline((ROOT / match.group(1)).read_text())
+    return INCLUDE.sub(expand, text).replace("$ROOT", str(ROOT))
+
+
 def deck_text(body, header, netlist, stimulus_path, clock=None):
     lines = body.splitlines()
     title, rest = lines[0], "\n".join(lines[1:])
     rest = re.sub(r'\.include "\$ROOT/build/stim/[^"]+"', f'.include "{stimulus_path}"', rest)
-    rest = rest.replace("$ROOT", str(ROOT))
+    rest = inline(rest)
     if clock:
-        rest += "\n" + clock
+        if "\n.control\n" not in rest:
+            raise ValueError("deck has no .control line to put the clock before")
+        rest = rest.replace("\n.control\n", f"\n{clock}\n\n.control\n", 1)
     return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{rest}\n"
 
 
@@ -55,7 +67,8 @@ def run_all(works):
     failed = [work.name for work, job in jobs if job.wait() != 0]
     for work, _ in jobs:
         text = (work / "deck.log").read_text(errors="replace")
-        if "simulation(s) aborted" in text or "Timestep too small" in text:
+        # ngspice goes on after a failed measure or a d_cosim that did not load
+        if re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small|failed to load", text, re.M):
             failed.append(work.name)
     if failed:
         raise SystemExit(f"run_decks: deck {', '.join(sorted(set(failed)))} failed, see deck.log")
@@ -111,7 +124,7 @@ def settle_clock(stretched):
         fall = rise + period / 2
         points += [f"{rise - 0.5:.1f}n 0", f"{rise + 0.5:.1f}n {{vdd}}", f"{fall - 0.5:.1f}n {{vdd}}",
                    f"{fall + 0.5:.1f}n 0"]
-    return "Vclock clk_source 0 PWL(" + " ".join(points) + ")"
+    return "Vclock clk_source 0 PWL(" + " ".join(points) + ")\nRclock clk_source clk 100"
 
 
 def settle(folder):

@@ -33,11 +33,11 @@ xd_tx_f  en_tx_f  brk_t mk g_tx_f  gb_tx_f  vdd vss  swdrv
 xd_tx_g  en_tx_g  brk_t mk g_tx_g  gb_tx_g  vdd vss  swdrv
 xs_tx_a  x   t_a  g_tx_a  gb_tx_a  vss  nsw
 xs_tx_b  x   t_b  g_tx_b  gb_tx_b  vss  nsw_min
-xs_tx_c  x   t_c  g_tx_c  gb_tx_c  vss  nsw
-xs_tx_d  x   t_d  g_tx_d  gb_tx_d  vss  nsw
+xs_tx_c  x   t_c  g_tx_c  vss  nsw_plain
+xs_tx_d  x   t_d  g_tx_d  vss  nsw_plain
 xs_tx_e  x   t_e  g_tx_e  gb_tx_e  vss  nsw
 xs_tx_f  x   t_f  g_tx_f  gb_tx_f  vss  nsw
-xs_tx_g  x   t_g  g_tx_g  gb_tx_g  vss  nsw
+xs_tx_g  x   t_g  g_tx_g  vss  nsw_plain
 
 xd_tv_a  en_tv_a  brk_t mk g_tv_a  gb_tv_a  vdd vss  swdrv
 xd_tv_b  en_tv_b  brk_t mk g_tv_b  gb_tv_b  vdd vss  swdrv

@@ -1,0 +1,45 @@
+* ============================================================================
+* frozen_sources.sp  Supply, references and pixel line for frozen benches
+* ============================================================================
+
+* Every bench resistor is noiseless, so .noise sees the column alone. The
+* 5 kohm stands for the pixel follower, whose noise is not the column's.
+
+* ---------------------------------------------------------------- supply
+* vgate_b follows VDD through Egate_follow, or the quiet source through
+* Egate_quiet, by the gains the bench sets.
+Vsupply       vdd          0            dc {vdd}  ac 0
+Egate         vgate        0            vdd        0   1
+Vquiet        quiet        0            {vdd}
+Egate_follow  vgate_b      gate_mix     vdd        0   1
+Egate_quiet   gate_mix     0            quiet      0   0
+
+* ---------------------------------------------------------------- references
+Vvrp          vrp_source   0            1.28
+Vvcm          vcm_source   0            0.86
+Vvrn          vrn_source   0            0.44
+Vvthp         vthp_source  0            0.965
+Vvthn         vthn_source  0            0.755
+Vvcmi         vcmi_source  0            0.46
+Rvrp          vrp_source   vrp          200   noisy=0
+Rvcm          vcm_source   vcm          200   noisy=0
+Rvrn          vrn_source   vrn          200   noisy=0
+Rvthp         vthp_source  vthp         200   noisy=0
+Rvthn         vthn_source  vthn         200   noisy=0
+Rvcmi         vcmi_source  vcmi         200   noisy=0
+
+* ---------------------------------------------------------------- bias
+Iref          vdd          iref         10u
+
+* ---------------------------------------------------------------- pixel line
+Vpixel        pixel        0            0.9
+Rpixel        pixel        vin          5k    noisy=0
+Cline         vin          0            2p
+Isink         vin          0            5u
+
+* ---------------------------------------------------------------- DC closure
+* A capacitive loop has no DC path, so the 1 GH inductor closes it from Y to X
+* for the operating point only. Vlevel then sets Y at X plus its value. With
+* the reset switch on, the bench sets Vlevel to zero.
+Lclose        y            close        1G
+Vlevel        close        x            0.4

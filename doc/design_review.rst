@@ -1,0 +1,145 @@
+==========================================
+alevin-column design review
+==========================================
+
+1. Findings
+===========
+
+The plan was reviewed before design by reviewers who had only the specification and the plan, and
+the circuit was then reviewed again from the plan and the specification. Each finding below is given
+with its failing case, its severity, the fix and the test that covers it. A test marked *not built*
+stands in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test
+   * - O1
+     - B's bottom closes onto Y while its VIN switch is still on at SIG to S1, gain 8; about 50 mV
+       (64 LSB), proportional to the signal
+     - blocks column rows at gains 2 to 8
+     - break and make strobes at every edge (``nov``, ``swdrv``), tops before bottoms, closings after
+       the gap, unchanged switches left on
+     - ``column`` and ``column_ramp`` print ``s1_step_spread_mv_g8`` (Y at the end of S1 less Y at
+       the end of SIG across reset levels and signals at gain 8, within 0.2 mV); the edge-order check
+       of every gate is *not built* (``edge_order_check``)
+   * - O2
+     - standard devices at ss_cold, 1.71 V: both halves of a gate off near 0.9 V, PMOS pair and NMOS
+       preamp without headroom
+     - blocks every row at ss_cold
+     - lvt transmission gates, pfet_01v8_lvt input pair in its own well, lvt preamp
+     - ``blocks`` rows ``tg_resistance``, ``ota_headroom`` and ``bias_headroom`` at ss_cold; the
+       comparator's margins are printed by ``benches/blocks/cmp_gain.sp``
+   * - O3
+     - settling ignored the gate load on Y and the step of the sampling phase
+     - blocks residue accuracy at ss_hot
+     - OTA sized for the sampling step, 300 fF on Y for margin, slew current above 30 µA
+     - ``settle``: the A2 and S2 steps with d1 = +1 at VTHP and with the bench threshold 100 mV low,
+       read 90 ns after the edge against a stretched run, at every corner
+   * - O4
+     - input-top charge gives gain-dependent offsets that one mean would read as error
+     - blocks column rows
+     - offset removed per gain, half-size antiphase dummies on X
+     - ``column`` prints ``offset_lsb_g1`` to ``offset_lsb_g8`` and ``s1_step_mv_g*`` at every corner
+   * - O5
+     - supply rejection budgeted 9 dB high and read at the bottom of the range
+     - costs margin
+     - B's X switch at minimum gate area, VDD-referenced cascode bias, ``psr`` at three levels
+     - ``psr`` .ac in hold with Y at 0.44, 0.86 and 1.28 V, and once with B's gate on a quiet source
+   * - L1
+     - 0.8 V at gain 1 did not convert to below code 1023
+     - blocks a requirement
+     - span 0.84 V, dummies, dark and full scale at every gain with an unclipped ideal
+     - ``column`` dark and full scale at all four gains at every corner; the 4 mV steps from 0.76 to
+       0.80 V at gain 1 are *not built* (``range_end_check``)
+   * - L2
+     - switch charge on X follows VDD and is sampled, which .ac cannot see
+     - blocks ``psr_100k`` at gains 4 and 8
+     - dummies, and ``psr`` as the worse of the .ac and the held change with VDD
+     - ``psr`` runs the column at VDD and VDD + 10 mV and prints the held change after S1 and A2 at
+       each gain; the 100 kHz tone over several rows is *not built* (``psr_tone``)
+   * - L3
+     - the last 1.5-bit decision lets comparator offsets reach the code edges
+     - costs margin on ``dnl``
+     - sign decision in S10 against VCM, D = (C + 1023) / 2
+     - built into ``column_ctrl`` and ``column_core`` and used by every column bench; the model's
+       code density with offsets and the transistor ramp with moved thresholds are *not built*
+       (``model``, ``threshold_ramp``)
+   * - L4
+     - the transfer pulled X below ground at gains 2 and 4
+     - costs about 2 LSB at ff_hot
+     - A and B park on VCM for one clock of S1
+     - ``column`` prints ``x_min_v``, the lowest X in S1, over gain 2 at reset 0.8 V and gain 4 at
+       reset 0.6 V at full scale, at every corner
+   * - B1
+     - noise missed 180 µV at ff_hot with a real noise factor
+     - blocks ``noise_gain8``
+     - 75 fF units, noise factor near 3.5, long sinks
+     - ``noise`` prints every sampling term and the reset term against F·kT/C
+   * - B2
+     - VDD-to-X capacitance not budgeted
+     - costs margin
+     - input well on the common source, every VDD-to-X path under 2 fF
+     - ``psr`` at ff_hot and ss_hot; the extracted X-to-VDD capacitance is *not built*
+       (``ota_layout``, ``caparray_layout``)
+   * - B3
+     - the longest run and CI were understated
+     - costs margin on the CI aim
+     - one conversion timed first, column benches split into parallel decks, ``minutes`` set
+     - one conversion at gain 8 took 103 s at tt (``doc/notes.md``, entry 5); CI prints each
+       bench's wall time
+   * - B4
+     - array area ignored the MIM spacing rules
+     - cosmetic
+     - 75 fF units at 7.3 µm pitch
+     - *not built* (``caparray_layout``)
+
+2. Second review
+================
+
+The cases below came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test
+   * - R1
+     - a constant VDD step is cancelled by CDS, so ripple between the reset and signal samples
+       (about 21 mV/V at gain 8 from the X-switch gates) goes unseen
+     - may hide a miss of ``psr_100k``
+     - none yet
+     - *not built* (``psr_tone``): a 100 kHz tone through the whole CDS at each gain
+   * - R2
+     - enables launched at the same edge as the break strobe arrive after it, so a top switch opens
+       only at the make
+     - blocks every column row once routed
+     - the control launches every switch enable at the falling edge, half a clock ahead, and the
+       drivers act only at the strobes; the DAC enables follow the latched decisions, which settle
+       a few ns after the falling edge
+     - every column bench runs the control this way; arrival of the DAC enables before the earliest
+       make after routing is *not built* (``flow``)
+   * - R3
+     - with one level at gains 2 and 4, removing the mean offset leaves zero error by definition
+     - hides gain errors at gains 2 and 4
+     - dark and full scale at all four gains, each gain's offset taken at dark
+     - ``column`` (``err_lsb``) and ``tests/test_column_post.py``
+   * - R4
+     - idle and the park clock leave the loop with little load and no stability check
+     - may cost phase margin below 55 degrees
+     - idle groups C to F keep their bottoms on Y until the cycles begin; 300 fF on Y in the OTA
+     - ``stab`` includes idle in ``pm_reset`` and the park clock in ``pm_transfer``
+   * - R5
+     - OTA offset enters the dark level with weight 2.5 and can clip dark or full scale
+     - may lose the ends of the range on some columns
+     - rule: 2.5 Vos plus the pedestal and dark noise must fit in the 20 mV margins
+     - *not built* (``ota_offset``): a fixed-seed mismatch run of the OTA

@@ -1,0 +1,69 @@
+# Design notes
+
+Each entry is a failure met while building the column, with its cause and its fix.
+
+## 1. Control stalled at time zero under Icarus
+
+The control compiled with Icarus and loaded by d_cosim (`simulation="ivlng"`) never left time zero,
+while the same code ran in plain `vvp`. Moving the switch pattern from a function called inside the
+falling-edge register into `always_comb` did not cure it once the sequencer was added. The cause was
+not found. The control now runs under Verilator through ngspice's `vlnggen` script, which builds
+`build/rtl/column_ctrl.so`.
+
+## 2. Enables above bit 30 read wrongly
+
+Under Verilator the group F, G, threshold and sign enables came out wrong. The shim that `vlnggen`
+compiles tests each output bit with a 32-bit integer shift, so bit 31 and above are read from the
+wrong word. `column_ctrl_cosim` now splits the outputs into three ports under 31 bits, named so that
+their sorted order is their declared order.
+
+## 3. Power-up failed on the bias current
+
+The first whole-column run stopped at 6 ns with "timestep too small" in the bias block. The bench
+forced 10 µA into the bias diode while VDD was still near zero. The bench current now ramps with the
+supply.
+
+## 4. A comparison in `let` became an output redirect
+
+`let gain = 2 ^ (2 * (g1 > 0.5) + ...)` failed, because ngspice's control language takes `>` as a
+redirect. The decks use `gt`.
+
+## 5. Whole-column runs twice as long as needed
+
+XSPICE devices make ngspice cut trtol to 1, which doubled the time of a conversion (177 s at tt).
+The column decks set `xtrtol=7` with Gear integration, which took 103 s and kept Y at the end of SIG
+within 0.1 mV of the trtol=1 run (one conversion at gain 8, tt, run by hand outside CI).
+
+## 6. Loading Y in S1 pulled X to 0.08 V
+
+To keep a load on Y in the park clock, groups C, D and F were first connected to Y at the start of
+S1. Their bottoms still held the pixel level, so Y stepped and X, coupled through E, fell to 0.08 V at
+gain 8 full scale. Idle groups now keep their bottoms on Y, with their tops on VCMI, from reset until
+the cycles start, so they track Y and add no step. Input groups other than A and B are left open in
+S1.
+
+## 7. Comparator kept its previous answer
+
+In the first comparator the SR latch hung straight on the StrongARM outputs. Its held state loaded
+one side more than the other, and after a +100 mV decision a −1 mV decision came out wrong. Two
+inverters now buffer the StrongARM outputs, so both sides see the same load at every strobe.
+
+## 8. Multi-finger devices in the kit models
+
+Some `nf > 1` geometries stop ngspice with a model error (nfet_01v8 W=4 L=1 nf=2) or come out far off
+(pfet_01v8 W=5 L=1 nf=5 by about 0.3 V) with the continuous models. The comparator uses `nf=1`
+throughout, and the geometries left in the OTA and reset switch were checked against their
+single-finger equivalents at tt (within 1 to 15 mV of Vgs).
+
+## 9. OTA phase margin at light load
+
+The first OTA had 41 to 47 degrees with unity feedback and 0.3 pF, because the pole of its PMOS mirror
+load sat at 30 to 35 MHz, at the crossover. Shorter loads with a quarter of the gate area, shorter
+PMOS cascodes and 300 fF of MIM on Y brought the worst case to 57 degrees at ff_hot.
+
+## 10. OTA gain below 70 dB
+
+The folded cascode reaches 61 to 63 dB mid-range and 50 dB at the ends of the output range at
+ss_hot, against 70 dB planned. The headroom at 1.71 V leaves the sinks and cascodes 25 to 32 mV
+from the edge of saturation. Longer sinks, a longer input pair and longer cascodes each gained about
+1 dB and cost phase margin or noise. Gain boosting has not been tried.
