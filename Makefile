@@ -26,16 +26,24 @@ netlist: $(NETLISTS)
 conversion: build
 	signoff sim signoff/column.toml one --corner tt
 
-check: build test signoff pending
+# The pending list is printed whatever the verdict.
+check: build test
+	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 test:
 	python3 -m pytest -q tests
 
+# Each configuration's bench wall times follow its verdict.
 signoff: build
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	  echo "== bench wall times of $$name"; \
+	  python3 scripts/bench_times.py build/signoff/$$name || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -10,8 +10,9 @@ alevin-column whole-column conversions at each gain
 
 * ---------------------------------------------------------------- options
 * The bridges of d_cosim would force trtol to 1 and double the run time.
-* Gear integration keeps Y within 0.1 mV of such a run.
-.options method=gear xtrtol=7
+* At the default relative tolerance of 1e-3, Y at gain 8 moved by up to 0.9 mV
+* between runs that differed only in their saved nodes.
+.options method=gear xtrtol=7 reltol=1e-4
 
 * ---------------------------------------------------------------- measures
 * Each row goes to rows.txt for scripts/column_post.py: Y at the end of SIG

@@ -12,7 +12,9 @@ alevin-column held residue against the supply
 .include "$ROOT/benches/include/column_dut.sp"
 
 * ---------------------------------------------------------------- options
-.options method=gear xtrtol=7
+* At the default relative tolerance of 1e-3, Y at gain 8 moved by up to 0.9 mV
+* between runs that differed only in their saved nodes.
+.options method=gear xtrtol=7 reltol=1e-4
 
 * ---------------------------------------------------------------- measures
 .control

@@ -20,7 +20,8 @@ xarray t_a b_a t_b b_b t_c b_c t_d b_d t_e b_e t_f b_f t_g b_g  caparray
 xnov   clk cmp_en brk_t brk_b mk strobe vdd vss  nov
 
 * ---------------------------------------------------------------- top-plate switches
-* Tops break on brk_t, ahead of the bottoms.
+* Tops break on brk_t, ahead of the bottoms. C, D and G leave X once a row and
+* have no dummy, because a dummy held on through the cycles couples VDD into X.
 xd_rst   en_rst   brk_t mk g_rst   gb_rst   vdd vss  swdrv
 xs_rst   x   y    g_rst   gb_rst   vss  nsw_rst
 

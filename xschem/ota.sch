@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ota.sch  Folded-cascode OTA of the column} -400 -460 0 0 0.4 0.4 {}
+T {ota.sch  Gain-boosted folded-cascode OTA of the column} -400 -460 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -380 0 0 {name=p900 lab=inp}
 C {ipin.sym} -400 -360 0 0 {name=p901 lab=inn}
 C {opin.sym} -400 -340 0 0 {name=p902 lab=out}
@@ -104,13 +104,13 @@ C {lab_pin.sym} 980 930 0 1 {name=l57 lab=mirror}
 C {lab_pin.sym} 940 960 0 0 {name=l58 lab=casc_n}
 C {lab_pin.sym} 980 990 0 1 {name=l59 lab=fold_plus}
 C {lab_pin.sym} 980 960 0 1 {name=l60 lab=vss}
-T {L of 1 um for cascode gain} 1005 885 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 960 0 0 {name=M6 L=1 W=24 nf=4 model=nfet_01v8 spiceprefix=X}
+T {sets the fold level that the NMOS booster copies to M6} 1005 885 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 960 0 0 {name=M6 L=0.5 W=12 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 930 0 1 {name=l61 lab=out}
-C {lab_pin.sym} 1420 960 0 0 {name=l62 lab=casc_n}
+C {lab_pin.sym} 1420 960 0 0 {name=l62 lab=boost_n}
 C {lab_pin.sym} 1460 990 0 1 {name=l63 lab=fold_minus}
 C {lab_pin.sym} 1460 960 0 1 {name=l64 lab=vss}
-T {matches M5} 1485 885 0 0 0.2 0.2 {}
+T {short, the booster supplies the gain and a small gate keeps its loop fast} 1485 885 0 0 0.2 0.2 {}
 T {cascode mirror load} -20 1170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=M7 L=0.5 W=36 nf=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l65 lab=load_plus}
@@ -120,16 +120,16 @@ C {lab_pin.sym} 20 1280 0 1 {name=l68 lab=vdd}
 T {short for a fast load node, wide for headroom at 1.30 V} 45 1205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 1280 0 0 {name=M8 L=0.5 W=36 nf=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1250 0 1 {name=l69 lab=load_minus}
-C {lab_pin.sym} 460 1280 0 0 {name=l70 lab=casc_p}
+C {lab_pin.sym} 460 1280 0 0 {name=l70 lab=boost_p}
 C {lab_pin.sym} 500 1310 0 1 {name=l71 lab=out}
 C {lab_pin.sym} 500 1280 0 1 {name=l72 lab=vdd}
-T {matches M7} 525 1205 0 0 0.2 0.2 {}
+T {matches M7, gate driven by the PMOS booster} 525 1205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1280 0 0 {name=M9 L=1 W=16 nf=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 1250 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 940 1280 0 0 {name=l74 lab=mirror}
 C {lab_pin.sym} 980 1310 0 1 {name=l75 lab=load_plus}
 C {lab_pin.sym} 980 1280 0 1 {name=l76 lab=vdd}
-T {lvt keeps the mirror node above M5, short to put the mirror pole well past the crossover} 1005 1205 0 0 0.2 0.2 {}
+T {lvt keeps the mirror node above M5} 1005 1205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1280 0 0 {name=M10 L=1 W=16 nf=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 1250 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1420 1280 0 0 {name=l78 lab=mirror}
@@ -141,3 +141,90 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CC model=cap_mim_m3_1 W=12 L=
 C {lab_pin.sym} 0 1570 0 1 {name=l81 lab=out}
 C {lab_pin.sym} 0 1630 0 1 {name=l82 lab=vss}
 T {about 300 fF, holds unity feedback on a light Y to 60 degrees} 45 1525 0 0 0.2 0.2 {}
+T {NMOS cascode booster} -20 1810 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=M11 L=0.5 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 1 {name=l83 lab=boost_n_tail}
+C {lab_pin.sym} -20 1920 0 0 {name=l84 lab=fold_plus}
+C {lab_pin.sym} 20 1950 0 1 {name=l85 lab=boost_n_mirror}
+C {lab_pin.sym} 20 1920 0 1 {name=l86 lab=boost_n_tail}
+T {standard Vt lets the output sit above the fold level} 45 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1920 0 0 {name=M12 L=0.5 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1890 0 1 {name=l87 lab=boost_n_tail}
+C {lab_pin.sym} 460 1920 0 0 {name=l88 lab=fold_minus}
+C {lab_pin.sym} 500 1950 0 1 {name=l89 lab=boost_n}
+C {lab_pin.sym} 500 1920 0 1 {name=l90 lab=boost_n_tail}
+T {matches M11, inverting side} 525 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1920 0 0 {name=M13 L=0.5 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1890 0 1 {name=l91 lab=boost_n_mirror}
+C {lab_pin.sym} 940 1920 0 0 {name=l92 lab=boost_n_mirror}
+C {lab_pin.sym} 980 1950 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 980 1920 0 1 {name=l94 lab=vss}
+T {short, keeps the mirror pole past the booster crossover} 1005 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1920 0 0 {name=M14 L=0.5 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1890 0 1 {name=l95 lab=boost_n}
+C {lab_pin.sym} 1420 1920 0 0 {name=l96 lab=boost_n_mirror}
+C {lab_pin.sym} 1460 1950 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1460 1920 0 1 {name=l98 lab=vss}
+T {matches M13} 1485 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1920 0 0 {name=M15 L=1 W=2.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 1890 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 1900 1920 0 0 {name=l100 lab=ib}
+C {lab_pin.sym} 1940 1950 0 1 {name=l101 lab=boost_n_tail}
+C {lab_pin.sym} 1940 1920 0 1 {name=l102 lab=vdd}
+T {3 uA, crossover near 170 MHz, between the main crossover and the fold pole} 1965 1845 0 0 0.2 0.2 {}
+T {PMOS cascode booster, level shift} -20 2130 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2240 0 0 {name=M16 L=0.5 W=24 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2210 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} -20 2240 0 0 {name=l104 lab=load_plus}
+C {lab_pin.sym} 20 2270 0 1 {name=l105 lab=shift_plus}
+C {lab_pin.sym} 20 2240 0 1 {name=l106 lab=vss}
+T {lvt follower drops the load level so an NMOS pair fits, wide for a low shift} 45 2165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 2240 0 0 {name=M17 L=0.5 W=24 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 2210 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 460 2240 0 0 {name=l108 lab=load_minus}
+C {lab_pin.sym} 500 2270 0 1 {name=l109 lab=shift_minus}
+C {lab_pin.sym} 500 2240 0 1 {name=l110 lab=vss}
+T {matches M16} 525 2165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2240 0 0 {name=M18 L=2 W=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2210 0 1 {name=l111 lab=shift_plus}
+C {lab_pin.sym} 940 2240 0 0 {name=l112 lab=bias_n}
+C {lab_pin.sym} 980 2270 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 980 2240 0 1 {name=l114 lab=vss}
+T {3 uA keeps the follower pole past the booster crossover} 1005 2165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2240 0 0 {name=M19 L=2 W=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 2210 0 1 {name=l115 lab=shift_minus}
+C {lab_pin.sym} 1420 2240 0 0 {name=l116 lab=bias_n}
+C {lab_pin.sym} 1460 2270 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 1460 2240 0 1 {name=l118 lab=vss}
+T {matches M18} 1485 2165 0 0 0.2 0.2 {}
+T {PMOS cascode booster} -20 2450 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2560 0 0 {name=M20 L=0.5 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2530 0 1 {name=l119 lab=boost_p_mirror}
+C {lab_pin.sym} -20 2560 0 0 {name=l120 lab=shift_plus}
+C {lab_pin.sym} 20 2590 0 1 {name=l121 lab=boost_p_tail}
+C {lab_pin.sym} 20 2560 0 1 {name=l122 lab=vss}
+T {sized with M16 so M24 stays saturated at ss_cold} 45 2485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2560 0 0 {name=M21 L=0.5 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 2530 0 1 {name=l123 lab=boost_p}
+C {lab_pin.sym} 460 2560 0 0 {name=l124 lab=shift_minus}
+C {lab_pin.sym} 500 2590 0 1 {name=l125 lab=boost_p_tail}
+C {lab_pin.sym} 500 2560 0 1 {name=l126 lab=vss}
+T {matches M20, inverting side} 525 2485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2560 0 0 {name=M22 L=0.5 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2530 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 940 2560 0 0 {name=l128 lab=boost_p_mirror}
+C {lab_pin.sym} 980 2590 0 1 {name=l129 lab=boost_p_mirror}
+C {lab_pin.sym} 980 2560 0 1 {name=l130 lab=vdd}
+T {short for a fast mirror pole} 1005 2485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2560 0 0 {name=M23 L=0.5 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 2530 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 1420 2560 0 0 {name=l132 lab=boost_p_mirror}
+C {lab_pin.sym} 1460 2590 0 1 {name=l133 lab=boost_p}
+C {lab_pin.sym} 1460 2560 0 1 {name=l134 lab=vdd}
+T {matches M22} 1485 2485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 2560 0 0 {name=M24 L=2 W=2.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 2530 0 1 {name=l135 lab=boost_p_tail}
+C {lab_pin.sym} 1900 2560 0 0 {name=l136 lab=bias_n}
+C {lab_pin.sym} 1940 2590 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1940 2560 0 1 {name=l138 lab=vss}
+T {5 uA, crossover near 120 MHz for 50 degrees in the booster loop} 1965 2485 0 0 0.2 0.2 {}

@@ -67,3 +67,26 @@ The folded cascode reaches 61 to 63 dB mid-range and 50 dB at the ends of the ou
 ss_hot, against 70 dB planned. The headroom at 1.71 V leaves the sinks and cascodes 25 to 32 mV
 from the edge of saturation. Longer sinks, a longer input pair and longer cascodes each gained about
 1 dB and cost phase margin or noise. Gain boosting has not been tried.
+
+## 11. Supply rejection in hold at 38 dB
+
+The .ac of the hold configuration gave 36.6 to 39.4 dB at 100 kHz over the corners. In hold the off X
+switches and the off reset switch have their antiphase dummies on, with gates at VDD, which puts about
+9 fF of VDD coupling onto X against 675 fF of feedback. With those dummy gates on a quiet source the
+same bench gave 55.7 dB at tt. The attempts, each run with `benches/psr_ac.sp` at tt:
+
+1. Dummies of 0.42 µm on 0.84 µm top switches and a 2 µm reset switch with a 1 µm dummy: 40.7 dB.
+2. No dummies on any X switch: 51.3 dB, but the charge of the input tops leaving X in S1 is then
+   sampled with VDD.
+3. No dummies on the tops of C, D and G, which leave X once a row, at the least gate area (0.42 µm),
+   with the reset switch of attempt 1 and dummies kept on A, B, E and F: 43.0 dB at tt and 41.6 dB at
+   ff_hot. The park clock at gain 4 fell to 54.1 degrees while E and F had plain switches, so they
+   keep theirs with dummies. This is the circuit now.
+
+## 12. Simulator tolerance at the LSB
+
+At ngspice's default relative tolerance of 1e-3, the held residue at gain 8 moved by up to 0.9 mV
+between runs of the same deck that differed only in the nodes saved, which is an LSB. With 1e-4 a
+10 mV supply step moved it by 0.05 mV, a change that 1e-3 could not resolve, at 2.3 times the run
+time. The column and supply
+decks use 1e-4; the PGA, settling and one-conversion decks, which judge larger errors, keep 1e-3.
