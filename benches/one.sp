@@ -55,6 +55,7 @@ while row < rows
   echo "$&row $&gain $&y_signal $&y_s1 $&x_min $&ref_p $&ref_m $&ref_n $&code $&flagged" >> rows.txt
   let row = row + 1
 end
+echo "code = $&code"
 
 let t_end = t_first + rows * t_row
 meas tran supply_current avg vsupply#branch from=$&t_first to=$&t_end
