@@ -91,8 +91,8 @@ stands in ``signoff/pending`` under the key given.
      - the longest run and CI were understated
      - costs margin on the CI aim
      - one conversion timed first, column benches split into parallel decks, ``minutes`` set
-     - one conversion at gain 8 took 103 s at tt (``doc/notes.md``, entry 5); CI prints each
-       bench's wall time
+     - one conversion at gain 8 (``make``, bench ``one``) took 109 s at tt and 100 s at ss_cold,
+       run by hand outside CI; CI prints each bench's wall time
    * - B4
      - array area ignored the MIM spacing rules
      - cosmetic

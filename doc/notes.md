@@ -63,10 +63,15 @@ PMOS cascodes and 300 fF of MIM on Y brought the worst case to 57 degrees at ff_
 
 ## 10. OTA gain below 70 dB
 
-The folded cascode reaches 61 to 63 dB mid-range and 50 dB at the ends of the output range at
-ss_hot, against 70 dB planned. The headroom at 1.71 V leaves the sinks and cascodes 25 to 32 mV
-from the edge of saturation. Longer sinks, a longer input pair and longer cascodes each gained about
-1 dB and cost phase margin or noise. Gain boosting has not been tried.
+The folded cascode reached 61 to 63 dB mid-range and 50 dB at the ends of the output range at
+ss_hot, against 70 dB planned, and the whole column at tt showed a 2 LSB gain error at full scale.
+The sinks and loads sit 40 to 50 mV above Vdsat at 1.71 V, so their output resistance is low, and
+longer sinks, a longer input pair and longer cascodes each gained about 1 dB at a cost in phase
+margin or noise. Both output cascodes are now gain boosted: an NMOS booster of 3 µA with a
+standard-threshold PMOS pair for M6, and a PMOS booster of 5 µA behind lvt NMOS level shifters for
+M8. The smaller M6 that the booster allows moved its loop past the main crossover. The gain is now
+77 to 85 dB over 0.42 to 1.30 V at the four corners, the worst margin 60.6 degrees (ff_hot), and the
+OTA draws about 121 µA.
 
 ## 11. Supply rejection in hold at 38 dB
 
