@@ -1,0 +1,37 @@
+# ============================================================================
+# test_results_table.py  Rows, worst corners and missing figures of the table
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import results_table  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "column.limits.toml"
+VALUES = ROOT / "tests" / "cases" / "results" / "values.csv"
+
+
+def row(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"| {name} "))
+
+
+def test_tt_figure_and_worst_corner():
+    line = row(results_table.table(LIMITS, VALUES), "pga_gain_8")
+    assert "| 7.99 |" in line
+    assert "8.1 at ff_hot" in line
+    assert "| yes |" in line
+
+
+def test_row_without_figure():
+    assert "not built" in row(results_table.table(LIMITS, VALUES), "dnl")
+
+
+def test_missing_values_file_fails(tmp_path):
+    try:
+        results_table.main(["results_table.py", str(tmp_path / "values.csv")])
+    except SystemExit as error:
+        assert "not found" in str(error)
+    else:
+        raise AssertionError("a missing values file must fail")
