@@ -10,41 +10,25 @@ offset is the error of its dark row, and err_lsb is the largest error left
 after it.
 """
 
-import csv
 import math
 import os
 import sys
 
 import numpy as np
 
+import rows_file
+import stimulus
+
 FIELDS = ("row", "gain", "y_signal", "y_s1", "x_min", "vrp", "vcm", "vrn", "code", "flag")
 GAINS = (1, 2, 4, 8)
 
 
 def read_rows(path):
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines or tuple(lines[0]) != FIELDS:
-        raise ValueError(f"{path}: header is not {' '.join(FIELDS)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(FIELDS):
-            raise ValueError(f"{path}:{number}: {len(words)} fields, not {len(FIELDS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unreadable number")
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: value not finite")
-        rows.append(dict(zip(FIELDS, values)))
-    if not rows:
-        raise ValueError(f"{path}: no rows")
-    return rows
+    return rows_file.read_rows(path, FIELDS)
 
 
 def read_kinds(path):
-    with open(path, newline="") as handle:
-        return [(record["kind"].strip(), int(record["gain"])) for record in csv.DictReader(handle)]
+    return [(kind, gain) for kind, gain, _, _ in stimulus.read_levels(path)]
 
 
 def ideal_code(y_signal, vrp, vcm, vrn):
@@ -102,8 +86,7 @@ def main(argv):
         results = figures(read_rows(os.path.join(folder, "rows.txt")), read_kinds(argv[1]))
     except (OSError, ValueError, KeyError) as error:
         raise SystemExit(f"column_post: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    rows_file.print_figures(results)
 
 
 if __name__ == "__main__":

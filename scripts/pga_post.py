@@ -9,31 +9,17 @@ change of the CDS input (line at the end of RST less line at the end of SIG)
 between its two rows.
 """
 
-import math
 import os
 import sys
+
+import rows_file
 
 FIELDS = ("row", "gain", "y_signal", "vin_reset", "vin_signal")
 GAINS = (1, 2, 4, 8)
 
 
 def read_rows(path):
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines or tuple(lines[0]) != FIELDS:
-        raise ValueError(f"{path}: header is not {' '.join(FIELDS)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(FIELDS):
-            raise ValueError(f"{path}:{number}: {len(words)} fields, not {len(FIELDS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unreadable number")
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: value not finite")
-        rows.append(dict(zip(FIELDS, values)))
-    return rows
+    return rows_file.read_rows(path, FIELDS)
 
 
 def gains(rows):

@@ -9,7 +9,6 @@ netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) in front, its own
 stimulus, and its own folder under $SIGNOFF_DIR.
 """
 
-import csv
 import math
 import os
 import re
@@ -20,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import column_post  # noqa: E402
+import rows_file  # noqa: E402
 import stimulus  # noqa: E402
 
 VDD_STEP = 0.01
@@ -171,6 +171,7 @@ def read_values(path):
 
 # ---------------------------------------------------------------- psr
 PSR_CUT_NS = 2400.0       # rows end after A2
+PSR_FIELDS = ("row", "gain", "y_s1", "y_a2")
 
 
 def psr(folder):
@@ -189,8 +190,8 @@ def psr(folder):
     run_all(works + [ac])
 
     results = {}
-    nominal = read_table(works[0] / "rows.txt")
-    raised = read_table(works[1] / "rows.txt")
+    nominal = rows_file.read_rows(works[0] / "rows.txt", PSR_FIELDS)
+    raised = rows_file.read_rows(works[1] / "rows.txt", PSR_FIELDS)
     if len(nominal) != len(rows) or len(raised) != len(rows):
         raise SystemExit("run_decks: psr decks did not convert every row")
     sampled = []
@@ -211,12 +212,6 @@ def psr(folder):
     results["psr_100k_db"] = min(results["psr_ac_100k_db"], results["sampled_worst_db"])
     results["psr_5m_db"] = min(results["psr_ac_5m_db"], results["sampled_worst_db"])
     return results
-
-
-def read_table(path):
-    with open(path) as handle:
-        records = list(csv.DictReader(handle, delimiter=" "))
-    return [{key: float(value) for key, value in record.items()} for record in records]
 
 
 def printed_figures(log):
@@ -246,8 +241,7 @@ def main(argv):
         results = PLANS[argv[1]](folder)
     except (OSError, ValueError, KeyError) as error:
         raise SystemExit(f"run_decks: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    rows_file.print_figures(results)
 
 
 if __name__ == "__main__":
