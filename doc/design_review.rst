@@ -8,7 +8,8 @@ alevin-column design review
 The plan was reviewed before design by reviewers who had only the specification and the plan, and
 the circuit was then reviewed again from the plan and the specification. Each finding below is given
 with its failing case, its severity, the fix and the test that covers it. A test marked *not built*
-stands in ``signoff/pending`` under the key given.
+stands in ``signoff/pending`` under the key given. The figures in the failing cases are the
+reviewers' estimates by hand, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -91,8 +92,8 @@ stands in ``signoff/pending`` under the key given.
      - the longest run and CI were understated
      - costs margin on the CI aim
      - one conversion timed first, column benches split into parallel decks, ``minutes`` set
-     - one conversion at gain 8 (``make``, bench ``one``) took 109 s at tt and 100 s at ss_cold,
-       run by hand outside CI; CI prints each bench's wall time
+     - one conversion at gain 8 (``make``, bench ``one``) took 109 s at tt and 100 s at ss_cold
+       on the schematic, run by hand outside CI; CI prints each bench's wall time
    * - B4
      - array area ignored the MIM spacing rules
      - cosmetic

@@ -1,6 +1,8 @@
 # Design notes
 
-Each entry is a failure met while building the column, with its cause and its fix.
+Each entry is a failure met while building the column, with its cause and its fix. Every figure
+here is from the schematic netlists, run by hand with `signoff sim` outside CI at the corner given,
+with the bench named in the entry, unless the entry names the CI run.
 
 ## 1. Control stalled at time zero under Icarus
 
@@ -32,20 +34,20 @@ redirect. The decks use `gt`.
 
 XSPICE devices make ngspice cut trtol to 1, which doubled the time of a conversion (177 s at tt).
 The column decks set `xtrtol=7` with Gear integration, which took 103 s and kept Y at the end of SIG
-within 0.1 mV of the trtol=1 run (one conversion at gain 8, tt, run by hand outside CI).
+within 0.1 mV of the trtol=1 run (bench `one`, one conversion at gain 8, tt).
 
 ## 6. Loading Y in S1 pulled X to 0.08 V
 
 To keep a load on Y in the park clock, groups C, D and F were first connected to Y at the start of
 S1. Their bottoms still held the pixel level, so Y stepped and X, coupled through E, fell to 0.08 V at
-gain 8 full scale. Idle groups now keep their bottoms on Y, with their tops on VCMI, from reset until
+gain 8 full scale (bench `one` at tt). Idle groups now keep their bottoms on Y, with their tops on VCMI, from reset until
 the cycles start, so they track Y and add no step. Input groups other than A and B are left open in
 S1.
 
 ## 7. Comparator kept its previous answer
 
 In the first comparator the SR latch hung straight on the StrongARM outputs. Its held state loaded
-one side more than the other, and after a +100 mV decision a −1 mV decision came out wrong. Two
+one side more than the other, and after a +100 mV decision a −1 mV decision came out wrong (`benches/blocks/cmp_decide.sp`, tt). Two
 inverters now buffer the StrongARM outputs, so both sides see the same load at every strobe.
 
 ## 8. Multi-finger devices in the kit models
@@ -53,29 +55,32 @@ inverters now buffer the StrongARM outputs, so both sides see the same load at e
 Some `nf > 1` geometries stop ngspice with a model error (nfet_01v8 W=4 L=1 nf=2) or come out far off
 (pfet_01v8 W=5 L=1 nf=5 by about 0.3 V) with the continuous models. The comparator uses `nf=1`
 throughout, and the geometries left in the OTA and reset switch were checked against their
-single-finger equivalents at tt (within 1 to 15 mV of Vgs).
+single-finger equivalents at tt (within 1 to 15 mV of Vgs, in scratch decks not kept).
 
 ## 9. OTA phase margin at light load
 
-The first OTA had 41 to 47 degrees with unity feedback and 0.3 pF, because the pole of its PMOS mirror
+The first OTA had 41 to 47 degrees with unity feedback and 0.3 pF over the four corners
+(`benches/blocks/ota_loop.sp`), because the pole of its PMOS mirror
 load sat at 30 to 35 MHz, at the crossover. Shorter loads with a quarter of the gate area, shorter
 PMOS cascodes and 300 fF of MIM on Y brought the worst case to 57 degrees at ff_hot.
 
 ## 10. OTA gain below 70 dB
 
 The folded cascode reached 61 to 63 dB mid-range and 50 dB at the ends of the output range at
-ss_hot, against 70 dB planned, and the whole column at tt showed a 2 LSB gain error at full scale.
+ss_hot (`benches/blocks/ota_swing.sp`), against 70 dB planned, and the whole column at tt showed a
+2 LSB gain error at full scale (bench `column`).
 The sinks and loads sit 40 to 50 mV above Vdsat at 1.71 V, so their output resistance is low, and
 longer sinks, a longer input pair and longer cascodes each gained about 1 dB at a cost in phase
 margin or noise. Both output cascodes are now gain boosted: an NMOS booster of 3 µA with a
 standard-threshold PMOS pair for M6, and a PMOS booster of 5 µA behind lvt NMOS level shifters for
-M8. The smaller M6 that the booster allows moved its loop past the main crossover. The gain is now
-77 to 85 dB over 0.42 to 1.30 V at the four corners, the worst margin 60.6 degrees (ff_hot), and the
-OTA draws about 121 µA.
+M8. The smaller M6 that the booster allows moved its loop past the main crossover. In the CI run of
+2026-12-22 (`signoff/blocks.toml`) the gain is 77 to 85 dB over 0.42 to 1.30 V at the four corners
+and the worst margin 60.6 degrees (ff_hot). The OTA draws about 121 µA (`ota_op`).
 
 ## 11. Supply rejection in hold at 38 dB
 
-The .ac of the hold configuration gave 36.6 to 39.4 dB at 100 kHz over the corners. In hold the off X
+The .ac of the hold configuration gave 36.6 to 39.4 dB at 100 kHz over the corners
+(`benches/psr_ac.sp`). In hold the off X
 switches and the off reset switch have their antiphase dummies on, with gates at VDD, which puts about
 9 fF of VDD coupling onto X against 675 fF of feedback. With those dummy gates on a quiet source the
 same bench gave 55.7 dB at tt. The attempts, each run with `benches/psr_ac.sp` at tt:
@@ -85,13 +90,28 @@ same bench gave 55.7 dB at tt. The attempts, each run with `benches/psr_ac.sp` a
    sampled with VDD.
 3. No dummies on the tops of C, D and G, which leave X once a row, at the least gate area (0.42 µm),
    with the reset switch of attempt 1 and dummies kept on A, B, E and F: 43.0 dB at tt and 41.6 dB at
-   ff_hot. The park clock at gain 4 fell to 54.1 degrees while E and F had plain switches, so they
-   keep theirs with dummies. This is the circuit now.
+   ff_hot. The park clock at gain 4 fell to 54.1 degrees (bench `stab`) while E and F had plain
+   switches, so they keep theirs with dummies. This is the circuit now. With the gain-boosted OTA the
+   CI run of 2026-12-22 gave psr_100k of 42.4 dB at tt and 40.9 dB at ff_hot.
 
 ## 12. Simulator tolerance at the LSB
 
 At ngspice's default relative tolerance of 1e-3, the held residue at gain 8 moved by up to 0.9 mV
-between runs of the same deck that differed only in the nodes saved, which is an LSB. With 1e-4 a
-10 mV supply step moved it by 0.05 mV, a change that 1e-3 could not resolve, at 2.3 times the run
-time. The column and supply
-decks use 1e-4; the PGA, settling and one-conversion decks, which judge larger errors, keep 1e-3.
+between runs of the same deck that differed only in the nodes saved, which is an LSB (the decks of
+bench `psr` at tt, rerun by hand). With 1e-4 a 10 mV supply step moved it by 0.05 mV, a change that
+1e-3 could not resolve, at 2.3 times the run time. The column and supply decks use 1e-4. The PGA,
+settling and one-conversion decks, which judge larger errors, keep 1e-3.
+
+## 13. Codes lost when rows ran back to back
+
+The first `column` run at tt gave code 0 in every row but the last. In `column_digital` a START
+taken at the last clock of a row had priority over the output register, so the code was never
+stored when the next row began at the same edge. The last clock now takes precedence.
+
+## 14. A control library that did not load let the run go on
+
+The first `settle` decks gave Y near 2 mV. Their `.model` line for d_cosim still held `$ROOT`, which
+ngspice expands only in `.include` paths, so the library did not load, d_cosim printed an error and
+the transient ran with no control. `scripts/run_decks.py` now inlines the project's includes with
+`$ROOT` resolved, as signoff does for its own decks, and fails any deck whose log shows an error, a
+library that failed to load or an aborted run.
