@@ -20,17 +20,16 @@ module column_ctrl
 
   logic   load;
   phase_t next_phase;
-  logic   next_load;
   logic   next_sign;
   logic   sign_cycle;
   logic   last_clock;
 
   column_seq sequencer (
-    .clock, .reset_n, .start, .load, .next_phase, .next_load, .next_sign, .strobe_enable, .sign_cycle, .last_clock
+    .clock, .reset_n, .start, .load, .next_phase, .next_sign, .strobe_enable, .sign_cycle, .last_clock
   );
 
   column_digital digital (
-    .clock, .reset_n, .load, .gain, .next_phase, .next_load, .next_sign, .strobe_enable, .sign_cycle, .last_clock,
+    .clock, .reset_n, .load, .gain, .next_phase, .next_sign, .strobe_enable, .sign_cycle, .last_clock,
     .high, .low, .enable, .code, .valid, .flag
   );
 

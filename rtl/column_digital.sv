@@ -10,7 +10,6 @@ module column_digital
   input  logic                load,
   input  logic [1:0]          gain,
   input  phase_t              next_phase,
-  input  logic                next_load,
   input  logic                next_sign,
   input  logic                strobe_enable,
   input  logic                sign_cycle,
@@ -68,12 +67,10 @@ module column_digital
   // cycles begin. They load the loop in idle and in S1, where it would otherwise
   // carry little more than the comparator gates, and because they track Y they
   // add no step when S1 begins.
-  // Built in always_comb, not in a function called from the register: libvvp
-  // under d_cosim stalls at time zero on the latter.
   logic [1:0]          next_gain;
   logic [SWITCHES-1:0] on;
 
-  assign next_gain = next_load ? gain : gain_held;
+  assign next_gain = load ? gain : gain_held;
 
   always_comb begin
     on = '0;
@@ -81,11 +78,8 @@ module column_digital
     on[SW_THR_V] = next_sign;
 
     case (next_phase)
-      IDLE, FINISH: begin
-        on[SW_RST] = 1'b1;
-        for (int g = 0; g < 7; g++) on[SW_TV + g] = 1'b1;
-        for (int g = int'(GROUP_C); g <= int'(GROUP_F); g++) on[y_switch(group_t'(g))] = 1'b1;
-      end
+      IDLE, FINISH:
+        on = IDLE_PATTERN;
 
       RESET, SIGNAL, PARK, TRANSFER:
         begin

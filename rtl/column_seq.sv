@@ -10,7 +10,6 @@ module column_seq
   input  logic       start,
   output logic       load,
   output phase_t     next_phase,
-  output logic       next_load,
   output logic       next_sign,
   output logic       strobe_enable,
   output logic       sign_cycle,
@@ -53,7 +52,6 @@ module column_seq
 
   // The switch enables are launched at the falling edge, half a clock ahead of
   // the break and make strobes, so they are decoded from the count to come.
-  assign next_load  = load;
   always_comb begin
     if (load) next_phase = RESET;
     else      next_phase = decode(busy && !last_clock, count + 6'd1);

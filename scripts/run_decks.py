@@ -36,10 +36,11 @@ def inline(text):
     return INCLUDE.sub(expand, text).replace("$ROOT", str(ROOT))
 
 
-def deck_text(body, header, netlist, stimulus_path, clock=None):
+def deck_text(body, header, netlist, stimulus_path=None, clock=None):
     lines = body.splitlines()
     title, rest = lines[0], "\n".join(lines[1:])
-    rest = re.sub(r'\.include "\$ROOT/build/stim/[^"]+"', f'.include "{stimulus_path}"', rest)
+    if stimulus_path:
+        rest = re.sub(r'\.include "\$ROOT/build/stim/[^"]+"', f'.include "{stimulus_path}"', rest)
     rest = inline(rest)
     if clock:
         if "\n.control\n" not in rest:
@@ -185,8 +186,7 @@ def psr(folder):
     ac = folder / "ac"
     ac.mkdir(exist_ok=True)
     ac_body = (ROOT / "benches" / "psr_ac.sp").read_text()
-    (ac / "deck.sp").write_text(deck_text(ac_body, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                          ac / "unused.sp"))
+    (ac / "deck.sp").write_text(deck_text(ac_body, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
     run_all(works + [ac])
 
     results = {}
