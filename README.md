@@ -80,7 +80,7 @@ gain, each gain's offset taken at dark).
 
 The step of Y from the end of SIG to the end of S1 varied by 0.068 mV across the gain-8 levels at tt
 and by at most 0.169 mV (ff_hot) at the other corners. The lowest X in S1 was 0.25 V. The stretch row
-psr_5m is missed by up to 2.2 dB. The CI run took 51 minutes on 8 cores and 324 CPU-minutes of user
+psr_5m is missed by up to 2.2 dB. The CI run took 57 minutes on 8 cores and 349 CPU-minutes of user
 time, more than the 200 that a 2-core machine could finish within the 120-minute limit, so the
 budget stands in `signoff/pending`.
 
