@@ -2,11 +2,6 @@
 # ============================================================================
 # bench_times.py  Wall time of each bench run of a signoff run
 # ============================================================================
-"""Prints the wall time of every bench and corner under build/signoff/NAME/spec.
-
-A run's time is taken from its first command file, written when it starts,
-to the last file that it wrote.
-"""
 
 import sys
 from pathlib import Path

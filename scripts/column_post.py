@@ -2,15 +2,7 @@
 # ============================================================================
 # column_post.py  Code error, offsets and steps of a column bench
 # ============================================================================
-"""Reads rows.txt that a column deck wrote in $SIGNOFF_DIR and prints figures.
 
-The ideal code is the unclipped conversion of Y at the end of SIG,
-floor(512 (Y - VCM) / Vref + 512) with Vref = (VRP - VRN) / 2. Each gain's
-offset is the error of its dark row, and err_lsb is the largest error left
-after it.
-"""
-
-import math
 import os
 import sys
 
@@ -31,9 +23,11 @@ def read_kinds(path):
     return [(kind, gain) for kind, gain, _, _ in stimulus.read_levels(path)]
 
 
+# Real-valued and unclipped, so a saturated level and a fraction of an LSB
+# both count as error. Code k spans k - 0.5 to k + 0.5 of this value.
 def ideal_code(y_signal, vrp, vcm, vrn):
     reference = (vrp - vrn) / 2
-    return math.floor(512 * (y_signal - vcm) / reference + 512)
+    return 512 * (y_signal - vcm) / reference + 511.5
 
 
 def figures(rows, kinds):

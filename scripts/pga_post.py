@@ -2,12 +2,6 @@
 # ============================================================================
 # pga_post.py  PGA gain from pairs of CDS rows
 # ============================================================================
-"""Reads rows.txt that benches/pga.sp wrote in $SIGNOFF_DIR.
-
-The gain at each setting is the change of Y at the end of SIG over the
-change of the CDS input (line at the end of RST less line at the end of SIG)
-between its two rows.
-"""
 
 import os
 import sys

@@ -2,12 +2,6 @@
 # ============================================================================
 # results_table.py  README table of results from a signoff run
 # ============================================================================
-"""Prints the Markdown table of the specification's rows from a signoff run.
-
-It reads the limits from signoff/column.limits.toml and the figures from
-build/signoff/column/spec/values.csv, and gives each row's tt figure, its
-worst corner and whether tt meets the limit.
-"""
 
 import csv
 import sys

@@ -1,8 +1,6 @@
 # ============================================================================
 # rows_file.py  Row tables that the column decks write
 # ============================================================================
-"""Reading the whitespace tables of rows.txt and printing figures."""
-
 import math
 
 

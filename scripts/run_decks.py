@@ -2,12 +2,6 @@
 # ============================================================================
 # run_decks.py  Parallel column decks of the command benches
 # ============================================================================
-"""Runs the decks of one command bench side by side and prints its figures.
-
-Each deck is a column deck from benches/ with the corner's header and cell
-netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) in front, its own
-stimulus, and its own folder under $SIGNOFF_DIR.
-"""
 
 import math
 import os

@@ -2,11 +2,6 @@
 # ============================================================================
 # stimulus.py  Pixel, gain and start sources from a level table
 # ============================================================================
-"""Writes the row stimulus of a column bench as a SPICE include.
-
-The table has one row per conversion: kind (dark, full, mid or level), gain
-(1, 2, 4 or 8), and the reset and signal levels of the column line in volts.
-"""
 
 import csv
 import sys

@@ -17,10 +17,16 @@ CASES = ROOT / "tests" / "cases" / "column"
 
 
 # ---------------------------------------------------------------- ideal code
+def level(code):
+    """Y whose ideal conversion is code, with the bench references."""
+    return 0.86 + (code - 511.5) * 0.42 / 512
+
+
 def test_ideal_code_ends_of_range():
-    assert column_post.ideal_code(0.46, 1.28, 0.86, 0.44) == 24
-    assert column_post.ideal_code(1.26, 1.28, 0.86, 0.44) == 999
-    assert column_post.ideal_code(0.86, 1.28, 0.86, 0.44) == 512
+    assert column_post.ideal_code(0.46, 1.28, 0.86, 0.44) == pytest.approx(23.881, abs=1e-3)
+    assert column_post.ideal_code(1.26, 1.28, 0.86, 0.44) == pytest.approx(999.119, abs=1e-3)
+    assert column_post.ideal_code(0.86, 1.28, 0.86, 0.44) == pytest.approx(511.5)
+    assert column_post.ideal_code(level(600.3), 1.28, 0.86, 0.44) == pytest.approx(600.3)
 
 
 def test_ideal_code_is_not_clipped():
@@ -34,10 +40,10 @@ def test_known_case():
     kinds = column_post.read_kinds(CASES / "levels.csv")
     results = column_post.figures(rows, kinds)
 
-    # gain 1 errors +2 and +2, gain 8 errors -9 (dark at 0.465 V is code 30) and -4
-    assert results["offset_lsb_g1"] == 2
-    assert results["offset_lsb_g8"] == -9
-    assert results["err_lsb"] == 5
+    # gain 1 errors +2.119 and +1.881, gain 8 errors -8.976 and -4.119
+    assert results["offset_lsb_g1"] == pytest.approx(2.119, abs=1e-3)
+    assert results["offset_lsb_g8"] == pytest.approx(-8.976, abs=1e-3)
+    assert results["err_lsb"] == pytest.approx(4.857, abs=1e-3)
     assert results["code_dark_g8"] == 21
     assert results["code_full_g1"] == 1001
     assert results["s1_step_mv_g8"] == pytest.approx(4.9)
@@ -45,13 +51,28 @@ def test_known_case():
     assert results["x_min_v"] == pytest.approx(0.08)
 
 
-@pytest.mark.parametrize("codes, worst", [((26, 1006, 21, 992), 5), ((26, 1003, 21, 995), 5)])
+# An integer ideal and offset read both of these as 2 LSB.
+@pytest.mark.parametrize("dark, full, error", [(100.0, 800.4, 1.6), (100.0, 800.6, 1.4),
+                                              (100.4, 800.0, 2.4), (100.6, 800.0, 2.6)])
+def test_fraction_of_an_lsb_is_kept(dark, full, error):
+    rows = column_post.read_rows(CASES / "rows.txt")
+    rows[0]["y_signal"], rows[0]["code"] = level(dark), 100
+    rows[1]["y_signal"], rows[1]["code"] = level(full), 802
+    for row, code in zip(rows[2:], (30, 990)):
+        row["y_signal"], row["code"] = level(code), code
+    results = column_post.figures(rows, column_post.read_kinds(CASES / "levels.csv"))
+    assert results["offset_lsb_g1"] == pytest.approx(100 - dark)
+    assert results["offset_lsb_g8"] == pytest.approx(0, abs=1e-9)
+    assert results["err_lsb"] == pytest.approx(error)
+
+
+@pytest.mark.parametrize("codes, worst", [((26, 1006, 21, 992), 4.762), ((26, 1003, 21, 995), 4.857)])
 def test_worst_error_in_either_order(codes, worst):
     rows = column_post.read_rows(CASES / "rows.txt")
     for row, code in zip(rows, codes):
         row["code"] = code
     kinds = column_post.read_kinds(CASES / "levels.csv")
-    assert column_post.figures(rows, kinds)["err_lsb"] == worst
+    assert column_post.figures(rows, kinds)["err_lsb"] == pytest.approx(worst, abs=1e-3)
 
 
 def test_gain_error_of_two_is_seen():

@@ -1,5 +1,5 @@
 * ============================================================================
-* column_control.sp  Conversion control in Icarus through d_cosim
+* column_control.sp  Conversion control under Verilator through d_cosim
 * ============================================================================
 
 * ---------------------------------------------------------------- logic inputs
