@@ -142,9 +142,17 @@ foreach cfg $configs
   setplot $work
 
   * OTA input noise in SIG. Its excess over the white floor is the flicker,
-  * counted once with the CDS weight and taken out of every sample term.
+  * counted once with the CDS weight and taken out of every sample term. The
+  * .ac from Vn_inp to Y gives the noise gain, which counts the input gates
+  * and the parasitics on X.
   if k = 0
     alter vn_inp ac = 1
+    ac lin 1 10k 10k
+    set aplot = $curplot
+    setplot $work
+    let noise_gain_sig = mag({$aplot}.v(y))
+    destroy $aplot
+
     delete all
     noise v(y) vn_inp dec 20 1k 10G
     save y x i(vprobe)
@@ -248,14 +256,17 @@ foreach cfg $configs
 end
 
 * ---------------------------------------------------------------- figures
-* The LSB at the input is Vref/512 over the gain.
+* The LSB at the input is Vref/512 over the gain. The CDS difference of the
+* OTA input is held on Y through (32C + Cx)/4C, the noise gain less one. The
+* one left over is the OTA's own level, which the low-frequency term already
+* counts with the conversion's weight of 2.5.
 setplot $work
 let noise_signal_uv   = term[0] * 1e6
 let noise_reset_uv    = term[1] * 1e6
 let noise_transfer_uv = term[2] * 1e6
 let noise_cycles_uv   = sqrt(term[3] ^ 2 + term[4] ^ 2) * 1e6
 let noise_quant_uv    = 0.84 / 1024 / sqrt(12) / gain * 1e6
-let noise_flicker_uv  = flicker * 1e6
+let noise_flicker_uv  = flicker * (noise_gain_sig - 1) / gain * 1e6
 let noise_lowfreq_uv  = lowfreq * 1e6
 let vin_uv = sqrt(noise_reset_uv ^ 2 + noise_signal_uv ^ 2 + noise_transfer_uv ^ 2 + noise_cycles_uv ^ 2 + noise_quant_uv ^ 2 + noise_flicker_uv ^ 2 + noise_lowfreq_uv ^ 2)
 echo "noise_reset_uv = $&noise_reset_uv"
@@ -264,6 +275,7 @@ echo "noise_transfer_uv = $&noise_transfer_uv"
 echo "noise_cycles_uv = $&noise_cycles_uv"
 echo "noise_quant_uv = $&noise_quant_uv"
 echo "noise_flicker_uv = $&noise_flicker_uv"
+echo "noise_gain_sig = $&noise_gain_sig"
 echo "noise_lowfreq_uv = $&noise_lowfreq_uv"
 echo "vin_uv = $&vin_uv"
 

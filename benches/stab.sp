@@ -59,7 +59,9 @@ let count = length(on_rst)
 let margin = unitvec(count) * 360
 let crossing = unitvec(count) * 0
 let margin_low = unitvec(count) * 360
+let crossing_low = unitvec(count) * 0
 let margin_high = unitvec(count) * 360
+let crossing_high = unitvec(count) * 0
 
 * ---------------------------------------------------------------- sweeps
 * Y sits at 0.86 V in the first pass and at 0.46 and 1.26 V in the others,
@@ -132,6 +134,7 @@ foreach target 0.86 0.46 1.26
       end
       if fc = 0
         echo "warning: no unity crossing found for $cfg"
+        let pm = -360
       end
 
       let fc_mhz = fc / 1e6
@@ -140,15 +143,14 @@ foreach target 0.86 0.46 1.26
       if $target = 0.86
         let margin[k] = pm
         let crossing[k] = fc
-        if k < 17
-          echo "pm_$cfg = $&pm"
-        end
       end
       if $target = 0.46
         let margin_low[k] = pm
+        let crossing_low[k] = fc
       end
       if $target = 1.26
         let margin_high[k] = pm
+        let crossing_high[k] = fc
       end
     end
     let k = k + 1
@@ -156,12 +158,38 @@ foreach target 0.86 0.46 1.26
 end
 
 * ---------------------------------------------------------------- figures
+* Each configuration counts at its worst Y level. The reset configurations ran
+* at 0.86 V alone, because the reset switch holds Y at VCMI there.
 setplot $work
+let worst_margin = margin
+let worst_crossing = crossing
+let k = 0
+while k < count
+  if margin_low[k] < worst_margin[k]
+    let worst_margin[k] = margin_low[k]
+    let worst_crossing[k] = crossing_low[k]
+  end
+  if margin_high[k] < worst_margin[k]
+    let worst_margin[k] = margin_high[k]
+    let worst_crossing[k] = crossing_high[k]
+  end
+  let k = k + 1
+end
+
+let k = 0
+foreach cfg $configs
+  if k < 17
+    let pm = worst_margin[k]
+    echo "pm_$cfg = $&pm"
+  end
+  let k = k + 1
+end
+
 let pm_reset    = vecmin(margin[0,4])
-let pm_pga      = vecmin(margin[5,8])
-let pm_transfer = vecmin(margin[9,16])
-let pm_sample   = margin[17]
-let pm_amplify  = margin[18]
+let pm_pga      = vecmin(worst_margin[5,8])
+let pm_transfer = vecmin(worst_margin[9,16])
+let pm_sample   = worst_margin[17]
+let pm_amplify  = worst_margin[18]
 echo "pm_reset = $&pm_reset"
 echo "pm_pga = $&pm_pga"
 echo "pm_transfer = $&pm_transfer"
@@ -171,13 +199,13 @@ echo "pm_amplify = $&pm_amplify"
 let worst = 0
 let k = 0
 while k < count
-  if margin[k] < margin[worst]
+  if worst_margin[k] < worst_margin[worst]
     let worst = k
   end
   let k = k + 1
 end
-let pm_worst = margin[worst]
-let fc_worst_mhz = crossing[worst] / 1e6
+let pm_worst = worst_margin[worst]
+let fc_worst_mhz = worst_crossing[worst] / 1e6
 echo "pm_worst = $&pm_worst"
 echo "fc_worst_mhz = $&fc_worst_mhz"
 

@@ -34,8 +34,8 @@ reviewers' estimates by hand, not simulations.
        preamp without headroom
      - blocks every row at ss_cold
      - lvt transmission gates, pfet_01v8_lvt input pair in its own well, lvt preamp
-     - ``blocks`` rows ``tg_resistance``, ``ota_headroom`` and ``bias_headroom`` at ss_cold; the
-       comparator's margins are printed by ``benches/blocks/cmp_gain.sp``
+     - ``blocks`` rows ``tg_resistance``, ``ota_headroom``, ``booster_headroom``, ``bias_headroom``
+       and ``cmp_headroom`` at ss_cold
    * - O3
      - settling ignored the gate load on Y and the step of the sampling phase
      - blocks residue accuracy at ss_hot
@@ -144,3 +144,48 @@ The cases below came from a second reading of the plan and the specification.
      - may lose the ends of the range on some columns
      - rule: 2.5 Vos plus the pedestal and dark noise must fit in the 20 mV margins
      - *not built* (``ota_offset``): a fixed-seed mismatch run of the OTA
+
+3. Review of the first whole column
+====================================
+
+The cases below came from a review of the landed column on the schematic at the four corners. Their
+ids are those of that review. Each test is a run of ``signoff run`` on the configuration named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test
+   * - R4
+     - the two cascode boosters of the OTA are feedback loops with no stability figure; probed, the
+       NMOS booster had 42.3 degrees (ss_cold) and the PMOS booster 49.5 degrees (tt) on the
+       schematic
+     - blocks "each feedback amplifier's stability shown"
+     - about 2.6 fF of MIM on each booster output (``CBN`` to vss, ``CBP`` to vdd), which lowers
+       the booster crossovers by 5 to 13 % (doc/notes.md, entry 15)
+     - ``blocks`` rows ``booster_n_margin`` (45 degrees) and ``booster_p_margin`` (50 degrees) from
+       ``ota_boost_loop``, a Tian probe between each booster output and its cascode gate, in the
+       amplify, sample and gain-8 settings with Y at 0.46, 0.86 and 1.26 V, at every corner;
+       ``stab`` takes each configuration of ``pm_pga`` to ``pm_amplify`` at its worst Y level
+   * - R6
+     - the OTA's flicker was referred to the input with a noise gain of 8, while SIG at gain 8 has
+       1 + (32C + Cx)/4C
+     - costs margin
+     - noise gain measured by .ac from ``Vn_inp`` to Y in SIG (9.21 to 9.27 over the corners on the
+       schematic, ``signoff sim`` of ``noise``); the CDS difference of the OTA input is referred
+       through the noise gain less one, over the gain
+     - ``column``, row ``noise_gain8``: ``noise`` prints ``noise_gain_sig`` at every corner
+   * - R7
+     - block decks named by this review ran in no configuration
+     - leaves claims untested
+     - ``cmp_gain``, ``cmp_offset`` and ``ota_boost`` run with rows of their own; ``cmp_offset``
+       bisects single decisions, with mismatch; ``ota_gain`` (``ota_swing`` over a narrower range)
+       and ``cmp_idle`` (comparator current, which the column's power row includes and the plan
+       gives no limit of its own) were deleted
+     - ``blocks`` rows ``cmp_preamp_gain`` (5 or more), ``cmp_headroom``, ``cmp_offset_systematic``
+       and ``booster_headroom`` at every corner, and ``cmp_offset`` (mean ± 3 sigma of 20 mismatch
+       samples within ±30 mV) at tt

@@ -171,7 +171,11 @@ C {lab_pin.sym} 1940 1890 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 1900 1920 0 0 {name=l100 lab=ib}
 C {lab_pin.sym} 1940 1950 0 1 {name=l101 lab=boost_n_tail}
 C {lab_pin.sym} 1940 1920 0 1 {name=l102 lab=vdd}
-T {3 uA, crossover near 170 MHz, between the main crossover and the fold pole} 1965 1845 0 0 0.2 0.2 {}
+T {3 uA, crossover near 150 MHz, between the main crossover and the fold pole} 1965 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1920 0 0 {name=CBN model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2880 1890 0 1 {name=l139 lab=boost_n}
+C {lab_pin.sym} 2880 1950 0 1 {name=l140 lab=vss}
+T {about 2.6 fF, slows the booster to 45 degrees or more} 2925 1845 0 0 0.2 0.2 {}
 T {PMOS cascode booster, level shift} -20 2130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2240 0 0 {name=M16 L=0.5 W=24 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2210 0 1 {name=l103 lab=vdd}
@@ -227,4 +231,8 @@ C {lab_pin.sym} 1940 2530 0 1 {name=l135 lab=boost_p_tail}
 C {lab_pin.sym} 1900 2560 0 0 {name=l136 lab=bias_n}
 C {lab_pin.sym} 1940 2590 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 1940 2560 0 1 {name=l138 lab=vss}
-T {5 uA, crossover near 120 MHz for 50 degrees in the booster loop} 1965 2485 0 0 0.2 0.2 {}
+T {5 uA, crossover near 110 MHz for 50 degrees in the booster loop} 1965 2485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 2560 0 0 {name=CBP model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2880 2530 0 1 {name=l141 lab=boost_p}
+C {lab_pin.sym} 2880 2590 0 1 {name=l142 lab=vdd}
+T {about 2.6 fF to vdd, slows the booster to 50 degrees or more} 2925 2485 0 0 0.2 0.2 {}

@@ -17,13 +17,14 @@ Xdut  y thr stb out ib vdd 0  cmp
 Cout  out    0      10f
 
 * ---------------------------------------------------------------- measures
-* Supply current is left to cmp_idle. With the strobe low the operating point
-* may put the SR latch at its metastable point.
+* With the strobe low the operating point may put the SR latch at its
+* metastable point.
 .control
 set num_threads=1
 save v(xdut.pa_p) v(xdut.pa_n) v(xdut.tail) v(ib) v(y)
 
 * gain around each threshold
+set gain_min = 1000
 foreach tag 755 860 965
   let vt = $tag / 1000
   alter vthr dc = vt
@@ -35,15 +36,21 @@ foreach tag 755 860 965
   let pacm = (v(xdut.pa_p)[4] + v(xdut.pa_n)[4]) / 2
   let vtail = v(xdut.tail)[4]
   echo "gain_$tag = $&gain"
+  let lower = gain lt $gain_min
+  if lower
+    set gain_min = "$&gain"
+  end
   echo "pa_cm_$tag = $&pacm"
   echo "tail_$tag = $&vtail"
 end
 let vib = v(ib)[4]
 echo "ib_v = $&vib"
+echo "gain_min = $gain_min"
 
 * saturation margin Vds - Vdsat with Y at each end of its swing
 * The input device that Y turns off is not reported at that end, and the loads
 * are diodes or near them.
+set margin_min = 10
 foreach tag 755 965
 foreach level 420 1300
   set case = t{$tag}_y{$level}
@@ -60,7 +67,19 @@ foreach level 420 1300
   echo "vdsm_mb4_$case = $&mb4"
   echo "vdsm_pair_$case = $&on_side"
   echo "vdsm_mb3_$case = $&mb3"
+  let lowest = mb3
+  if mb4 < lowest
+    let lowest = mb4
+  end
+  if on_side < lowest
+    let lowest = on_side
+  end
+  let lower = lowest lt $margin_min
+  if lower
+    set margin_min = "$&lowest"
+  end
 end
 end
+echo "vdsm_min = $margin_min"
 .endc
 .end

@@ -1,6 +1,6 @@
-cmp offset by slow ramps
+cmp offset by bisection on single decisions
 * ============================================================================
-* cmp_offset.sp  Systematic offset and hysteresis of the comparator
+* cmp_offset.sp  Input offset of the comparator at each threshold
 * ============================================================================
 
 * ---------------------------------------------------------------- supply and bias
@@ -8,18 +8,14 @@ Vdd   vdd    0      {vdd}
 Ib    ib     0      10u
 
 * ---------------------------------------------------------------- strobe
-* A 40 ns period keeps the run short. Each decision still takes under 1 ns.
-Vstb  stb_s  0      pulse(0 {vdd} 20n 1n 1n 19n 40n)
+* Each trial is one decision from the operating point, strobe high 1 to 11 ns.
+Vstb  stb_s  0      pulse(0 {vdd} 1n 0.2n 0.2n 10n 100n)
 Rstb  stb_s  stb    100
 
 * ---------------------------------------------------------------- inputs
-* Each 3.6 us segment holds inn at one threshold and ramps inp from -2 to +2 mV
-* and back at 0.1 mV per strobe.
-Vp    inp_s  0      pwl(
-+ 0u 0.7530 0.2u 0.7530 1.8u 0.7570 2u 0.7570 3.6u 0.7530 3.601u 0.8580 3.8u 0.8580 5.4u 0.8620
-+ 5.6u 0.8620 7.2u 0.8580 7.201u 0.9630 7.4u 0.9630 9u 0.9670 9.2u 0.9670 10.8u 0.9630 )
+Vp    inp_s  0      0.86
 Rp    inp_s  inp    200
-Vn    inn_s  0      pwl(0u 0.755 3.6u 0.755 3.601u 0.860 7.2u 0.860 7.201u 0.965)
+Vn    inn_s  0      0.86
 Rn    inn_s  inn    200
 
 * ---------------------------------------------------------------- device
@@ -27,41 +23,65 @@ Xdut  inp inn stb out ib vdd 0  cmp
 Cout  out    0      10f
 
 * ---------------------------------------------------------------- measures
+* Nine decisions halve a search of +-16 mV around the threshold down to
+* 0.0625 mV. A trip point at the edge of the search is out of reach and is
+* printed as 1000 mV. Decisions that follow an opposite one are left to
+* cmp_decide.
 .control
 set num_threads=1
-save vdd out
+set worst = 0
+set missed = 0
 
-* Keep the step at 20 ps or less. At 200 ps ngspice lets the latch regenerate the wrong way.
-tran 10p 10.8u 0 20p
-let half = v(vdd)[0] / 2
-let out_high = v(out) gt half
-let slope = 4m / 1.6u
-let missed = 0
-let hysteresis = 0
-
-* trip points, first out edge in each ramp
-* Strobes fall on the 0.1 mV grid offset by 0.05 mV, so an offset reads to about 0.05 mV.
 foreach tag 755 860 965
-  let t0 = 3.6u * (($tag - 755) gt 0) + 3.6u * (($tag - 860) gt 0)
+  let vt = $tag / 1000
+  set vt = "$&vt"
+  alter vn dc = $vt
 
-  let window = (time gt (t0 + 0.2u)) * (time lt (t0 + 1.84u))
-  let hit = out_high * window
-  let t_up = vecmin(time * hit + (1 - hit))
-  let v_up = -2m + (t_up - t0 - 0.2u) * slope
+  let low = $vt - 0.016
+  let high = $vt + 0.016
+  set low = "$&low"
+  set high = "$&high"
+  set below = $low
+  set above = $high
 
-  let window = (time gt (t0 + 2u)) * (time lt (t0 + 3.6u))
-  let hit = (1 - out_high) * window
-  let t_down = vecmin(time * hit + (1 - hit))
-  let v_down = 2m - (t_down - t0 - 2u) * slope
+  * bisection on single decisions
+  * Values cross plots as strings, because each tran makes a plot of its own.
+  delete all
+  save out vdd
+  let step = 0
+  while step < 9
+    let middle = ($below + $above) / 2
+    set middle = "$&middle"
+    alter vp dc = $middle
+    tran 10p 12n 0 20p
+    let high_out = v(out)[length(v(out)) - 1] gt (v(vdd)[0] / 2)
+    if high_out
+      set above = $middle
+    else
+      set below = $middle
+    end
+    destroy
+    let step = step + 1
+  end
 
-  let missed = missed + (t_up gt 0.5) + (t_down gt 0.5)
-  let offset = (v_up + v_down) / 2 * 1000
-  let width = (v_up - v_down) * 1000
-  let hysteresis = hysteresis + (width - hysteresis) * (width gt hysteresis)
+  let offset = (($below + $above) / 2 - $vt) * 1000
+  let edge = ($below = $low) | ($above = $high)
+  if edge
+    echo "warning: trip point at $vt V outside the search"
+    let offset = 1000
+    let missed = $missed + 1
+    set missed = "$&missed"
+  end
   echo "offset_mv_$tag = $&offset"
+  let larger = abs(offset) gt abs($worst)
+  if larger
+    set worst = "$&offset"
+  end
 end
 
-echo "hysteresis_mv = $&hysteresis"
-echo "missed = $&missed"
+* The largest offset keeps its sign, for the spread over samples.
+let offset_mv = $worst
+echo "offset_mv = $&offset_mv"
+echo "missed = $missed"
 .endc
 .end

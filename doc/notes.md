@@ -115,3 +115,33 @@ ngspice expands only in `.include` paths, so the library did not load, d_cosim p
 the transient ran with no control. `scripts/run_decks.py` now inlines the project's includes with
 `$ROOT` resolved, as signoff does for its own decks, and fails any deck whose log shows an error, a
 library that failed to load or an aborted run.
+
+## 15. Booster loops short of their margins
+
+The first loop gains of the two cascode boosters (`benches/blocks/ota_boost_loop.sp`, a Tian probe
+between each booster output and its cascode gate in the amplify, sample and gain-8 settings with Y at
+0.46, 0.86 and 1.26 V) gave the NMOS booster 42.3 degrees at ss_cold (44.6 at tt) against 45, and
+the PMOS booster 49.5 degrees at tt and ss_cold against the 50 that the schematic gives it. Each
+booster output carries little more than its cascode gate, so the boosters crossed at 100 to 200 MHz,
+near the poles of the fold and level-shift nodes. About 2.6 fF of MIM (1 by 1 µm) on each booster
+output now gives 48.5 degrees (NMOS, ss_cold) and 51.7 degrees (PMOS, tt) at worst. A 2 by 2 µm
+MIM gave 56 to 60 degrees, but the slower boosters took up to 2.9 degrees from the main loop, and
+`stab` then gave pm_transfer 54.8 degrees at ff_hot with Y at 1.26 V. The 1 by 1 µm MIM takes 0.7
+to 1.0 degrees (pm_transfer 56.4 degrees at ff_hot). A few fF of wiring on boost_n or boost_p moves
+both margins by degrees, so the extracted OTA must be run through `ota_boost_loop` and `stab` again.
+Every figure here is from `signoff sim` at the four corners.
+
+## 16. Comparator offset out of reach of its ramp
+
+The first `cmp_offset` ramped each threshold's input by ±2 mV at 0.1 mV per 40 ns strobe. That took
+10.8 µs of 20 ps steps, or 141 CPU-seconds at tt, and could not reach the offsets that mismatch gives
+(3.6 mV sigma over 20 samples at tt). It now bisects a ±16 mV search with nine single decisions per
+threshold, each from its own operating point, down to 0.0625 mV, in about 6 CPU-seconds. A trip point
+at the edge of the search is printed as 1000 mV, so the row fails.
+
+## 17. Values lost between ngspice plots
+
+In the control language `$&name` reads the current plot, and every `tran`, `ac` or `op` makes a new
+one. The first bisection in `cmp_offset` lost its bounds after its first `tran`, and the first read
+of the noise gain indexed a one-point .ac result, which ngspice holds as a scalar. The decks now carry
+values between plots as strings (`set`) and read one-point results without an index.
