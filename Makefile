@@ -4,6 +4,7 @@
 
 SHELL      := /bin/bash
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VLNGGEN    := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
@@ -12,15 +13,22 @@ STIMULI    := $(LEVELS:%=build/stim/%.sp)
 RTL        := rtl/column_pkg.sv rtl/column_seq.sv rtl/column_digital.sv rtl/column_ctrl.sv \
               rtl/column_ctrl_cosim.sv
 CONTROL    := build/rtl/column_ctrl.so
+LAYOUTS    := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+PICTURES   := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 CONFIGS    := $(wildcard signoff/*.toml)
 
 # ---------------------------------------------------------------- top targets
-.PHONY: all build netlist conversion check test signoff pending clean
+.PHONY: all build netlist layout pictures conversion check test signoff pending clean
 all: conversion
 
-build: $(NETLISTS) $(STIMULI) $(CONTROL)
+build: $(NETLISTS) $(STIMULI) $(CONTROL) $(LAYOUTS)
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# the committed pictures of the drawn blocks
+pictures: $(PICTURES)
 
 # one conversion of the whole column at typical, printing its code
 conversion: build
@@ -58,6 +66,17 @@ build/netlist/%.spice: xschem/%.sch
 	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat $(@D)/$*.log; echo "netlist of $* missing"; exit 1; }
+
+# ---------------------------------------------------------------- layouts
+# Magic exits 0 after a Tcl error, so the rule checks for the GDS and Magic's DRC count.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1
+	@grep -q '^DRC 0$$' $(@D)/$*.log && test -f $@ || { cat $(@D)/$*.log; echo "layout of $* missing or not clean"; exit 1; }
+
+doc/%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # ---------------------------------------------------------------- bench stimulus
 # The PGA rows stop after SIG.

@@ -98,7 +98,9 @@ reviewers' estimates by hand, not simulations.
      - array area ignored the MIM spacing rules
      - cosmetic
      - 75 fF units at 7.3 µm pitch
-     - *not built* (``caparray_layout``)
+     - the drawn array (``layout/caparray.tcl``) passes Magic's full rules and the kit's KLayout
+       deck in ``signoff/caparray.toml``; Magic's rules set 9.75 by 7.52 µm and 7338 µm²
+       (``doc/notes.md``, entry 15)
 
 2. Second review
 ================

@@ -1,0 +1,191 @@
+# ============================================================================
+# caparray.tcl  Common-centroid MIM array with a ring of dummies
+# ============================================================================
+
+# ---------------------------------------------------------------- plan
+# Rows run north to south. d is a dummy, a letter is a group.
+set plan {
+    dddddddddddd
+    dFDGBABBACEd
+    dFDGBAABACEd
+    dECABGABGDFd
+    dECABGABGDFd
+    dddddddddddd
+}
+set groups {A B C D E F G}
+set columns 12
+set rows    6
+
+# Magic's capm.11 keeps unrelated metal3 1.34 um from a cap, which sets the row pitch.
+# The column pitch adds the kit's bottom contact and a channel of two bottom tracks and a shield.
+set pitch_x 9.75
+set pitch_y 7.52
+set top_slot  {-3.48 0.42}
+set bot_slot  {4.20 4.84}
+set shield_x  5.48
+set track     0.34
+set top_width 1.6
+set bus_gap   0.5
+
+# Coordinates snap to Magic's 5 nm grid.
+proc rect {layer x1 y1 x2 y2} {
+    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum [expr {round($v * 200) / 200.0}]}]
+    paint $layer
+}
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+proc site {column row} {
+    global plan rows
+    string index [lindex $plan [expr {$rows - 1 - $row}]] $column
+}
+
+# ---------------------------------------------------------------- units
+# Magic can't stack a via4 on the cap contact, so the contact covers the middle 40 %
+# and each track lands on the plate beside it.
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5.975 l 5.975 ccov 40]
+load caparray
+for {set column 0} {$column < $columns} {incr column} {
+    for {set row 0} {$row < $rows} {incr row} {
+        set x [expr {$column * $pitch_x}]
+        set y [expr {$row * $pitch_y}]
+        box values ${x}um ${y}um ${x}um ${y}um
+        getcell $unit child 0 0
+        identify u${column}_$row
+        # The whole plate gets metal4, so that every unit is alike whichever side its track takes.
+        rect m4 [expr {$x - 3.525}] [expr {$y - 2.795}] [expr {$x + 2.065}] [expr {$y + 2.795}]
+        set group [site $column $row]
+        if {$group eq "d"} {
+            rect m4 [expr {$x + 1.9}] [expr {$y - 1}] [expr {$x + 3.6}] [expr {$y + 1}]   ;# top to bottom
+        } else {
+            lappend units($group) [list $column $row]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- centroids
+set centre_x [expr {($columns - 1) / 2.0}]
+set centre_y [expr {($rows - 1) / 2.0}]
+foreach group $groups {
+    set sum_x 0
+    set sum_y 0
+    foreach place $units($group) {
+        lassign $place column row
+        set sum_x [expr {$sum_x + $column}]
+        set sum_y [expr {$sum_y + $row}]
+    }
+    set count [llength $units($group)]
+    set dx [expr {($sum_x / double($count) - $centre_x) * $pitch_x}]
+    set dy [expr {($sum_y / double($count) - $centre_y) * $pitch_y}]
+    set off [expr {hypot($dx / $pitch_x, $dy / $pitch_y)}]
+    puts [format "CENTROID %s units %d dx %+.3f um dy %+.3f um (%.3f pitch)" $group $count $dx $dy $off]
+    if {$off > 1} { error "group $group is off centre" }
+}
+
+# ---------------------------------------------------------------- dummy ring
+# Dummies are shorted and join the shields, which a substrate tap grounds.
+set west  -3.92
+set east  [expr {($columns - 1) * $pitch_x + 3.92}]
+set north [expr {($rows - 1) * $pitch_y}]
+foreach y [list 0 $north] {
+    rect m3 $west [expr {$y - 3.19}] $east [expr {$y + 3.19}]
+}
+foreach x [list 0 [expr {($columns - 1) * $pitch_x}]] {
+    rect m3 [expr {$x - 3.92}] 0 [expr {$x + 3.92}] $north
+}
+
+# ---------------------------------------------------------------- shields
+# A shield in each channel keeps bottom tracks off the next column's top plates,
+# and bars between rows keep the top tracks off the bottom plates below them.
+# The bars stay 0.7 um off the plates, which costs the tops less load to ground.
+for {set column 0} {$column < $columns - 1} {incr column} {
+    set x [expr {$column * $pitch_x + $shield_x}]
+    rect m4 $x -0.3 [expr {$x + $track}] [expr {$north + 0.3}]
+    foreach y [list 0 $north] { square via3 [expr {$x + $track / 2}] $y 0.16 }
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        set y [expr {$row * $pitch_y}]
+        rect m4 $x [expr {$y + 3.495}] [expr {($column + 1) * $pitch_x + 3.1}] [expr {$y + $pitch_y - 3.495}]
+    }
+}
+
+# ---------------------------------------------------------------- buses
+# Top buses lie north between shields, bottom buses south. Each bus spans only its
+# group's columns, to keep its load small, and carries the group's port at its west end.
+set top_base [expr {$north + 4.33}]
+set step     [expr {0.7 + 2 * $bus_gap}]
+foreach group $groups index {0 1 2 3 4 5 6} {
+    set spread [lsort -integer [lmap place $units($group) {lindex $place 0}]]
+    set first  [expr {[lindex $spread 0] * $pitch_x}]
+    set last   [expr {[lindex $spread end] * $pitch_x}]
+    set top_bus($group) [expr {$top_base + 0.5 + $bus_gap + $index * $step}]
+    set bot_bus($group) [expr {-4.53 - $index * 0.8}]
+    foreach plate {t b} y [list $top_bus($group) $bot_bus($group)] \
+            west_end [list [expr {$first - 3.6}] [expr {$first + 4.0}]] \
+            east_end [list [expr {$last + 2.2}] [expr {$last + 5.4}]] {
+        rect m3 $west_end [expr {$y - 0.2}] $east_end [expr {$y + 0.2}]
+        box values {*}[lmap v [list $west_end [expr {$y - 0.2}] [expr {$west_end + 0.4}] [expr {$y + 0.2}]] {format %.3fum $v}]
+        label $plate[string tolower $group] c m3
+    }
+}
+set spine [expr {($columns - 1) * $pitch_x}]
+for {set index 0} {$index <= 7} {incr index} {
+    set y [expr {$top_base + $index * $step}]
+    rect m3 $west $y [expr {$spine + 1}] [expr {$y + 0.3}]
+}
+rect m3 [expr {$spine - 1}] $north [expr {$spine + 1}] [expr {$top_base + 7 * $step + 0.3}]
+
+# substrate tap under the spine, one cut and one metal at a time
+set y [expr {$top_base + 1.5}]
+foreach cut {via2 via1 mcon psc} metal {m2 m1 li psd} {
+    rect $metal [expr {$spine - 0.6}] [expr {$y - 0.6}] [expr {$spine + 0.6}] [expr {$y + ($cut eq "psc" ? 0.6 : 2.1)}]
+    square $cut $spine $y 0.4
+    set y [expr {$y + 1.5}]
+}
+
+# ---------------------------------------------------------------- tracks
+# In each column a group's top is a metal5 track over its units, and its bottom a
+# metal4 track in the channel to the east. Groups sit in row bands, so bottom
+# tracks nest and never cross.
+for {set column 1} {$column < $columns - 1} {incr column} {
+    set x [expr {$column * $pitch_x}]
+    set order {}
+    for {set row 1} {$row < $rows - 1} {incr row} {
+        set group [site $column $row]
+        if {$group ne [lindex $order end]} {
+            if {$group in $order} { error "group $group of column $column is not in one band" }
+            lappend order $group
+        }
+        set highest($group) $row
+    }
+    if {[llength $order] > 2} { error "column $column holds more than two groups" }
+    foreach group $order slot [lrange $top_slot 0 [expr {[llength $order] - 1}]] \
+            channel [lrange $bot_slot 0 [expr {[llength $order] - 1}]] {
+        set lowest ""
+        for {set row 1} {$row < $rows - 1} {incr row} {
+            if {[site $column $row] ne $group} continue
+            set y [expr {$row * $pitch_y}]
+            if {$lowest eq ""} { set lowest $y }
+            square via4 [expr {$x + $slot + $top_width / 2}] $y 0.59
+            rect m4 [expr {$x + 3.42}] [expr {$y - 0.17}] [expr {$x + $channel + $track}] [expr {$y + 0.17}]
+        }
+        set top_x [expr {$x + $slot}]
+        rect m5 $top_x [expr {$lowest - 0.8}] [expr {$top_x + $top_width}] [expr {$top_bus($group) + 0.8}]
+        square via4 [expr {$top_x + $top_width / 2}] $top_bus($group) 0.59
+        square via3 [expr {$top_x + $top_width / 2}] $top_bus($group) 0.16
+        set bot_x [expr {$x + $channel}]
+        rect m4 $bot_x [expr {$bot_bus($group) - 0.3}] [expr {$bot_x + $track}] \
+            [expr {$highest($group) * $pitch_y + 0.17}]
+        square via3 [expr {$bot_x + $track / 2}] $bot_bus($group) 0.16
+    }
+}
+
+# ---------------------------------------------------------------- output
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "DRC [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] times: $why" }
+file mkdir build/layout
+gds write build/layout/caparray.gds
+quit -noprompt

@@ -102,7 +102,8 @@ under `$PDK_ROOT`.
 The project's sign-off is the `signoff` command, a tool that this project needs and does not
 provide. `make check` runs `signoff run` on each configuration in `signoff/`: `column.toml` holds the
 specification's rows (its limits are the locked `signoff/column.limits.toml`), and `blocks.toml` holds
-the project's own rows on the leaf cells. Only a last line of SIGNOFF PASS is signed off. Until then a
+the project's own rows on the leaf cells. Each drawn block has a configuration of its own, judged on
+its extracted layout: `caparray.toml` holds the DRC, LVS and group-ratio checks of the drawn MIM array. Only a last line of SIGNOFF PASS is signed off. Until then a
 run ends in SIGNOFF OPEN, and every row or part not yet met is listed, with its reason, in
 `signoff/pending`, which CI prints.
 
@@ -139,13 +140,14 @@ The sources are laid out as follows.
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells: ota, bias, caparray, nsw, nsw_min, nsw_rst, tg, swdrv, nov, cmp |
+| `layout/` | Magic Tcl scripts of the drawn blocks, built by `make layout` into `build/layout/` |
 | `spice/column_core.spice` | switch matrix, blocks and estimated wire loads |
 | `rtl/` | `column_ctrl` with `column_seq` and `column_digital`, and the d_cosim wrapper |
 | `benches/` | column benches, frozen-configuration benches, `blocks/` for leaf cells, `levels/` for the pixel levels of each bench |
 | `scripts/` | stimulus writer, deck driver of the command benches, figure scripts |
 | `tests/` | tests of the figure scripts, with their inputs in `tests/cases/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and pictures of the drawn blocks (`make pictures`) |
 
 The control runs in ngspice through d_cosim under Verilator, built by ngspice's `vlnggen` script.
 Icarus Verilog was the planned simulator, but under d_cosim it stalled at time zero on this design

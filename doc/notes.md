@@ -115,3 +115,28 @@ ngspice expands only in `.include` paths, so the library did not load, d_cosim p
 the transient ran with no control. `scripts/run_decks.py` now inlines the project's includes with
 `$ROOT` resolved, as signoff does for its own decks, and fails any deck whose log shows an error, a
 library that failed to load or an aborted run.
+
+## 15. Array pitch above the planned 7.3 µm
+
+The plan took the MIM units at 7.3 µm pitch and the array at about 3900 µm². Magic's full rules keep
+metal3 of another net 1.34 µm from a cap (its capm.11), which sets the row pitch to 7.52 µm, and the
+kit generator's bottom-plate contact adds 1.66 µm of metal3 beside each cap, which alone sets 8.98 µm
+between columns. With a channel for two bottom tracks and a shield, the columns are 9.75 µm apart,
+and the array with its dummy ring, buses and substrate tap covers 7338 µm²
+(`signoff run signoff/caparray.toml`). The array is drawn at those pitches.
+
+## 16. The first drawn array failed Magic's DRC
+
+The first `layout/caparray.tcl` left 289 errors in Magic's full rules. A via4 cannot stand on the MIM
+contact, which the kit generator spreads over the whole top plate, so the generator now covers the
+middle 40 % (`ccov 40`), each top track lands on metal4 beside the contact, and metal4 covers every
+plate in full so that all units stay alike. Via3 needs metal4 5 nm beyond its 0.32 µm pad, and metal4
+beside a plate wider than 3 µm needs 0.4 µm, so tracks are 0.34 µm wide and the channel shields keep
+0.4 µm from the plates.
+
+## 17. Group names in the ratio deck
+
+`benches/blocks/caparray_ratio.sp` first printed zero for every capacitance. In ngspice's control
+language `@vt$group[acmag]` indexes the variable `group`, so no source was driven; `{$group}` ends
+the name. Each `ac` run also opens a plot of its own, in which the vectors of the last run are
+missing, so the group values are carried between runs in variables.
