@@ -32,7 +32,7 @@ pictures: $(PICTURES)
 
 # one conversion of the whole column at typical, printing its code
 conversion: build
-	signoff sim signoff/column.toml one --corner tt
+	signoff sim benches/conversion.toml one --corner tt
 
 # The pending list is printed whatever the verdict.
 check: build test
@@ -79,12 +79,9 @@ doc/%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # ---------------------------------------------------------------- bench stimulus
-# The PGA rows stop after SIG.
-build/stim/pga.sp: STIMULUS_FLAGS := --cut-ns 2000
-
 build/stim/%.sp: benches/levels/%.csv scripts/stimulus.py
 	@mkdir -p $(@D)
-	python3 scripts/stimulus.py $(STIMULUS_FLAGS) $< $@
+	python3 scripts/stimulus.py $< $@
 
 # ---------------------------------------------------------------- control for d_cosim
 # vlnggen names its library after the first .v file, and there is none.

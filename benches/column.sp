@@ -11,8 +11,9 @@ alevin-column whole-column conversions at each gain
 * ---------------------------------------------------------------- options
 * The bridges of d_cosim would force trtol to 1 and double the run time.
 * At the default relative tolerance of 1e-3, Y at gain 8 moved by up to 0.9 mV
-* between runs that differed only in their saved nodes.
-.options method=gear xtrtol=7 reltol=1e-4
+* between runs that differed only in their saved nodes. KLU, device bypass and
+* a 5 ns largest step save a third of the run time with the same codes.
+.options method=gear xtrtol=7 reltol=1e-4 klu bypass=1
 
 * ---------------------------------------------------------------- measures
 * Each row goes to rows.txt for scripts/column_post.py: Y at the end of SIG
@@ -21,7 +22,7 @@ alevin-column whole-column conversions at each gain
 set num_threads=1
 save xcore.y xcore.x vrp vcm vrn gain1 gain0 valid flag vdd
 +    code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vsupply#branch
-tran 1n $&t_stop
+tran 1n $&t_stop 0 5n
 
 echo "row gain y_signal y_s1 x_min vrp vcm vrn code flag" > rows.txt
 let row = 0
@@ -62,5 +63,6 @@ meas tran supply_current avg vsupply#branch from=$&t_first to=$&t_end
 meas tran supply_voltage avg v(vdd) from=$&t_first to=$&t_end
 let p_mw = -supply_current * supply_voltage * 1e3
 echo "p_mw = $&p_mw"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

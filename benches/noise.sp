@@ -285,5 +285,6 @@ let noise_reset_check_uv = sqrt(pi / 2 * white * crossover) * 1e6
 let crossover_mhz = crossover / 1e6
 echo "reset loop crossover $&crossover_mhz MHz"
 echo "noise_reset_check_uv = $&noise_reset_check_uv"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

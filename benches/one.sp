@@ -62,5 +62,6 @@ meas tran supply_current avg vsupply#branch from=$&t_first to=$&t_end
 meas tran supply_voltage avg v(vdd) from=$&t_first to=$&t_end
 let p_mw = -supply_current * supply_voltage * 1e3
 echo "p_mw = $&p_mw"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

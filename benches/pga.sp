@@ -1,40 +1,43 @@
-alevin-column PGA gain with CDS at each setting
+alevin-column PGA gain with CDS at one setting and pixel level
 * ============================================================================
-* pga.sp  PGA gain with CDS from two pixel levels a gain
+* pga.sp  CDS output at the end of SIG from the frozen RST state
 * ============================================================================
 
-.include "$ROOT/benches/include/column_sources.sp"
-.include "$ROOT/benches/include/column_clock.sp"
-.include "$ROOT/build/stim/pga.sp"
-.include "$ROOT/benches/include/column_dut.sp"
+* run_decks.py puts the reset switch's driver, its enable, the clock and the
+* pixel source in place of the drives line, and sets the sample times. Every
+* other switch holds its RST state of the gain through the frozen bench's gate
+* sources, which is also its SIG state.
+
+.include "$ROOT/benches/include/frozen_sources.sp"
+.include "$ROOT/benches/include/frozen_column.sp"
+
+* ---------------------------------------------------------------- strobe loads
+* Each break and make line feeds up to 32 driver inputs.
+Cbrk_t    brk_t     0         100f
+Cbrk_b    brk_b     0         100f
+Cmk       mk        0         100f
+
+{drives}
 
 * ---------------------------------------------------------------- options
-* The bridges of d_cosim would force trtol to 1 and double the run time.
-* Gear integration keeps Y within 0.1 mV of such a run.
-.options method=gear xtrtol=7
+.options method=gear
 
-* ---------------------------------------------------------------- measures
-* Each row gives Y at the end of SIG and the line at the end of RST and SIG,
-* for scripts/pga_post.py.
 .control
 set num_threads=1
-save xcore.y vin gain1 gain0
-tran 1n $&t_stop
+save y vin
 
-echo "row gain y_signal vin_reset vin_signal" > rows.txt
-let row = 0
-while row < rows
-  let begin = t_first + row * t_row
-  let t_reset = begin + 995e-9
-  let t_signal = begin + 1995e-9
-  meas tran y_signal find v(xcore.y) at=$&t_signal
-  meas tran vin_reset find v(vin) at=$&t_reset
-  meas tran vin_signal find v(vin) at=$&t_signal
-  meas tran g1 find v(gain1) at=$&begin
-  meas tran g0 find v(gain0) at=$&begin
-  let gain = 2 ^ (2 * (g1 gt 0.5) + (g0 gt 0.5))
-  echo "$&row $&gain $&y_signal $&vin_reset $&vin_signal" >> rows.txt
-  let row = row + 1
-end
+* With the reset switch on, Y rests at VCMI plus the offset.
+alter vlevel dc = 0
+tran 0.1n {stop_ns}n 0 2n
+
+let t_reset  = {reset_ns} * 1e-9
+let t_signal = {signal_ns} * 1e-9
+meas tran y_signal   find v(y)   at=$&t_signal
+meas tran vin_reset  find v(vin) at=$&t_reset
+meas tran vin_signal find v(vin) at=$&t_signal
+echo "y_signal = $&y_signal" > pga.txt
+echo "vin_reset = $&vin_reset" >> pga.txt
+echo "vin_signal = $&vin_signal" >> pga.txt
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

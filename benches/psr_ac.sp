@@ -75,5 +75,6 @@ echo "psr_ac_100k_db = $&worst_100k"
 echo "psr_ac_5m_db = $&worst_5m"
 echo "psr_ac_quiet_gate_100k_db = $&quiet_100k"
 echo "psr_ac_quiet_gate_5m_db = $&quiet_5m"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

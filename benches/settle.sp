@@ -1,46 +1,59 @@
-alevin-column residue settling in A2 and S2
+alevin-column residue settling of an amplify phase and the sample phase after it
 * ============================================================================
-* settle.sp  Residue settling of the first amplify and sample phases
+* settle.sp  Residue settling in A2 and S2 after a gain-1 row
 * ============================================================================
 
-* run_decks.py sets the bench threshold and adds the clock, which either runs
-* as usual or stretches A2 and S2 to {phase_ns} ns for the settled values.
+* run_decks.py puts the drivers of every switch that moves, their enables, the
+* clock, the pixel source and the ramped supply in place of the drives line.
+* The row runs RST, SIG and S1 at gain 1 to bring Y to the level of the case,
+* 10 mV past a bench threshold, then A2 and S2.
 
-.include "$ROOT/benches/include/column_sources.sp"
-.include "$ROOT/build/stim/settle.sp"
-.include "$ROOT/benches/include/column_dut.sp"
+.include "$ROOT/benches/include/frozen_sources.sp"
+.include "$ROOT/benches/include/frozen_column.sp"
+
+* ---------------------------------------------------------------- strobe loads
+* Each break and make line feeds up to 32 driver inputs.
+Cbrk_t    brk_t     0         100f
+Cbrk_b    brk_b     0         100f
+Cmk       mk        0         100f
+
+{drives}
 
 * ---------------------------------------------------------------- options
-.options method=gear xtrtol=7
+* The figure is read to 0.04 mV, ten times finer than its limit, so the
+* relative tolerance is 3e-5 of a residue near 1.3 V at most.
+.options method=gear reltol=3e-5
 
-* ---------------------------------------------------------------- measures
 .control
 set num_threads=1
-alter @vvthp[pwl] = [ 0 0 200e-9 {vthp_bench} ]
-save xcore.y hi
-let phase = {phase_ns} * 1e-9
-let t_amplify = t_first + 2300e-9
-let t_sample = t_amplify + phase
-let t_stop = t_sample + phase + 10e-9
-tran 1n $&t_stop
+save y x hi lo
 
-let t_before = t_amplify - 5e-9
-let t_read_amplify = t_amplify + 90e-9
-let t_read_sample = t_sample + 90e-9
-if phase gt 200e-9
-  let t_read_amplify = t_sample - 5e-9
-  let t_read_sample = t_stop - 15e-9
-end
-let t_before_sample = t_sample - 5e-9
-meas tran hi_s1 find v(hi) at=$&t_before
-meas tran y_before_amplify find v(xcore.y) at=$&t_before
-meas tran y_amplify find v(xcore.y) at=$&t_read_amplify
-meas tran y_before_sample find v(xcore.y) at=$&t_before_sample
-meas tran y_sample find v(xcore.y) at=$&t_read_sample
-echo "hi = $&hi_s1" > settle.txt
-echo "y_before_amplify = $&y_before_amplify" >> settle.txt
-echo "y_amplify = $&y_amplify" >> settle.txt
-echo "y_before_sample = $&y_before_sample" >> settle.txt
-echo "y_sample = $&y_sample" >> settle.txt
+* With the reset switch on, Y rests at VCMI plus the offset.
+alter vlevel dc = 0
+
+* ---------------------------------------------------------------- A2 and S2
+* Times in ns: the amplify edge, the sample edge and the end of the run.
+tran 0.1n {stop_ns}n 0 2n
+
+let t_before   = ({amplify_edge_ns} - 5) * 1e-9
+let t_a90      = ({amplify_edge_ns} + 90) * 1e-9
+let t_a_end    = ({sample_edge_ns} - 5) * 1e-9
+let t_s90      = ({sample_edge_ns} + 90) * 1e-9
+let t_s_end    = ({stop_ns} - 5) * 1e-9
+meas tran y_before    find v(y)  at=$&t_before
+meas tran hi_before   find v(hi) at=$&t_before
+meas tran lo_before   find v(lo) at=$&t_before
+meas tran y_a90       find v(y)  at=$&t_a90
+meas tran y_a_end     find v(y)  at=$&t_a_end
+meas tran y_s90       find v(y)  at=$&t_s90
+meas tran y_s_end     find v(y)  at=$&t_s_end
+echo "y_before = $&y_before" > settle.txt
+echo "hi = $&hi_before" >> settle.txt
+echo "lo = $&lo_before" >> settle.txt
+echo "y_a90 = $&y_a90" >> settle.txt
+echo "y_a_end = $&y_a_end" >> settle.txt
+echo "y_s90 = $&y_s90" >> settle.txt
+echo "y_s_end = $&y_s_end" >> settle.txt
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -213,5 +213,6 @@ let pm_worst_y046 = vecmin(margin_low[5,18])
 let pm_worst_y126 = vecmin(margin_high[5,18])
 echo "pm_worst_y046 = $&pm_worst_y046"
 echo "pm_worst_y126 = $&pm_worst_y126"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -1,22 +1,31 @@
 #!/usr/bin/env python3
 # ============================================================================
-# bench_times.py  Wall time of each bench run of a signoff run
+# bench_times.py  CPU and wall time of each bench run
 # ============================================================================
 
+import re
 import sys
 from pathlib import Path
 
 
+# Each deck writes cpu.txt as it ends, and a command bench writes the sum of its
+# decks. A run that timed out or failed has none, and is printed so.
 def run_times(folder):
-    starts = {}
-    for command in Path(folder).glob("spec/*/*/*.log.cmd"):
+    runs = []
+    for command in sorted(Path(folder).glob("spec/*/*/*.log.cmd")):
         run = command.parent
-        starts[run] = min(starts.get(run, command.stat().st_mtime), command.stat().st_mtime)
-    times = []
-    for run in sorted(starts):
-        last = max(path.stat().st_mtime for path in run.rglob("*") if path.is_file())
-        times.append((run.parent.name, run.name, last - starts[run]))
-    return times
+        if runs and runs[-1][0] == run:
+            continue
+        files = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
+        wall = max(files) - min(path.stat().st_mtime for path in run.glob("*.log.cmd"))
+        cpu = None
+        record = run / "cpu.txt"
+        if record.is_file():
+            match = re.fullmatch(r"cpu_s = ([0-9.]+)\s*", record.read_text())
+            if match:
+                cpu = float(match.group(1))
+        runs.append((run, wall, cpu))
+    return [(run.parent.name, run.name, wall, cpu) for run, wall, cpu in runs]
 
 
 def main(argv):
@@ -25,9 +34,17 @@ def main(argv):
     times = run_times(argv[1])
     if not times:
         raise SystemExit(f"bench_times: no bench runs under {argv[1]}")
-    for bench, corner, seconds in times:
-        print(f"{bench:<14} {corner:<8} {seconds:8.0f} s")
-    print(f"{'total':<23} {sum(seconds for _, _, seconds in times):8.0f} s")
+    print(f"{'bench':<16} {'corner':<8} {'cpu s':>8} {'wall s':>8}")
+    missing = 0
+    for bench, corner, wall, cpu in times:
+        if cpu is None:
+            missing += 1
+            print(f"{bench:<16} {corner:<8} {'none':>8} {wall:8.0f}   no CPU time: timed out, failed or not recorded")
+        else:
+            print(f"{bench:<16} {corner:<8} {cpu:8.0f} {wall:8.0f}")
+    total = sum(cpu for _, _, _, cpu in times if cpu is not None)
+    print(f"{'total':<25} {total:8.0f}   CPU minutes {total / 60:.1f}"
+          + (f", {missing} runs without a CPU time" if missing else ""))
 
 
 if __name__ == "__main__":

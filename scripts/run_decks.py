@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import column_post  # noqa: E402
+import pga_post  # noqa: E402
 import rows_file  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -30,43 +31,45 @@ def inline(text):
     return INCLUDE.sub(expand, text).replace("$ROOT", str(ROOT))
 
 
-def deck_text(body, header, netlist, stimulus_path=None, clock=None):
+def deck_text(body, header, netlist, stimulus_path=None):
     lines = body.splitlines()
     title, rest = lines[0], "\n".join(lines[1:])
     if stimulus_path:
         rest = re.sub(r'\.include "\$ROOT/build/stim/[^"]+"', f'.include "{stimulus_path}"', rest)
     rest = inline(rest)
-    if clock:
-        if "\n.control\n" not in rest:
-            raise ValueError("deck has no .control line to put the clock before")
-        rest = rest.replace("\n.control\n", f"\n{clock}\n\n.control\n", 1)
     return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{rest}\n"
 
 
-def write_deck(folder, name, body, header, rows, cut_ns=None, clock=None):
+def write_deck(folder, name, body, header, rows):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     stimulus_path = work / "stimulus.sp"
-    stimulus_path.write_text(stimulus.stimulus(rows, cut_ns))
+    stimulus_path.write_text(stimulus.stimulus(rows))
     deck = work / "deck.sp"
-    deck.write_text(deck_text(body, header, os.environ["SIGNOFF_NETLIST"], stimulus_path, clock))
+    deck.write_text(deck_text(body, header, os.environ["SIGNOFF_NETLIST"], stimulus_path))
     return work
 
 
-def run_all(works):
-    jobs = []
+def run_all(works, at_once=1):
+    """Runs the decks, at most at_once of them side by side, and adds up their CPU time."""
+    failed, pending, running = [], list(works), []
+    while pending or running:
+        while pending and len(running) < at_once:
+            work = pending.pop(0)
+            with open(work / "deck.log", "w") as log:
+                running.append((work, subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log,
+                                                       stderr=subprocess.STDOUT)))
+        work, job = running.pop(0)
+        if job.wait() != 0:
+            failed.append(work.name)
     for work in works:
-        log = open(work / "deck.log", "w")
-        jobs.append((work, subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log,
-                                            stderr=subprocess.STDOUT)))
-    failed = [work.name for work, job in jobs if job.wait() != 0]
-    for work, _ in jobs:
         text = (work / "deck.log").read_text(errors="replace")
         # ngspice goes on after a failed measure or a d_cosim that did not load
         if re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small|failed to load", text, re.M):
             failed.append(work.name)
     if failed:
         raise SystemExit(f"run_decks: deck {', '.join(sorted(set(failed)))} failed, see deck.log")
+    return sum(read_values(work / "cpu.txt")["cpu_s"] for work in works)
 
 
 def corner_header(folder, vdd):
@@ -80,74 +83,229 @@ def corner_header(folder, vdd):
     return path
 
 
-# ---------------------------------------------------------------- column_ramp
-def column_ramp(folder):
-    table = ROOT / "benches" / "levels" / "column_ramp.csv"
-    rows = stimulus.read_levels(table)
+# ---------------------------------------------------------------- column and column_ramp
+# The rows of a level table are shared out over decks that run side by side,
+# each from power-up. Power is the row-weighted mean of the decks' figures.
+def column_rows(folder, levels, parts):
+    rows = stimulus.read_levels(ROOT / "benches" / "levels" / f"{levels}.csv")
     body = (ROOT / "benches" / "column.sp").read_text()
     header = os.environ["SIGNOFF_HEADER"]
-    parts = [rows[index::3] for index in range(3)]
-    works = [write_deck(folder, f"part{index}", body, header, part) for index, part in enumerate(parts)]
-    run_all(works)
+    shares = [rows[index::parts] for index in range(parts)]
+    works = [write_deck(folder, f"part{index}", body, header, share) for index, share in enumerate(shares)]
+    cpu = run_all(works, at_once=parts)
 
-    merged, kinds = [], []
-    for work, part in zip(works, parts):
+    merged, kinds, power = [], [], 0.0
+    for work, share in zip(works, shares):
         merged += column_post.read_rows(work / "rows.txt")
-        kinds += [(kind, gain) for kind, gain, _, _ in part]
-    return column_post.figures(merged, kinds)
+        kinds += [(kind, gain) for kind, gain, _, _ in share]
+        figures = printed_figures(work / "deck.log")
+        if "p_mw" not in figures:
+            raise SystemExit(f"run_decks: p_mw missing from {work.name}")
+        power += figures["p_mw"] * len(share) / len(rows)
+    results = column_post.figures(merged, kinds)
+    results["p_mw"] = power
+    results["cpu_s"] = cpu
+    return results
+
+
+def column(folder):
+    return column_rows(folder, "column", 2)
+
+
+def column_ramp(folder):
+    return column_rows(folder, "column_ramp", 3)
+
+
+# ---------------------------------------------------------------- frozen transients
+# The frozen column holds every gate on a source that follows VDD. A switch
+# that moves in the run gets its real driver instead, with its enable from the
+# bench at the falling edge before the strobes, as the control launches it.
+TOP_SWITCHES = ("rst", "tx_a", "tx_b", "tx_c", "tx_d", "tx_e", "tx_f", "tx_g",
+                "tv_a", "tv_b", "tv_c", "tv_d", "tv_e", "tv_f", "tv_g")
+EDGE_NS = 0.2             # enable edge, as from a standard-cell output
+ENABLE_OHMS = 100
+SETUP_EDGES = (250.0, 350.0)  # strobes that set every driver once the supply is up
+SIGNAL_EDGE_NS = 450.0    # RST ends and SIG starts at this rising edge
+SIGNAL_NS = 1000.0
+RAMP_NS = 200.0
+
+
+# Break and make strobes as nov gives them at tt (nov_timing), in ns after the
+# rising clock edge, sent by the bench only at the edges where a switch moves.
+STROBES = (("brk_t", 0.4, 3.2), ("brk_b", 1.7, 4.4), ("mk", 5.5, 7.9))
+
+
+def pulse_source(name, node, pulses):
+    """Logic pulses (start, end) in ns with 0.2 ns edges, through 100 ohm."""
+    points = ["0 0", "1n 0"]
+    for start, end in pulses:
+        points += [f"{start - 0.1:.2f}n 0", f"{start + 0.1:.2f}n {{vdd}}", f"{end - 0.1:.2f}n {{vdd}}",
+                   f"{end + 0.1:.2f}n 0"]
+    return f"V{name} {node}_source 0 PWL({' '.join(points)})\nR{name} {node}_source {node} {ENABLE_OHMS}"
+
+
+def level_source(name, node, first, changes, high="{vdd}"):
+    """A logic level that starts at first and takes each (time, level) in turn."""
+    points, level = [f"0 {high if first else 0}"], first
+    for time, new in changes:
+        if new != level:
+            points += [f"{time:.1f}n {high if level else 0}", f"{time + EDGE_NS:.1f}n {high if new else 0}"]
+            level = new
+    return f"V{name} {node}_source 0 PWL({' '.join(points)})\nR{name} {node}_source {node} {ENABLE_OHMS}"
+
+
+def powered_sources(vthp=0.965, vthn=0.755):
+    """Supply, references and bias ramped from zero, as in a row from power-up.
+    The operating point at zero has one solution, where the drivers' latches
+    at full supply have two and the time steps after it can stall."""
+    ramp = f"{RAMP_NS:.0f}n"
+    lines = [f"Vsupply vdd 0 PWL(0 0 {ramp} {{vdd}})", f"Iref vdd iref PWL(0 0 {ramp} 10u)"]
+    for name, value in (("vrp", 1.28), ("vcm", 0.86), ("vrn", 0.44), ("vthp", vthp), ("vthn", vthn),
+                        ("vcmi", 0.46)):
+        lines.append(f"V{name} {name}_source 0 PWL(0 0 {ramp} {value})")
+    return lines
+
+
+def frozen_deck(body, on, moves, edges, strobe=None, sources=(), thresholds=(0.965, 0.755)):
+    """The frozen column of body with the switches in on held closed, the
+    switches of moves ({switch: [(ns, state)]}) on their drivers with strobes
+    at the rising edges in edges, a comparator strobe (start, end) in ns, and
+    the bench's own sources in place of the frozen ones of the same name."""
+    text = inline(body)
+    sources = [*sources, *powered_sources(*thresholds)]
+    # The inductor that closes the loop for .op and .ac costs a transient
+    # many steps and does nothing in it.
+    replaced = {source.split()[0] for source in sources} | {"Vstrobe", "Lclose"}
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        gate = re.match(r"^Egb?_(\w+)$", words[0]) if words else None
+        if gate and gate.group(1) in moves:
+            continue
+        if gate and words[0].startswith("Eg_") and gate.group(1) in on:
+            line = " ".join(words[:-1] + ["1"])
+        if words and words[0] in replaced:
+            continue
+        lines.append(line)
+    drives = ["* ---------------------------------------------------------------- drivers and strobes",
+              *sources]
+    for name, start, end in STROBES:
+        drives.append(pulse_source(name, name, [(edge + start, edge + end) for edge in edges]))
+    drives.append(pulse_source("strobe", "strobe", [strobe] if strobe else []))
+    for switch, changes in moves.items():
+        breaker = "brk_t" if switch in TOP_SWITCHES else "brk_b"
+        drives.append(f"xd_{switch} en_{switch} {breaker} mk g_{switch} gb_{switch} vdd 0 swdrv")
+        drives.append(level_source(f"en_{switch}", f"en_{switch}", switch in on, changes))
+    return "\n".join(lines).replace("{drives}", "\n".join(drives))
+
+
+def write_frozen(folder, name, text, header=None):
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    lines = text.splitlines()
+    header, netlist = header or os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    (work / "deck.sp").write_text(f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n"
+                                  + "\n".join(lines[1:]) + "\n")
+    return work
+
+
+def regular_edges(first_ns, last_ns):
+    return [(time, 100.0) for time in range(int(first_ns), int(last_ns) + 1, 100)]
+
+
+def phase_moves(phases, edges):
+    """Closed switches of the first (edge, state) and the enable changes after
+    it, each launched at the last falling edge of the clock edges before its
+    strobes, and the rising edges that need strobes."""
+    first = phases[0][1]
+    moves, previous = {}, first
+    for edge, state in phases[1:]:
+        launch = max(rise for rise, _ in edges if rise < edge) + 50
+        for switch in previous ^ state:
+            moves.setdefault(switch, []).append((launch, int(switch in state)))
+        previous = state
+    return first, moves, [*SETUP_EDGES, *(edge for edge, _ in phases[1:])]
+
+
+def pixel_source(reset, signal, transfer=SIGNAL_EDGE_NS + stimulus.TRANSFER_DELAY_NS):
+    """Follower source: the reset level, then the signal level after the transfer."""
+    drop = stimulus.LINE_DROP_V
+    return stimulus.pwl([(0.0, reset + drop), (transfer, reset + drop),
+                         (transfer + stimulus.TRANSFER_EDGE_NS, signal + drop)])
+
+
+def switch_table():
+    """Closed switches of each configuration, from the table of benches/stab.sp."""
+    text = (ROOT / "benches" / "stab.sp").read_text()
+    configs = re.search(r"^set configs = \( ([^)]*) \)", text, re.M).group(1).split()
+    table = {config: set() for config in configs}
+    for switch, values in re.findall(r"^compose on_(\w+)\s+values\s+([01 ]+)$", text, re.M):
+        states = values.split()
+        if len(states) != len(configs):
+            raise ValueError(f"stab.sp: {switch} has {len(states)} states for {len(configs)} configurations")
+        for config, state in zip(configs, states):
+            if state == "1":
+                table[config].add(switch)
+    return table
 
 
 # ---------------------------------------------------------------- settle
-# Gain 1 rows whose first decision is +1, one just above VTHP and one with the
-# bench threshold 100 mV low so that the DAC step reaches Vref.
-SETTLE_CASES = (("nominal", 0.965, 0.555), ("low_threshold", 0.865, 0.445))
-AMPLIFY_NS = 2300.0       # rising edge that starts A2
-STRETCH_NS = 1000.0
-
-
-def settle_clock(stretched):
-    """Bench clock with A2 and S2 stretched, or as usual."""
-    amplify = stimulus.FIRST_NS + AMPLIFY_NS
-    long_edges = (amplify, amplify + STRETCH_NS) if stretched else ()
-    edges, time = [], 50.0
-    while time < amplify + 2 * STRETCH_NS + 300.0:
-        period = STRETCH_NS if any(abs(time - edge) < 1.0 for edge in long_edges) else 100.0
-        edges.append((time, period))
-        time += period
-    points = ["0 0"]
-    for rise, period in edges:
-        fall = rise + period / 2
-        points += [f"{rise - 0.5:.1f}n 0", f"{rise + 0.5:.1f}n {{vdd}}", f"{fall - 0.5:.1f}n {{vdd}}",
-                   f"{fall + 0.5:.1f}n 0"]
-    return "Vclock clk_source 0 PWL(" + " ".join(points) + ")\nRclock clk_source clk 100"
+# Each case runs a gain-1 row whose S1 level lies 10 mV past a bench threshold,
+# so that the first decision is the one named. The far cases move the
+# threshold 100 mV, so that the DAC step is near Vref. A2 and S2 are stretched
+# to read the settled values in the same run, with the clock falling and the
+# enables moving 50 ns after each edge as in a row.
+SETTLE_CASES = (
+    # name            S1 level  VTHP   VTHN   decision
+    ("up",           0.975,    0.965, 0.755, +1),
+    ("up_far",       0.875,    0.865, 0.755, +1),
+    ("down",         0.745,    0.965, 0.755, -1),
+    ("down_far",     0.845,    0.965, 0.855, -1),
+)
+SETTLE_SIGNAL_NS = 400.0  # gain 1 settles well within it
+LONG_NS = 300.0           # thirty time constants of the residue
+RESOLUTION = 3e-5         # relative tolerance of settle.sp
+TOP_LEVEL = 1.3           # highest residue, volts
 
 
 def settle(folder):
     body = (ROOT / "benches" / "settle.sp").read_text()
-    header = os.environ["SIGNOFF_HEADER"]
+    table = switch_table()
+    half = float(os.environ["SIGNOFF_VDD"]) / 2
+    park = SIGNAL_EDGE_NS + SETTLE_SIGNAL_NS
+    amplify = park + 300
+    sample = amplify + LONG_NS
+    stop = sample + LONG_NS
+    edges = regular_edges(50, amplify - 100) + [(amplify, LONG_NS), (sample, LONG_NS)]
     works = []
-    for name, threshold, swing in SETTLE_CASES:
-        rows = [("level", 1, 1.2, round(1.2 - swing, 4))]
-        for stretched in (False, True):
-            text = body.replace("{vthp_bench}", f"{threshold}")
-            text = text.replace("{phase_ns}", f"{STRETCH_NS if stretched else 100.0}")
-            works.append(write_deck(folder, f"{name}_{'stretched' if stretched else 'clocked'}", text, header,
-                                    rows, clock=settle_clock(stretched)))
-    run_all(works)
+    for name, level, vthp, vthn, decision in SETTLE_CASES:
+        dac = "a_vrp" if decision > 0 else "a_vrn"
+        phases = [(0, table["rst_g1"]), (SIGNAL_EDGE_NS, table["sig_g1"]), (park, table["park_g1"]),
+                  (park + 100, table["transfer_g1"]), (amplify, table["amplify"] - {"a_vcm"} | {dac}),
+                  (sample, table["sample"])]
+        on, moves, strobes = phase_moves(phases, edges)
+        text = frozen_deck(body, on, moves, strobes, strobe=(amplify - 49.7, amplify + 0.3),
+                           sources=[f"Vpixel pixel 0 {pixel_source(1.2, 1.2 - (level - 0.46))}"],
+                           thresholds=(vthp, vthn))
+        for key, value in (("amplify_edge_ns", amplify), ("sample_edge_ns", sample), ("stop_ns", stop)):
+            text = text.replace("{" + key + "}", f"{value}")
+        works.append(write_frozen(folder, name, text))
+    results = {"cpu_s": run_all(works)}
 
-    results, worst = {}, 0.0
-    for index, (name, _, _) in enumerate(SETTLE_CASES):
-        clocked = read_values(works[2 * index] / "settle.txt")
-        settled = read_values(works[2 * index + 1] / "settle.txt")
-        half = float(os.environ["SIGNOFF_VDD"]) / 2
-        if clocked["hi"] < half or settled["hi"] < half:
-            raise SystemExit(f"run_decks: case {name} did not decide +1 in both runs")
-        for phase in ("amplify", "sample"):
-            error = 1e3 * abs(clocked[f"y_{phase}"] - settled[f"y_{phase}"])
-            results[f"err_{phase}_{name}_mv"] = error
-            results[f"step_{phase}_{name}_mv"] = 1e3 * abs(settled[f"y_{phase}"] - clocked[f"y_before_{phase}"])
-            worst = max(worst, error)
+    worst = 0.0
+    for work, (name, _, _, _, decision) in zip(works, SETTLE_CASES):
+        values = read_values(work / "settle.txt")
+        decided = (values["hi"] > half) - (values["lo"] > half)
+        if decided != decision:
+            raise SystemExit(f"run_decks: case {name} decided {decided}, not {decision}")
+        amplify_error = 1e3 * abs(values["y_a90"] - values["y_a_end"])
+        sample_error = 1e3 * abs(values["y_s90"] - values["y_s_end"])
+        results[f"err_amplify_{name}_mv"] = amplify_error
+        results[f"err_sample_{name}_mv"] = sample_error
+        results[f"step_amplify_{name}_mv"] = 1e3 * (values["y_a_end"] - values["y_before"])
+        worst = max(worst, amplify_error, sample_error)
     results["err_mv"] = worst
+    results["resolution_mv"] = 1e3 * RESOLUTION * TOP_LEVEL
     return results
 
 
@@ -164,33 +322,77 @@ def read_values(path):
     return values
 
 
+# ---------------------------------------------------------------- pga
+# Each level starts in the RST state of its gain. The reset switch breaks at
+# the rising edge at 350 ns, the pixel moves to its signal 10 ns later, and Y
+# is read at the end of SIG, 1 us after the break, as in a row.
+PGA_FIELDS = ("row", "gain", "y_signal", "vin_reset", "vin_signal")
+
+
+def pga(folder):
+    body = (ROOT / "benches" / "pga.sp").read_text()
+    table = switch_table()
+    rows = stimulus.read_levels(ROOT / "benches" / "levels" / "pga.csv")
+    stop = SIGNAL_EDGE_NS + SIGNAL_NS
+    works = []
+    for index, (_, gain, reset, signal) in enumerate(rows):
+        edges = regular_edges(50, stop)
+        on, moves, strobes = phase_moves([(0, table[f"rst_g{gain}"]), (SIGNAL_EDGE_NS, table[f"sig_g{gain}"])],
+                                         edges)
+        text = frozen_deck(body, on, moves, strobes,
+                           sources=[f"Vpixel pixel 0 {pixel_source(reset, signal)}"])
+        for key, value in (("stop_ns", stop), ("reset_ns", SIGNAL_EDGE_NS - 5), ("signal_ns", stop - 5)):
+            text = text.replace("{" + key + "}", f"{value}")
+        works.append(write_frozen(folder, f"row{index}_g{gain}", text))
+    cpu = run_all(works)
+
+    lines = [" ".join(PGA_FIELDS)]
+    for index, (work, (_, gain, _, _)) in enumerate(zip(works, rows)):
+        values = read_values(work / "pga.txt")
+        lines.append(f"{index} {gain} {values['y_signal']} {values['vin_reset']} {values['vin_signal']}")
+    (folder / "rows.txt").write_text("\n".join(lines) + "\n")
+    results = pga_post.gains(pga_post.read_rows(folder / "rows.txt"))
+    results["cpu_s"] = cpu
+    return results
+
+
 # ---------------------------------------------------------------- psr
-PSR_CUT_NS = 2400.0       # rows end after A2
-PSR_FIELDS = ("row", "gain", "y_s1", "y_a2")
+# Each gain runs RST, SIG, the park and transfer clocks of S1 and A2 from the
+# switch table, at VDD and VDD + 10 mV. The levels put Y near VCM at the end of
+# S1, so A2 takes the middle DAC level of the amplify state.
 
 
 def psr(folder):
-    table = ROOT / "benches" / "levels" / "psr.csv"
-    rows = stimulus.read_levels(table)
+    table = switch_table()
+    rows = stimulus.read_levels(ROOT / "benches" / "levels" / "psr.csv")
     body = (ROOT / "benches" / "psr_sampled.sp").read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    works = [write_deck(folder, name, body, corner_header(folder, level), rows, cut_ns=PSR_CUT_NS)
-             for name, level in (("nominal", vdd), ("raised", vdd + VDD_STEP))]
+    park = SIGNAL_EDGE_NS + SIGNAL_NS
+    stop = park + 400
+    works = []
+    for level in (vdd, vdd + VDD_STEP):
+        header = corner_header(folder, level)
+        for index, (_, gain, reset, signal) in enumerate(rows):
+            phases = [(0, f"rst_g{gain}"), (SIGNAL_EDGE_NS, f"sig_g{gain}"), (park, f"park_g{gain}"),
+                      (park + 100, f"transfer_g{gain}"), (park + 300, "amplify")]
+            edges = regular_edges(50, stop)
+            on, moves, strobes = phase_moves([(edge, table[state]) for edge, state in phases], edges)
+            text = frozen_deck(body, on, moves, strobes,
+                               sources=[f"Vpixel pixel 0 {pixel_source(reset, signal)}"])
+            for key, value in (("stop_ns", stop), ("s1_ns", park + 295), ("a2_ns", park + 395)):
+                text = text.replace("{" + key + "}", f"{value}")
+            works.append(write_frozen(folder, f"g{gain}_{level:.3f}", text, header))
 
     ac = folder / "ac"
     ac.mkdir(exist_ok=True)
     ac_body = (ROOT / "benches" / "psr_ac.sp").read_text()
     (ac / "deck.sp").write_text(deck_text(ac_body, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    run_all(works + [ac])
+    results = {"cpu_s": run_all(works + [ac])}
 
-    results = {}
-    nominal = rows_file.read_rows(works[0] / "rows.txt", PSR_FIELDS)
-    raised = rows_file.read_rows(works[1] / "rows.txt", PSR_FIELDS)
-    if len(nominal) != len(rows) or len(raised) != len(rows):
-        raise SystemExit("run_decks: psr decks did not convert every row")
     sampled = []
-    for before, after in zip(nominal, raised):
-        gain = int(before["gain"])
+    for index, (_, gain, _, _) in enumerate(rows):
+        before = read_values(works[index] / "psr.txt")
+        after = read_values(works[len(rows) + index] / "psr.txt")
         for point in ("y_s1", "y_a2"):
             change = abs(after[point] - before[point]) / VDD_STEP
             rejection = -20 * math.log10(max(change, 1e-6))
@@ -221,7 +423,7 @@ def printed_figures(log):
 
 
 # ---------------------------------------------------------------- main
-PLANS = {"column_ramp": column_ramp, "settle": settle, "psr": psr}
+PLANS = {"column": column, "column_ramp": column_ramp, "settle": settle, "pga": pga, "psr": psr}
 
 
 def main(argv):
@@ -235,6 +437,7 @@ def main(argv):
         results = PLANS[argv[1]](folder)
     except (OSError, ValueError, KeyError) as error:
         raise SystemExit(f"run_decks: {error}")
+    (folder / "cpu.txt").write_text(f"cpu_s = {results['cpu_s']:.1f}\n")
     rows_file.print_figures(results)
 
 

@@ -47,24 +47,34 @@ def test_gain_bits():
     assert points(text, "Vgain1")[0][1] == "{0*vdd}"
 
 
-def test_cut_rows_end_with_reset():
-    rows = stimulus.read_levels(CASES / "levels.csv")
-    text = stimulus.stimulus(rows, cut_ns=2000.0)
-    assert ".csparam t_row   = 2.2000e-06" in text
-    falls = [time for time, value in points(text, "Vrst_n") if value == "{0*vdd}"]
-    assert 2556.0 in falls
-
-
 def test_garbled_table_fails():
     with pytest.raises(SystemExit):
         stimulus.read_levels(CASES / "garbled.csv")
 
 
-def test_settle_clock_stretches_two_phases():
-    def periods(text):
-        rises = [float(time) for time in re.findall(r"([\d.]+)n \{vdd\} [\d.]+n \{vdd\}", text)]
-        return [later - earlier for earlier, later in zip(rises, rises[1:])]
-    plain = periods(run_decks.settle_clock(False))
-    stretched = periods(run_decks.settle_clock(True))
-    assert set(plain) == {100.0}
-    assert stretched.count(run_decks.STRETCH_NS) == 2
+def test_enables_move_at_the_falling_edge_before_their_strobes():
+    edges = run_decks.regular_edges(50, 450)
+    first, moves, strobes = run_decks.phase_moves([(0, {"a"}), (250, {"b"}), (350, {"b", "c"})], edges)
+    assert first == {"a"}
+    assert moves == {"a": [(200, 0)], "b": [(200, 1)], "c": [(300, 1)]}
+    assert strobes == [*run_decks.SETUP_EDGES, 250, 350]
+
+
+def test_enables_after_a_stretched_phase_move_at_its_falling_edge():
+    edges = [(50, 100.0), (150, 600.0), (750, 100.0)]
+    _, moves, _ = run_decks.phase_moves([(0, {"a"}), (150, {"b"}), (750, {"a"})], edges)
+    assert moves == {"a": [(100, 0), (200, 1)], "b": [(100, 1), (200, 0)]}
+
+
+def test_strobes_follow_their_edges():
+    source = run_decks.pulse_source("mk", "mk", [(755.5, 757.9)])
+    assert "755.40n 0 755.60n {vdd} 757.80n {vdd} 758.00n 0" in source
+    assert "Rmk mk_source mk 100" in source
+
+
+def test_switch_table_from_the_stab_deck():
+    table = run_decks.switch_table()
+    assert {"rst", "tx_e", "tv_f", "e_y"} <= table["rst_g8"]
+    assert "rst" not in table["sig_g8"] and "tx_e" in table["sig_g8"]
+    assert {"tv_a", "a_y", "tx_b", "b_y"} <= table["sample"] and "tx_a" not in table["sample"]
+

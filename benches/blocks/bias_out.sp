@@ -67,5 +67,6 @@ echo "bias_rout_mohm_ibhi = $&rout_hi"
 echo "bias_rout_mohm_iblo = $&rout_lo"
 echo "bias_vds_margin_min = $&op1.low"
 echo "bias_idd_ua = $&op1.idd"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

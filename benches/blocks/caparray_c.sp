@@ -47,5 +47,6 @@ echo "cd_ff = $&cd_ff"
 echo "ce_ff = $&ce_ff"
 echo "cf_ff = $&cf_ff"
 echo "cg_ff = $&cg_ff"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -64,5 +64,6 @@ let ratio_err_pct = vecmax(error)
 echo "unit_ff = $&unit"
 echo "ratio a b c d e f g: $&ratio"
 echo "ratio_err_pct = $&ratio_err_pct"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

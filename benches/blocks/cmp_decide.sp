@@ -90,5 +90,6 @@ echo "dly_1mv_965_ns = $&dly_1mv_965_ns"
 echo "dly_100mv_ns = $&dly_100mv_ns"
 echo "wrong = $&wrong"
 echo "extra_edges = $&extra_edges"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -81,5 +81,6 @@ foreach level 420 1300
 end
 end
 echo "vdsm_min = $margin_min"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -52,5 +52,6 @@ end
 
 echo "kick_inp_mv = $&kick_inp_mv"
 echo "kick_inn_mv = $&kick_inn_mv"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

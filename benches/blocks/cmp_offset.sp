@@ -83,5 +83,6 @@ end
 let offset_mv = $worst
 echo "offset_mv = $&offset_mv"
 echo "missed = $missed"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

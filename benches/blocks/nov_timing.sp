@@ -79,5 +79,6 @@ echo "falling_edge_mv = $&falling_edge_mv"
 echo "strobe_on_ns = $&strobe_on_ns"
 echo "strobe_off_ns = $&strobe_off_ns"
 echo "strobe_idle_mv = $&strobe_idle_mv"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -96,5 +96,6 @@ echo "dq_nsw_min_signed = $&dq_nsw_min"
 echo "dq_nsw_rst_signed = $&dq_nsw_rst"
 echo "psr_switch_mv_per_v = $&psr_switch_mv_per_v"
 echo "psr_switch_worst_mv_per_v = $&psr_switch_worst_mv_per_v"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

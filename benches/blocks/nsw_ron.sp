@@ -28,5 +28,6 @@ let ron_nsw_rst = 0.01 / abs(i(Vr3))
 echo "ron_nsw = $&ron_nsw"
 echo "ron_nsw_min = $&ron_nsw_min"
 echo "ron_nsw_rst = $&ron_nsw_rst"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -79,5 +79,6 @@ foreach tag 042 086 130
   end
 end
 echo "ota_boost_margin_min = $&margin_min"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -166,5 +166,6 @@ echo "boost_n_pm_min = $&boost_n_pm_min"
 echo "boost_n_fc_mhz = $&boost_n_fc_mhz"
 echo "boost_p_pm_min = $&boost_p_pm_min"
 echo "boost_p_fc_mhz = $&boost_p_fc_mhz"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -111,5 +111,6 @@ foreach tag amp smp g8 u03 u10 u25
   end
 end
 echo "ota_pm_min = $&pm_min"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -94,5 +94,6 @@ echo "ota_gmid_in = $&gmid_in"
 echo "ota_gmid_sink = $&gmid_sink"
 echo "ota_gmid_load = $&gmid_load"
 echo "ota_noise_factor = $&f_noise"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -39,5 +39,6 @@ foreach tag 044 086 128
   end
 end
 echo "ota_psrr_100k_db = $&psrr_min"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

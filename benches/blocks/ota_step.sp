@@ -114,5 +114,6 @@ end
 
 echo "ota_error_90ns_mv = $&err_max"
 echo "ota_slew_current_ua = $&islew_min"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -36,5 +36,6 @@ foreach tag 042 050 060 070 080 090 100 110 120 130
   end
 end
 echo "ota_gain_min_db = $&gain_min"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

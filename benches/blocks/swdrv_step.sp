@@ -83,5 +83,6 @@ echo "break_gb_ns = $&break_gb_ns"
 echo "break_rst_ns = $&break_rst_ns"
 echo "dummy_lag_ns = $&dummy_lag_ns"
 echo "hold_glitch_mv = $&hold_glitch_mv"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

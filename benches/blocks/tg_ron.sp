@@ -30,5 +30,6 @@ let ron_max_kohm = ron_max / 1000
 let tau_9c_ns    = ron_max * 675e-15 * 1e9
 echo "ron_max_kohm = $&ron_max_kohm"
 echo "tau_9c_ns = $&tau_9c_ns"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -170,3 +170,30 @@ beside a plate wider than 3 µm needs 0.4 µm, so tracks are 0.34 µm wide and t
 language `@vt$group[acmag]` indexes the variable `group`, so no source was driven; `{$group}` ends
 the name. Each `ac` run also opens a plot of its own, in which the vectors of the last run are
 missing, so the group values are carried between runs in variables.
+
+## 21. Column bench past its time limit
+
+The `column` bench at tt had not finished its eight rows after 60 minutes and 3531 CPU-seconds
+(run by hand with `signoff sim` beside other runs). A profile of the first 1.6 µs of bench `one`
+showed 79 % of the time in device loading, 4.8 Newton iterations per accepted point and a quarter of
+the points rejected, crowded at the clock edges. KLU, device bypass and a 5 ns largest step brought
+the same eight rows to 2655 CPU-seconds at tt with the full-scale codes unchanged and the dark codes
+one lower at every gain. The eight rows now run as two decks side by side. The PGA, settling and
+sampled supply figures moved to the frozen column, with the real drivers of the switches that move
+in the run and every other gate held on its source (`scripts/run_decks.py`). The PGA gains at tt
+agree with the whole-column run within 1e-5.
+
+## 22. Frozen transients stalled at their first step
+
+The first frozen transients started at full supply and stopped with "timestep too small" in their
+first picoseconds, with `.ic` on the drivers' latches, with `.nodeset` or with neither (benches
+`settle` and `pga`, tt). The same decks ran by hand, without signoff's start-up file that sets
+`ngbehavior=hsa`, so the failure was first missed. Each driver's latch has two stable states at
+full supply, and the operating point took neither. The supply, references and bias of the frozen
+transients now ramp from zero, as in the whole-column benches, and the first rising edges set every
+latch before the reset phase ends.
+
+## 23. KLU slowed the frozen transients
+
+The first 300 ns of a frozen supply deck took 89 CPU-seconds with KLU and 16 without, at reltol 1e-4
+(42512 against 5908 iterations). Only the whole-column deck selects KLU.
