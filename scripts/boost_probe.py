@@ -80,7 +80,8 @@ def main():
     (folder / "deck.sp").write_text(
         f"{lines[0]}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n{probe_subckt(netlist)}\n{text}\n")
 
-    run_decks.run_all([folder])
+    cpu = run_decks.run_all([folder])
+    (folder.parent / "cpu.txt").write_text(f"cpu_s = {cpu:.1f}\n")
     figures = run_decks.printed_figures(folder / "deck.log")
     if not figures:
         raise SystemExit("boost_probe: the deck printed no figures, see deck.log")
