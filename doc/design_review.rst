@@ -162,6 +162,30 @@ ids are those of that review. Each test is a run of ``signoff run`` on the confi
      - severity
      - fix
      - test
+   * - R2
+     - ``settle`` had only cases whose first decision was +1, while the falling residue starves the
+       output cascode that the NMOS booster drives
+     - blocks ``residue_settling`` until shown
+     - four cases, d1 = +1 with Y 10 mV above VTHP and 10 mV above a threshold moved 100 mV low,
+       d1 = -1 with Y 10 mV below VTHN and below a threshold moved 100 mV high, each decision read
+       from the comparators
+     - ``column``, row ``residue_settling``: ``settle`` on the frozen column with the real drivers
+       of A's switches, reltol 3e-5, printing each case and ``resolution_mv`` (0.039 mV)
+   * - R3
+     - ``err_lsb`` subtracted floor(ideal) and an integer dark offset, so its resolution was one LSB
+       against a one-LSB limit
+     - costs margin
+     - real-valued ideal 512 (Y - VCM)/Vref + 511.5 and real-valued offset
+     - ``tests/test_column_post.py``: errors of 1.6 and 1.4 LSB that the integer method read as 2,
+       and the worst in both orders
+   * - R5
+     - CI failed on a clean clone after 106 minutes, with about 16 decks on 8 cores
+     - blocks every landing
+     - PGA, settling and the sampled supply term on the frozen column with bench strobes, KLU,
+       device bypass and a 5 ns largest step in the whole-column deck, no conversion outside the
+       rows, each bench's CPU time printed from its runs
+     - ``make check`` prints ``scripts/bench_times.py`` after each configuration; the budget stands
+       in ``signoff/pending`` (``ci_cpu_budget``) while it is missed
    * - R4
      - the two cascode boosters of the OTA are feedback loops with no stability figure; probed, the
        NMOS booster had 42.3 degrees (ss_cold) and the PMOS booster 49.5 degrees (tt) on the
