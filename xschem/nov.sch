@@ -7,8 +7,8 @@ E {}
 T {nov.sch  Break and make strobes from the clock} -200 -360 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -300 0 0 {name=p900 lab=clk}
 C {ipin.sym} -200 -280 0 0 {name=p901 lab=cmp_en}
-C {opin.sym} -200 -260 0 0 {name=p902 lab=brk_t}
-C {opin.sym} -200 -240 0 0 {name=p903 lab=brk_b}
+C {opin.sym} -200 -260 0 0 {name=p902 lab=brk_t_n}
+C {opin.sym} -200 -240 0 0 {name=p903 lab=brk_b_n}
 C {opin.sym} -200 -220 0 0 {name=p904 lab=mk}
 C {opin.sym} -200 -200 0 0 {name=p905 lab=strobe}
 C {iopin.sym} -200 -180 0 0 {name=p906 lab=vdd}
@@ -189,13 +189,13 @@ C {lab_pin.sym} 220 1570 0 1 {name=l133 lab=xbt}
 C {lab_pin.sym} 180 1600 0 0 {name=l134 lab=s5}
 C {lab_pin.sym} 220 1630 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 220 1600 0 1 {name=l136 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MP17 L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MP17 L=0.15 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 780 1200 0 0 {name=l138 lab=nbt}
 C {lab_pin.sym} 820 1230 0 1 {name=l139 lab=brk_t}
 C {lab_pin.sym} 820 1200 0 1 {name=l140 lab=vdd}
-T {drives the brk inputs of the top-plate drivers} 845 1125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MN17 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+T {drives one line inverter} 845 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MN17 L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 1 {name=l141 lab=brk_t}
 C {lab_pin.sym} 780 1400 0 0 {name=l142 lab=nbt}
 C {lab_pin.sym} 820 1430 0 1 {name=l143 lab=vss}
@@ -220,12 +220,13 @@ C {lab_pin.sym} 1220 1570 0 1 {name=l157 lab=xbb}
 C {lab_pin.sym} 1180 1600 0 0 {name=l158 lab=s7}
 C {lab_pin.sym} 1220 1630 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1220 1600 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MP19 L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MP19 L=0.15 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 1780 1200 0 0 {name=l162 lab=nbb}
 C {lab_pin.sym} 1820 1230 0 1 {name=l163 lab=brk_b}
 C {lab_pin.sym} 1820 1200 0 1 {name=l164 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MN19 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+T {drives one line inverter} 1845 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MN19 L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1370 0 1 {name=l165 lab=brk_b}
 C {lab_pin.sym} 1780 1400 0 0 {name=l166 lab=nbb}
 C {lab_pin.sym} 1820 1430 0 1 {name=l167 lab=vss}
@@ -292,3 +293,28 @@ C {lab_pin.sym} 820 2170 0 1 {name=l213 lab=strobe}
 C {lab_pin.sym} 780 2200 0 0 {name=l214 lab=nst}
 C {lab_pin.sym} 820 2230 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 820 2200 0 1 {name=l216 lab=vss}
+T {break lines, active low} 200 2600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2800 0 0 {name=MP24 L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2770 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 180 2800 0 0 {name=l218 lab=brk_t}
+C {lab_pin.sym} 220 2830 0 1 {name=l219 lab=brk_t_n}
+C {lab_pin.sym} 220 2800 0 1 {name=l220 lab=vdd}
+T {ends the top break on 15 driver inputs} 245 2725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3000 0 0 {name=MN24 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2970 0 1 {name=l221 lab=brk_t_n}
+C {lab_pin.sym} 180 3000 0 0 {name=l222 lab=brk_t}
+C {lab_pin.sym} 220 3030 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 220 3000 0 1 {name=l224 lab=vss}
+T {starts the top break within 0.3 ns} 245 3075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2800 0 0 {name=MP25 L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2770 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 780 2800 0 0 {name=l226 lab=brk_b}
+C {lab_pin.sym} 820 2830 0 1 {name=l227 lab=brk_b_n}
+C {lab_pin.sym} 820 2800 0 1 {name=l228 lab=vdd}
+T {ends the bottom break on 17 driver inputs} 845 2725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=MN25 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2970 0 1 {name=l229 lab=brk_b_n}
+C {lab_pin.sym} 780 3000 0 0 {name=l230 lab=brk_b}
+C {lab_pin.sym} 820 3030 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 820 3000 0 1 {name=l232 lab=vss}
+T {starts the bottom break within 0.3 ns} 845 3075 0 0 0.2 0.2 {}

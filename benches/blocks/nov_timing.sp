@@ -12,17 +12,18 @@ Ven   ens   0   PWL(0 0  252n 0  252.2n {vdd}  352n {vdd}  352.2n 0)
 Ren   ens   cmp_en 200
 
 * ---------------------------------------------------------------- strobe generator and loads
-* Each break and make line feeds up to 32 driver inputs of about 2.5 fF, plus wire.
-Xnov  clk cmp_en brk_t brk_b mk strobe vdd 0  nov
-Cbt   brk_t  0  100f
-Cbb   brk_b  0  100f
+* The break lines are active low. Each break and make line feeds up to 32
+* driver inputs of about 2.5 fF, plus wire.
+Xnov  clk cmp_en brk_t_n brk_b_n mk strobe vdd 0  nov
+Cbt   brk_t_n  0  100f
+Cbb   brk_b_n  0  100f
 Cmk   mk     0  100f
 Cst   strobe 0  40f
 
 * ---------------------------------------------------------------- measures
 .control
 set num_threads=1
-save vdd clk brk_t brk_b mk strobe
+save vdd clk brk_t_n brk_b_n mk strobe
 tran 10p 460n
 
 meas tran vsup find v(vdd) at=10n
@@ -30,16 +31,16 @@ let v_half = vsup * 0.5
 
 * pulse edges after the clock edge at 250 ns
 meas tran t_clk      when v(clk)=$&v_half   rise=1 td=240n
-meas tran t_bt_rise  when v(brk_t)=$&v_half rise=1 td=240n
-meas tran t_bt_fall  when v(brk_t)=$&v_half fall=1 td=240n
-meas tran t_bb_rise  when v(brk_b)=$&v_half rise=1 td=240n
-meas tran t_bb_fall  when v(brk_b)=$&v_half fall=1 td=240n
+meas tran t_bt_start when v(brk_t_n)=$&v_half fall=1 td=240n
+meas tran t_bt_end   when v(brk_t_n)=$&v_half rise=1 td=240n
+meas tran t_bb_start when v(brk_b_n)=$&v_half fall=1 td=240n
+meas tran t_bb_end   when v(brk_b_n)=$&v_half rise=1 td=240n
 meas tran t_mk_rise  when v(mk)=$&v_half    rise=1 td=240n
 meas tran t_mk_fall  when v(mk)=$&v_half    fall=1 td=240n
-let brk_t_start_ns = (t_bt_rise - t_clk) * 1e9
-let brk_t_end_ns   = (t_bt_fall - t_clk) * 1e9
-let brk_b_start_ns = (t_bb_rise - t_clk) * 1e9
-let brk_b_end_ns   = (t_bb_fall - t_clk) * 1e9
+let brk_t_start_ns = (t_bt_start - t_clk) * 1e9
+let brk_t_end_ns   = (t_bt_end - t_clk) * 1e9
+let brk_b_start_ns = (t_bb_start - t_clk) * 1e9
+let brk_b_end_ns   = (t_bb_end - t_clk) * 1e9
 let mk_start_ns    = (t_mk_rise - t_clk) * 1e9
 let mk_end_ns      = (t_mk_fall - t_clk) * 1e9
 let break_lag_ns   = brk_b_start_ns - brk_t_start_ns
@@ -47,12 +48,12 @@ let make_gap_ns    = mk_start_ns - brk_b_start_ns
 let make_clear_ns  = mk_start_ns - brk_b_end_ns
 
 * quiet through the falling edge at 300 ns
-meas tran bt_fall_max max v(brk_t) from=295n to=345n
-meas tran bb_fall_max max v(brk_b) from=295n to=345n
-meas tran mk_fall_max max v(mk)    from=295n to=345n
+meas tran bt_fall_min min v(brk_t_n) from=295n to=345n
+meas tran bb_fall_min min v(brk_b_n) from=295n to=345n
+meas tran mk_fall_max max v(mk)      from=295n to=345n
 let quiet    = vector(3)
-let quiet[0] = bt_fall_max
-let quiet[1] = bb_fall_max
+let quiet[0] = vsup - bt_fall_min
+let quiet[1] = vsup - bb_fall_min
 let quiet[2] = mk_fall_max
 let falling_edge_mv = 1000 * vecmax(quiet)
 

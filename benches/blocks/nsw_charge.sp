@@ -9,7 +9,7 @@ nsw charge left on X and its change with VDD
 * 0.46 V through 200 ohm and holds 300 fF, like a 4C top plate or the load on Y.
 .subckt qset q1 q2 q3 n1 n2 n3  vsup=1.8
 Ven   en   0   PWL(0 {vsup}  100n {vsup}  100.2n 0)
-Vbrk  brk  0   PULSE(0 {vsup} 50.5n 0.2n 0.2n 2n 100n)
+Vbrk  brk_n 0   PULSE({vsup} 0 50.5n 0.2n 0.2n 2n 100n)
 Vmk   mk   0   PULSE(0 {vsup} 54.5n 0.2n 0.2n 2.4n 100n)
 Vs    vs   0   {vsup}
 Vcm   cm   0   0.46
@@ -17,9 +17,9 @@ Vlo   lo   0   0
 Rb    cm   b   200
 Cb    b    0   300f
 
-Xd1   en brk mk g1 gb1 vs 0  swdrv
-Xd2   en brk mk g2 gb2 vs 0  swdrv
-Xd3   en brk mk g3 gb3 vs 0  swdrv
+Xd1   en brk_n mk g1 gb1 vs 0  swdrv
+Xd2   en brk_n mk g2 gb2 vs 0  swdrv
+Xd3   en brk_n mk g3 gb3 vs 0  swdrv
 Xq1   q1 b g1 gb1 0  nsw
 Xq2   q2 b g2 gb2 0  nsw_min
 Xq3   q3 b g3 gb3 0  nsw_rst

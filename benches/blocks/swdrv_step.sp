@@ -13,20 +13,21 @@ Ven   ens   0   PWL(0 0  100n 0  100.2n {vdd}  300n {vdd}  300.2n 0)
 Ren   ens   en  200
 
 * ---------------------------------------------------------------- strobes
-* Strobes narrower than nov makes at tt, for margin.
-Vbrk  brks  0   PULSE(0 {vdd} 50.5n 0.2n 0.2n 1.5n 100n)
+* Strobes narrower than nov makes at tt, for margin. The break strobe is
+* active low.
+Vbrk  brks  0   PULSE({vdd} 0 50.5n 0.2n 0.2n 1.5n 100n)
 Vmk   mks   0   PULSE(0 {vdd} 54.5n 0.2n 0.2n 1.8n 100n)
-Rbrk  brks  brk 200
+Rbrk  brks  brk_n 200
 Rmk   mks   mk  200
 
 * ---------------------------------------------------------------- drivers and loads
 * One driver switches a bottom-plate gate, the other the reset switch.
-Xdt   en brk mk gt gbt vdd 0  swdrv
+Xdt   en brk_n mk gt gbt vdd 0  swdrv
 Xtg   mid mid gt gbt vdd 0  tg
 Cwt   gt    0   5f
 Cwbt  gbt   0   5f
 
-Xdr   en brk mk gr gbr vdd 0  swdrv
+Xdr   en brk_n mk gr gbr vdd 0  swdrv
 Xrst  mid mid gr gbr 0  nsw_rst
 Cwr   gr    0   5f
 Cwbr  gbr   0   5f
@@ -34,7 +35,7 @@ Cwbr  gbr   0   5f
 * ---------------------------------------------------------------- measures
 .control
 set num_threads=1
-save vdd mk brk gt gbt gr gbr
+save vdd mk brk_n gt gbt gr gbr
 tran 10p 480n
 
 meas tran vsup find v(vdd) at=10n
@@ -48,9 +49,9 @@ meas tran t_make_gb    trig v(mk) val=$&v_half rise=1 td=150n targ v(gbt) val=$&
 meas tran t_make_rst   trig v(mk) val=$&v_half rise=1 td=150n targ v(gr)  val=$&v_high rise=1 td=150n
 
 * break at the fourth edge
-meas tran t_break_g    trig v(brk) val=$&v_half rise=1 td=350n targ v(gt)  val=$&v_low  fall=1 td=350n
-meas tran t_break_gb   trig v(brk) val=$&v_half rise=1 td=350n targ v(gbt) val=$&v_high rise=1 td=350n
-meas tran t_break_rst  trig v(brk) val=$&v_half rise=1 td=350n targ v(gr)  val=$&v_low  fall=1 td=350n
+meas tran t_break_g    trig v(brk_n) val=$&v_half fall=1 td=350n targ v(gt)  val=$&v_low  fall=1 td=350n
+meas tran t_break_gb   trig v(brk_n) val=$&v_half fall=1 td=350n targ v(gbt) val=$&v_high rise=1 td=350n
+meas tran t_break_rst  trig v(brk_n) val=$&v_half fall=1 td=350n targ v(gr)  val=$&v_low  fall=1 td=350n
 
 * dummy turns on after the main gate is off
 meas tran t_g_off   when v(gr)=$&v_half  fall=1 td=350n

@@ -115,3 +115,10 @@ ngspice expands only in `.include` paths, so the library did not load, d_cosim p
 the transient ran with no control. `scripts/run_decks.py` now inlines the project's includes with
 `$ROOT` resolved, as signoff does for its own decks, and fails any deck whose log shows an error, a
 library that failed to load or an aborted run.
+
+## 15. Driver break at 1 ns at ss_cold
+
+The ten-transistor `swdrv`, which sets its latch node through an NMOS stack and resets it through a
+PMOS stack, first had 1.5 µm PMOS against a keeper NMOS of 0.5 µm length. At ss_cold the stack
+fought the keeper and the break took 1.0 ns against 0.39 ns for the old driver
+(`benches/blocks/swdrv_step.sp`). A 2 µm PMOS stack and a 0.8 µm keeper NMOS brought it to 0.35 ns.
