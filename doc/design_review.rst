@@ -24,8 +24,8 @@ reviewers' estimates by hand, not simulations.
      - B's bottom closes onto Y while its VIN switch is still on at SIG to S1, gain 8; about 50 mV
        (64 LSB), proportional to the signal
      - blocks column rows at gains 2 to 8
-     - break and make strobes at every edge (``nov``, ``swdrv``), tops before bottoms, closings after
-       the gap, unchanged switches left on
+     - break and make strobes at every edge where an enable changes (``nov``, ``swdrv``), tops
+       before bottoms, closings after the gap, unchanged switches left on
      - ``column`` and ``column_ramp`` print ``s1_step_spread_mv_g8`` (Y at the end of S1 less Y at
        the end of SIG across reset levels and signals at gain 8, within 0.2 mV); the edge-order check
        of every gate is *not built* (``edge_order_check``)

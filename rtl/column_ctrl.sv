@@ -12,6 +12,7 @@ module column_ctrl
   input  logic                high,
   input  logic                low,
   output logic [SWITCHES-1:0] enable,
+  output logic                change,
   output logic                strobe_enable,
   output logic [9:0]          code,
   output logic                valid,
@@ -30,7 +31,7 @@ module column_ctrl
 
   column_digital digital (
     .clock, .reset_n, .load, .gain, .next_phase, .next_sign, .strobe_enable, .sign_cycle, .last_clock,
-    .high, .low, .enable, .code, .valid, .flag
+    .high, .low, .enable, .change, .code, .valid, .flag
   );
 
 endmodule

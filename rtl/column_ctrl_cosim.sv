@@ -9,7 +9,7 @@ module column_ctrl_cosim (
   input  logic [6:0]  inputs,         // clock reset_n start gain[1:0] high low
   output logic [15:0] enables_high,   // enable[31:16]
   output logic [15:0] enables_low,    // enable[15:0]
-  output logic [12:0] status          // strobe_enable flag valid code[9:0]
+  output logic [13:0] status          // change strobe_enable flag valid code[9:0]
 );
 
   logic [31:0] enable;
@@ -22,6 +22,7 @@ module column_ctrl_cosim (
     .high          (inputs[1]),
     .low           (inputs[0]),
     .enable        (enable),
+    .change        (status[13]),
     .strobe_enable (status[12]),
     .flag          (status[11]),
     .valid         (status[10]),

@@ -17,6 +17,7 @@ module column_digital
   input  logic                high,
   input  logic                low,
   output logic [SWITCHES-1:0] enable,
+  output logic                change,
   output logic [9:0]          code,
   output logic                valid,
   output logic                flag
@@ -152,5 +153,21 @@ module column_digital
       enable[SW_A_VCM] = high == low;
     end
   end
+
+  // ---------------------------------------------------------------- strobe gate
+  // Launched with the enables and high when the next rising edge changes any of
+  // them, so that the drivers are strobed only then. The DAC level of an
+  // amplify phase is decided after this edge, so amplify always takes the
+  // strobes. After a reset the gate stays high until a rising edge has passed,
+  // so that the drivers take the idle pattern even after a short reset.
+  logic reset_taken;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) reset_taken <= 1'b0;
+    else          reset_taken <= 1'b1;
+
+  always_ff @(negedge clock or negedge reset_n)
+    if (!reset_n) change <= 1'b1;
+    else          change <= !reset_taken || on != enable_held || next_phase == AMPLIFY;
 
 endmodule

@@ -7,7 +7,7 @@
 + en_tv_a en_tv_b en_tv_c en_tv_d en_tv_e en_tv_f en_tv_g
 + en_a_vin en_a_y en_a_vrp en_a_vcm en_a_vrn en_b_vin en_b_y en_b_vcm
 + en_c_vin en_c_y en_d_vin en_d_y en_e_y en_f_y en_g_vin en_thr_p en_thr_v
-+ cmp_en hi lo vdd vss
++ cmp_en change hi lo vdd vss
 
 * ---------------------------------------------------------------- bias and amplifier
 xbias  iref ibota ibhi iblo vdd vss  bias
@@ -17,7 +17,7 @@ xota   vcmi x y ibota vdd vss        ota
 xarray t_a b_a t_b b_b t_c b_c t_d b_d t_e b_e t_f b_f t_g b_g  caparray
 
 * ---------------------------------------------------------------- strobes
-xnov   clk cmp_en brk_t_n brk_b_n mk strobe vdd vss  nov
+xnov   clk cmp_en change brk_t_n brk_b_n mk strobe vdd vss  nov
 
 * ---------------------------------------------------------------- top-plate switches
 * Tops break on brk_t_n, ahead of the bottoms. C, D and G leave X once a row and

@@ -7,6 +7,7 @@ E {}
 T {nov.sch  Break and make strobes from the clock} -200 -360 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -300 0 0 {name=p900 lab=clk}
 C {ipin.sym} -200 -280 0 0 {name=p901 lab=cmp_en}
+C {ipin.sym} -200 -140 0 0 {name=p908 lab=change}
 C {opin.sym} -200 -260 0 0 {name=p902 lab=brk_t_n}
 C {opin.sym} -200 -240 0 0 {name=p903 lab=brk_b_n}
 C {opin.sym} -200 -220 0 0 {name=p904 lab=mk}
@@ -168,6 +169,43 @@ C {lab_pin.sym} 3780 700 0 0 {name=l118 lab=s12}
 C {lab_pin.sym} 3820 730 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 3820 700 0 1 {name=l120 lab=vss}
 T {pulse gates} 200 1000 0 0 0.3 0.3 {}
+T {Each pulse gate has a third input, change, that keeps the strobes idle at edges where no enable changes.} 200 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MP16c L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 1 {name=l234 lab=vdd}
+C {lab_pin.sym} 980 1200 0 0 {name=l235 lab=change}
+C {lab_pin.sym} 1020 1230 0 1 {name=l236 lab=nbt}
+C {lab_pin.sym} 1020 1200 0 1 {name=l237 lab=vdd}
+T {change low holds the line idle} 1045 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MN16c L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1770 0 1 {name=l238 lab=ybt}
+C {lab_pin.sym} 980 1800 0 0 {name=l239 lab=change}
+C {lab_pin.sym} 1020 1830 0 1 {name=l240 lab=vss}
+C {lab_pin.sym} 1020 1800 0 1 {name=l241 lab=vss}
+T {at the bottom, as change settles half a clock early} 1045 1875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MP18c L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} 1980 1200 0 0 {name=l243 lab=change}
+C {lab_pin.sym} 2020 1230 0 1 {name=l244 lab=nbb}
+C {lab_pin.sym} 2020 1200 0 1 {name=l245 lab=vdd}
+T {change low holds the line idle} 2045 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MN18c L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 1 {name=l246 lab=ybb}
+C {lab_pin.sym} 1980 1800 0 0 {name=l247 lab=change}
+C {lab_pin.sym} 2020 1830 0 1 {name=l248 lab=vss}
+C {lab_pin.sym} 2020 1800 0 1 {name=l249 lab=vss}
+T {at the bottom, as change settles half a clock early} 2045 1875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1200 0 0 {name=MP20c L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1170 0 1 {name=l250 lab=vdd}
+C {lab_pin.sym} 2980 1200 0 0 {name=l251 lab=change}
+C {lab_pin.sym} 3020 1230 0 1 {name=l252 lab=nmk}
+C {lab_pin.sym} 3020 1200 0 1 {name=l253 lab=vdd}
+T {change low holds the line idle} 3045 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1800 0 0 {name=MN20c L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1770 0 1 {name=l254 lab=ymk}
+C {lab_pin.sym} 2980 1800 0 0 {name=l255 lab=change}
+C {lab_pin.sym} 3020 1830 0 1 {name=l256 lab=vss}
+C {lab_pin.sym} 3020 1800 0 1 {name=l257 lab=vss}
+T {at the bottom, as change settles half a clock early} 3045 1875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MP16a L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 180 1200 0 0 {name=l122 lab=ck}
@@ -187,7 +225,7 @@ C {lab_pin.sym} 220 1400 0 1 {name=l132 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MN16b L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 1 {name=l133 lab=xbt}
 C {lab_pin.sym} 180 1600 0 0 {name=l134 lab=s5}
-C {lab_pin.sym} 220 1630 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 220 1630 0 1 {name=l135 lab=ybt}
 C {lab_pin.sym} 220 1600 0 1 {name=l136 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MP17 L=0.15 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l137 lab=vdd}
@@ -218,7 +256,7 @@ C {lab_pin.sym} 1220 1400 0 1 {name=l156 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MN18b L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l157 lab=xbb}
 C {lab_pin.sym} 1180 1600 0 0 {name=l158 lab=s7}
-C {lab_pin.sym} 1220 1630 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 1220 1630 0 1 {name=l159 lab=ybb}
 C {lab_pin.sym} 1220 1600 0 1 {name=l160 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MP19 L=0.15 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 1 {name=l161 lab=vdd}
@@ -249,7 +287,7 @@ C {lab_pin.sym} 2220 1400 0 1 {name=l180 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1600 0 0 {name=MN20b L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 1570 0 1 {name=l181 lab=xmk}
 C {lab_pin.sym} 2180 1600 0 0 {name=l182 lab=s13}
-C {lab_pin.sym} 2220 1630 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 2220 1630 0 1 {name=l183 lab=ymk}
 C {lab_pin.sym} 2220 1600 0 1 {name=l184 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MP21 L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 1 {name=l185 lab=vdd}

@@ -3,18 +3,22 @@ nov break and make strobe timing
 * nov_timing.sp  Strobe timing after the rising clock edge
 * ============================================================================
 
-* ---------------------------------------------------------------- clock and enable
+* ---------------------------------------------------------------- clock and enables
 * Rising edges cross half supply at 50 ns + k 100 ns, falling edges 50 ns later.
+* change falls at the falling edge at 300 ns, so the edges at 350 and 450 ns
+* must give no break or make strobe.
 Vdd   vdd   0   {vdd}
 Vclk  clks  0   PULSE(0 {vdd} 49.5n 1n 1n 49n 100n)
 Rclk  clks  clk 100
 Ven   ens   0   PWL(0 0  252n 0  252.2n {vdd}  352n {vdd}  352.2n 0)
 Ren   ens   cmp_en 200
+Vchg  chgs  0   PWL(0 {vdd}  300n {vdd}  300.2n 0)
+Rchg  chgs  change 200
 
 * ---------------------------------------------------------------- strobe generator and loads
 * The break lines are active low. Each break and make line feeds up to 32
 * driver inputs of about 2.5 fF, plus wire.
-Xnov  clk cmp_en brk_t_n brk_b_n mk strobe vdd 0  nov
+Xnov  clk cmp_en change brk_t_n brk_b_n mk strobe vdd 0  nov
 Cbt   brk_t_n  0  100f
 Cbb   brk_b_n  0  100f
 Cmk   mk     0  100f
@@ -57,6 +61,16 @@ let quiet[1] = vsup - bb_fall_min
 let quiet[2] = mk_fall_max
 let falling_edge_mv = 1000 * vecmax(quiet)
 
+* quiet through the rising edges with change low
+meas tran bt_gated_min min v(brk_t_n) from=345n to=460n
+meas tran bb_gated_min min v(brk_b_n) from=345n to=460n
+meas tran mk_gated_max max v(mk)      from=345n to=460n
+let gated    = vector(3)
+let gated[0] = vsup - bt_gated_min
+let gated[1] = vsup - bb_gated_min
+let gated[2] = mk_gated_max
+let gated_edge_mv = 1000 * vecmax(gated)
+
 * strobe while the clock is low with cmp_en high, and never with it low
 meas tran t_clk_fall  when v(clk)=$&v_half    fall=1 td=290n
 meas tran t_st_rise   when v(strobe)=$&v_half rise=1 td=290n
@@ -77,6 +91,7 @@ echo "break_lag_ns = $&break_lag_ns"
 echo "make_gap_ns = $&make_gap_ns"
 echo "make_clear_ns = $&make_clear_ns"
 echo "falling_edge_mv = $&falling_edge_mv"
+echo "gated_edge_mv = $&gated_edge_mv"
 echo "strobe_on_ns = $&strobe_on_ns"
 echo "strobe_off_ns = $&strobe_off_ns"
 echo "strobe_idle_mv = $&strobe_idle_mv"

@@ -15,7 +15,7 @@ a_control   [d_clk d_rst_n d_start d_gain1 d_gain0 d_hi d_lo]
 +            d_b_vcm d_b_y d_b_vin d_a_vrn d_a_vcm d_a_vrp d_a_y d_a_vin
 +            d_tv_g d_tv_f d_tv_e d_tv_d d_tv_c d_tv_b d_tv_a
 +            d_tx_g d_tx_f d_tx_e d_tx_d d_tx_c d_tx_b d_tx_a d_rst
-+            d_cmp_en d_flag d_valid
++            d_change d_cmp_en d_flag d_valid
 +            d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 +           control
 .model control d_cosim(simulation="$ROOT/build/rtl/column_ctrl.so" delay=10p)
@@ -25,11 +25,11 @@ a_control   [d_clk d_rst_n d_start d_gain1 d_gain0 d_hi d_lo]
 a_logic_out [d_thr_v d_thr_p d_g_vin d_f_y d_e_y d_d_y d_d_vin d_c_y d_c_vin
 +            d_b_vcm d_b_y d_b_vin d_a_vrn d_a_vcm d_a_vrp d_a_y d_a_vin
 +            d_tv_g d_tv_f d_tv_e d_tv_d d_tv_c d_tv_b d_tv_a
-+            d_tx_g d_tx_f d_tx_e d_tx_d d_tx_c d_tx_b d_tx_a d_rst d_cmp_en]
++            d_tx_g d_tx_f d_tx_e d_tx_d d_tx_c d_tx_b d_tx_a d_rst d_change d_cmp_en]
 +           [en_thr_v en_thr_p en_g_vin en_f_y en_e_y en_d_y en_d_vin en_c_y en_c_vin
 +            en_b_vcm en_b_y en_b_vin en_a_vrn en_a_vcm en_a_vrp en_a_y en_a_vin
 +            en_tv_g en_tv_f en_tv_e en_tv_d en_tv_c en_tv_b en_tv_a
-+            en_tx_g en_tx_f en_tx_e en_tx_d en_tx_c en_tx_b en_tx_a en_rst cmp_en]  logic_out
++            en_tx_g en_tx_f en_tx_e en_tx_d en_tx_c en_tx_b en_tx_a en_rst change cmp_en]  logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.2n t_fall=0.2n)
 
 * code, read by the measures only

@@ -10,4 +10,4 @@ xcore  vin vrp vcm vrn vthp vthn vcmi iref clk
 +      en_tv_a en_tv_b en_tv_c en_tv_d en_tv_e en_tv_f en_tv_g
 +      en_a_vin en_a_y en_a_vrp en_a_vcm en_a_vrn en_b_vin en_b_y en_b_vcm
 +      en_c_vin en_c_y en_d_vin en_d_y en_e_y en_f_y en_g_vin en_thr_p en_thr_v
-+      cmp_en hi lo vdd 0  column_core
++      cmp_en change hi lo vdd 0  column_core

@@ -121,16 +121,20 @@ the benches they come from bench sources through a real source impedance.
 | iref | input | 10 µA | bias reference current, into the bias diode |
 | clk | input | 10 MHz | break and make strobes, comparator strobe |
 | en_* | input | 0 or VDD | switch enables from `column_ctrl` |
+| change | input | 0 or VDD | break and make strobe enable from `column_ctrl` |
 | cmp_en | input | 0 or VDD | comparator strobe enable from `column_ctrl` |
 | hi, lo | output | 0 or VDD | latched decisions |
 
 The control `column_ctrl` takes CLK, RST_N, START and GAIN[1:0] (0 to 3 for gains 1, 2, 4 and 8),
-with the decisions HI and LO, and gives the enables, D[9:0], VALID and FLAG. A row takes 43 clocks
-(4.3 µs): reset 10, signal 10, S1 3 with a one-clock park of A and B on VCM, and ten cycles. GAIN is
-sampled with START, which must be high from the falling edge before the rising edge that takes it.
-A START in the last clock of a row starts the next row at once. RST_N returns the control to idle
-at once. Every switch enable is launched at the falling clock edge, half a clock before the break
-and make strobes that act on it.
+with the decisions HI and LO, and gives the enables, CHANGE, D[9:0], VALID and FLAG. A row takes 43
+clocks (4.3 µs): reset 10, signal 10, S1 3 with a one-clock park of A and B on VCM, and ten cycles.
+GAIN is sampled with START, which must be high from the falling edge before the rising edge that
+takes it. A START in the last clock of a row starts the next row at once. RST_N returns the control
+to idle at once. Every switch enable is launched at the falling clock edge, half a clock before the
+break and make strobes that act on it. CHANGE is launched with them and is high when the next rising
+edge changes any enable, and `nov` gives break and make strobes only at such edges (23 of the 43
+edges of a row). After RST_N, CHANGE stays high until a rising edge has passed, so the drivers take
+the idle pattern.
 
 ## 6. Files
 
@@ -143,7 +147,7 @@ The sources are laid out as follows.
 | `rtl/` | `column_ctrl` with `column_seq` and `column_digital`, and the d_cosim wrapper |
 | `benches/` | column benches, frozen-configuration benches, `blocks/` for leaf cells, `levels/` for the pixel levels of each bench |
 | `scripts/` | stimulus writer, deck driver of the command benches, figure scripts |
-| `tests/` | tests of the figure scripts, with their inputs in `tests/cases/` |
+| `tests/` | tests of the figure scripts and a cycle trace of the control in Icarus, with their inputs in `tests/cases/` |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `doc/` | design review and design notes |
 

@@ -122,3 +122,10 @@ The ten-transistor `swdrv`, which sets its latch node through an NMOS stack and 
 PMOS stack, first had 1.5 µm PMOS against a keeper NMOS of 0.5 µm length. At ss_cold the stack
 fought the keeper and the break took 1.0 ns against 0.39 ns for the old driver
 (`benches/blocks/swdrv_step.sp`). A 2 µm PMOS stack and a 0.8 µm keeper NMOS brought it to 0.35 ns.
+
+## 16. A gate input joined to the wrong net in `nov`
+
+The first gated `nov` placed the third input of each pulse gate on the same spot as the second
+input's PMOS. xschem joins labels by position, so the second PMOS took CHANGE as its gate, and
+xschem exited with status 10, which stopped `make build`. The new devices now sit apart from the old
+ones, and the netlist of `nov` was checked device by device.
