@@ -13,8 +13,8 @@ alevin-column residue settling of an amplify phase and the sample phase after it
 
 * ---------------------------------------------------------------- strobe loads
 * Each break and make line feeds up to 32 driver inputs.
-Cbrk_t    brk_t     0         100f
-Cbrk_b    brk_b     0         100f
+Cbrk_t_n  brk_t_n   0         100f
+Cbrk_b_n  brk_b_n   0         100f
 Cmk       mk        0         100f
 
 {drives}

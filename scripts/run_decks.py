@@ -132,15 +132,18 @@ RAMP_NS = 200.0
 
 # Break and make strobes as nov gives them at tt (nov_timing), in ns after the
 # rising clock edge, sent by the bench only at the edges where a switch moves.
-STROBES = (("brk_t", 0.4, 3.2), ("brk_b", 1.7, 4.4), ("mk", 5.5, 7.9))
+# The break lines are active low.
+STROBES = (("brk_t_n", 0.4, 3.2, True), ("brk_b_n", 1.6, 4.4, True), ("mk", 5.5, 7.9, False))
 
 
-def pulse_source(name, node, pulses):
-    """Logic pulses (start, end) in ns with 0.2 ns edges, through 100 ohm."""
-    points = ["0 0", "1n 0"]
+def pulse_source(name, node, pulses, low=False):
+    """Logic pulses (start, end) in ns with 0.2 ns edges, through 100 ohm,
+    active high or active low. An active-low line rises with the supply."""
+    idle, active = ("{vdd}", "0") if low else ("0", "{vdd}")
+    points = ["0 0", f"{RAMP_NS:.0f}n {idle}"] if low else ["0 0", "1n 0"]
     for start, end in pulses:
-        points += [f"{start - 0.1:.2f}n 0", f"{start + 0.1:.2f}n {{vdd}}", f"{end - 0.1:.2f}n {{vdd}}",
-                   f"{end + 0.1:.2f}n 0"]
+        points += [f"{start - 0.1:.2f}n {idle}", f"{start + 0.1:.2f}n {active}", f"{end - 0.1:.2f}n {active}",
+                   f"{end + 0.1:.2f}n {idle}"]
     return f"V{name} {node}_source 0 PWL({' '.join(points)})\nR{name} {node}_source {node} {ENABLE_OHMS}"
 
 
@@ -189,11 +192,11 @@ def frozen_deck(body, on, moves, edges, strobe=None, sources=(), thresholds=(0.9
         lines.append(line)
     drives = ["* ---------------------------------------------------------------- drivers and strobes",
               *sources]
-    for name, start, end in STROBES:
-        drives.append(pulse_source(name, name, [(edge + start, edge + end) for edge in edges]))
+    for name, start, end, low in STROBES:
+        drives.append(pulse_source(name, name, [(edge + start, edge + end) for edge in edges], low))
     drives.append(pulse_source("strobe", "strobe", [strobe] if strobe else []))
     for switch, changes in moves.items():
-        breaker = "brk_t" if switch in TOP_SWITCHES else "brk_b"
+        breaker = "brk_t_n" if switch in TOP_SWITCHES else "brk_b_n"
         drives.append(f"xd_{switch} en_{switch} {breaker} mk g_{switch} gb_{switch} vdd 0 swdrv")
         drives.append(level_source(f"en_{switch}", f"en_{switch}", switch in on, changes))
     return "\n".join(lines).replace("{drives}", "\n".join(drives))

@@ -2,7 +2,7 @@
 * column_core.spice  Analog core of one column: array, switches, OTA, sub-ADC
 * ============================================================================
 
-.subckt column_core vin vrp vcm vrn vthp vthn vcmi iref clk
+.subckt column_core vin vrp vcm vrn vthp vthn vcmi vtop iref clk
 + en_rst en_tx_a en_tx_b en_tx_c en_tx_d en_tx_e en_tx_f en_tx_g
 + en_tv_a en_tv_b en_tv_c en_tv_d en_tv_e en_tv_f en_tv_g
 + en_a_vin en_a_y en_a_vrp en_a_vcm en_a_vrn en_b_vin en_b_y en_b_vcm
@@ -22,16 +22,18 @@ xnov   clk cmp_en change brk_t_n brk_b_n mk strobe vdd vss  nov
 * ---------------------------------------------------------------- top-plate switches
 * Tops break on brk_t_n, ahead of the bottoms. C, D and G leave X once a row and
 * have no dummy, because a dummy held on through the cycles couples VDD into X.
-xd_rst   en_rst   brk_t_n mk g_rst   gb_rst   vdd vss  swdrv
+* The top-plate and reset drivers run from VTOP, a quiet copy of the supply
+* level, so no gate on X or on a top plate moves with VDD between the samples.
+xd_rst   en_rst   brk_t_n mk g_rst   gb_rst   vtop vss  swdrv
 xs_rst   x   y    g_rst   gb_rst   vss  nsw_rst
 
-xd_tx_a  en_tx_a  brk_t_n mk g_tx_a  gb_tx_a  vdd vss  swdrv
-xd_tx_b  en_tx_b  brk_t_n mk g_tx_b  gb_tx_b  vdd vss  swdrv
-xd_tx_c  en_tx_c  brk_t_n mk g_tx_c  gb_tx_c  vdd vss  swdrv
-xd_tx_d  en_tx_d  brk_t_n mk g_tx_d  gb_tx_d  vdd vss  swdrv
-xd_tx_e  en_tx_e  brk_t_n mk g_tx_e  gb_tx_e  vdd vss  swdrv
-xd_tx_f  en_tx_f  brk_t_n mk g_tx_f  gb_tx_f  vdd vss  swdrv
-xd_tx_g  en_tx_g  brk_t_n mk g_tx_g  gb_tx_g  vdd vss  swdrv
+xd_tx_a  en_tx_a  brk_t_n mk g_tx_a  gb_tx_a  vtop vss  swdrv
+xd_tx_b  en_tx_b  brk_t_n mk g_tx_b  gb_tx_b  vtop vss  swdrv
+xd_tx_c  en_tx_c  brk_t_n mk g_tx_c  gb_tx_c  vtop vss  swdrv
+xd_tx_d  en_tx_d  brk_t_n mk g_tx_d  gb_tx_d  vtop vss  swdrv
+xd_tx_e  en_tx_e  brk_t_n mk g_tx_e  gb_tx_e  vtop vss  swdrv
+xd_tx_f  en_tx_f  brk_t_n mk g_tx_f  gb_tx_f  vtop vss  swdrv
+xd_tx_g  en_tx_g  brk_t_n mk g_tx_g  gb_tx_g  vtop vss  swdrv
 xs_tx_a  x   t_a  g_tx_a  gb_tx_a  vss  nsw
 xs_tx_b  x   t_b  g_tx_b  gb_tx_b  vss  nsw_min
 xs_tx_c  x   t_c  g_tx_c  vss  nsw_plain
@@ -40,13 +42,13 @@ xs_tx_e  x   t_e  g_tx_e  gb_tx_e  vss  nsw
 xs_tx_f  x   t_f  g_tx_f  gb_tx_f  vss  nsw
 xs_tx_g  x   t_g  g_tx_g  vss  nsw_plain
 
-xd_tv_a  en_tv_a  brk_t_n mk g_tv_a  gb_tv_a  vdd vss  swdrv
-xd_tv_b  en_tv_b  brk_t_n mk g_tv_b  gb_tv_b  vdd vss  swdrv
-xd_tv_c  en_tv_c  brk_t_n mk g_tv_c  gb_tv_c  vdd vss  swdrv
-xd_tv_d  en_tv_d  brk_t_n mk g_tv_d  gb_tv_d  vdd vss  swdrv
-xd_tv_e  en_tv_e  brk_t_n mk g_tv_e  gb_tv_e  vdd vss  swdrv
-xd_tv_f  en_tv_f  brk_t_n mk g_tv_f  gb_tv_f  vdd vss  swdrv
-xd_tv_g  en_tv_g  brk_t_n mk g_tv_g  gb_tv_g  vdd vss  swdrv
+xd_tv_a  en_tv_a  brk_t_n mk g_tv_a  gb_tv_a  vtop vss  swdrv
+xd_tv_b  en_tv_b  brk_t_n mk g_tv_b  gb_tv_b  vtop vss  swdrv
+xd_tv_c  en_tv_c  brk_t_n mk g_tv_c  gb_tv_c  vtop vss  swdrv
+xd_tv_d  en_tv_d  brk_t_n mk g_tv_d  gb_tv_d  vtop vss  swdrv
+xd_tv_e  en_tv_e  brk_t_n mk g_tv_e  gb_tv_e  vtop vss  swdrv
+xd_tv_f  en_tv_f  brk_t_n mk g_tv_f  gb_tv_f  vtop vss  swdrv
+xd_tv_g  en_tv_g  brk_t_n mk g_tv_g  gb_tv_g  vtop vss  swdrv
 xs_tv_a  t_a vcmi g_tv_a  gb_tv_a  vss  nsw
 xs_tv_b  t_b vcmi g_tv_b  gb_tv_b  vss  nsw
 xs_tv_c  t_c vcmi g_tv_c  gb_tv_c  vss  nsw
