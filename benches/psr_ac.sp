@@ -1,14 +1,13 @@
 alevin-column supply rejection from VDD to the held residue
 * ============================================================================
-* psr_ac.sp  Supply rejection from VDD to Y while B holds the residue
+* psr_ac.sp  Supply rejection from VDD to Y in hold and through CDS
 * ============================================================================
 
 .include "$ROOT/benches/include/frozen_sources.sp"
 .include "$ROOT/benches/include/frozen_column.sp"
 
-* The column sits in the sample clock, B holding Y and A sampling it. The 1 GH
-* inductor of the sources closes the capacitive loop for DC only, and Vlevel
-* sets the residue level. Gates held on follow VDD, as their drivers do.
+* The 1 GH inductor of the sources closes the capacitive loop for DC only, and
+* Vlevel sets the residue level. Gates held on follow VDD, as their drivers do.
 
 .control
 set num_threads=1
@@ -17,63 +16,190 @@ save y x
 setplot new
 set work = $curplot
 
-* ---------------------------------------------------------------- sample clock
-foreach sw tv_a a_y tx_b b_y tv_c tv_d tv_e tv_f tv_g thr_p
-  alter eg_{$sw} gain = 1
-end
+* ---------------------------------------------------------------- switch states
+* Columns: hold (the sample clock, B holding Y and A sampling it), then RST and
+* SIG at gains 1, 2, 4 and 8, as in stab.sp. Switches left out stay off.
+set configs = ( hold rst_g1 rst_g2 rst_g4 rst_g8 sig_g1 sig_g2 sig_g4 sig_g8 )
+set switches = ( rst tx_a tx_b tx_c tx_d tx_e tx_f tx_g tv_a tv_b tv_c tv_d tv_e tv_f tv_g a_vin a_y b_vin b_y c_vin c_y d_vin d_y e_y f_y g_vin thr_p )
+
+*                      hold  rst         sig
+compose on_rst   values  0   1 1 1 1     0 0 0 0
+compose on_tx_a  values  0   1 1 1 1     1 1 1 1
+compose on_tx_b  values  1   1 1 1 1     1 1 1 1
+compose on_tx_c  values  0   0 1 1 1     0 1 1 1
+compose on_tx_d  values  0   0 1 1 1     0 1 1 1
+compose on_tx_e  values  0   0 1 1 1     0 1 1 1
+compose on_tx_f  values  0   0 0 1 0     0 0 1 0
+compose on_tx_g  values  0   0 1 1 1     0 1 1 1
+compose on_tv_a  values  1   0 0 0 0     0 0 0 0
+compose on_tv_b  values  0   0 0 0 0     0 0 0 0
+compose on_tv_c  values  1   1 0 0 0     1 0 0 0
+compose on_tv_d  values  1   1 0 0 0     1 0 0 0
+compose on_tv_e  values  1   1 0 0 0     1 0 0 0
+compose on_tv_f  values  1   1 1 0 1     1 1 0 1
+compose on_tv_g  values  1   1 0 0 0     1 0 0 0
+compose on_a_vin values  0   1 1 1 1     1 1 1 1
+compose on_a_y   values  1   0 0 0 0     0 0 0 0
+compose on_b_vin values  0   0 1 1 1     0 1 1 1
+compose on_b_y   values  1   1 0 0 0     1 0 0 0
+compose on_c_vin values  0   0 0 1 1     0 0 1 1
+compose on_c_y   values  0   1 1 0 0     1 1 0 0
+compose on_d_vin values  0   0 0 1 1     0 0 1 1
+compose on_d_y   values  0   1 1 0 0     1 1 0 0
+compose on_e_y   values  0   1 1 1 1     1 1 1 1
+compose on_f_y   values  0   1 1 1 1     1 1 1 1
+compose on_g_vin values  0   0 1 1 1     0 1 1 1
+compose on_thr_p values  1   1 1 1 1     1 1 1 1
+
+* ---------------------------------------------------------------- CDS weights
+* Y at the signal sample moves with the supply change since the reset sample,
+* T = 1 us earlier, so the SIG transfer is weighted by 2 |sin(pi f T)|. At
+* 5 MHz that is zero because T is exactly five periods, and the bound 2 is
+* taken instead for a tone whose phase is not locked to the samples. The RST
+* transfer adds the OTA's own supply gain at the reset sample, where X = Y,
+* which the difference of the SIG transfer does not hold. The two are added
+* as magnitudes.
+let weight_100k = 2 * abs(sin(pi * 100e3 * 1e-6))
+let weight_5m = 2
 alter vsupply ac = 1
 
-* ---------------------------------------------------------------- residue levels
-* The second pass puts the gate of B's X switch on a quiet source.
-let worst_100k = 200
-let worst_5m = 200
-let quiet_100k = 200
-let quiet_5m = 200
-foreach quiet 0 1
-  if $quiet = 1
-    alter egate_follow gain = 0
-    alter egate_quiet gain = 1
+* ---------------------------------------------------------------- sweeps
+* Every configuration but RST runs at three residue levels, set from X at the
+* first operating point. The hold runs a second time with the gate of B's X
+* switch on a quiet source. The 50 points fall on 100 kHz and 5 MHz.
+let count = 9
+let rst_100k = unitvec(4) * 0
+let rst_5m = unitvec(4) * 0
+let cds_100k = unitvec(4) * 0
+let cds_5m = unitvec(4) * 0
+let hold_100k = 0
+let hold_5m = 0
+let quiet_100k = 0
+let quiet_5m = 0
+
+let k = 0
+foreach cfg $configs
+  setplot $work
+  foreach sw $switches
+    let state = on_{$sw}[k]
+    alter eg_{$sw} gain = $&state
   end
-  foreach level 044 086 128
-    setplot $work
+  let closed = on_rst[k]
+  let passes = 1
+  if k = 0
+    let passes = 2
+  end
+
+  if closed = 1
+    alter vlevel dc = 0
+  else
     alter vlevel dc = 0.4
     op
-    let shift = $level / 100 - v(x)
-    alter vlevel dc = $&shift
-    ac lin 1 100k 100k
-    set aplot = $curplot
-    ac lin 1 5meg 5meg
-    set bplot = $curplot
+    set oplot = $curplot
     setplot $work
-    let rejection_100k = -db({$aplot}.v(y))
-    let rejection_5m = -db({$bplot}.v(y))
-    destroy $aplot $bplot
-    if $quiet = 0
-      echo "psr_ac_100k_db_y$level = $&rejection_100k"
-      echo "psr_ac_5m_db_y$level = $&rejection_5m"
-      if rejection_100k < worst_100k
-        let worst_100k = rejection_100k
+    let x_level = {$oplot}.v(x)
+    destroy $oplot
+  end
+
+  let pass = 0
+  while pass < passes
+    if pass = 1
+      alter egate_follow gain = 0
+      alter egate_quiet gain = 1
+    end
+    foreach level 044 086 128
+      setplot $work
+      let wanted = 1
+      if (closed = 1) & ($level <> 086)
+        let wanted = 0
       end
-      if rejection_5m < worst_5m
-        let worst_5m = rejection_5m
-      end
-    else
-      echo "psr_ac_quiet_gate_100k_db_y$level = $&rejection_100k"
-      if rejection_100k < quiet_100k
-        let quiet_100k = rejection_100k
-      end
-      if rejection_5m < quiet_5m
-        let quiet_5m = rejection_5m
+      if wanted = 1
+        if closed = 0
+          let shift = $level / 100 - x_level
+          alter vlevel dc = $&shift
+        end
+        ac lin 50 100k 5meg
+        set aplot = $curplot
+        setplot $work
+        let response = abs({$aplot}.v(y))
+        let gain_100k = response[0]
+        let gain_5m = response[49]
+        destroy $aplot
+
+        if k = 0
+          let rejection_100k = -db(gain_100k)
+          let rejection_5m = -db(gain_5m)
+          if pass = 0
+            echo "psr_ac_100k_db_y$level = $&rejection_100k"
+            echo "psr_ac_5m_db_y$level = $&rejection_5m"
+            if gain_100k gt hold_100k
+              let hold_100k = gain_100k
+            end
+            if gain_5m gt hold_5m
+              let hold_5m = gain_5m
+            end
+          else
+            echo "psr_ac_quiet_gate_100k_db_y$level = $&rejection_100k"
+            if gain_100k gt quiet_100k
+              let quiet_100k = gain_100k
+            end
+            if gain_5m gt quiet_5m
+              let quiet_5m = gain_5m
+            end
+          end
+        end
+        if (k >= 1) & (k <= 4)
+          let index = k - 1
+          let rst_100k[index] = gain_100k
+          let rst_5m[index] = gain_5m
+          let rejection_100k = -db(gain_100k)
+          echo "$cfg supply gain at the reset sample: $&rejection_100k dB at 100 kHz"
+        end
+        if k >= 5
+          let index = k - 5
+          let rejection_100k = -db(gain_100k)
+          let rejection_5m = -db(gain_5m)
+          echo "$cfg at Y $level: $&rejection_100k dB at 100 kHz, $&rejection_5m dB at 5 MHz, unweighted"
+          if gain_100k gt cds_100k[index]
+            let cds_100k[index] = gain_100k
+          end
+          if gain_5m gt cds_5m[index]
+            let cds_5m[index] = gain_5m
+          end
+        end
       end
     end
+    let pass = pass + 1
   end
+  alter egate_follow gain = 1
+  alter egate_quiet gain = 0
+  let k = k + 1
 end
 
 * ---------------------------------------------------------------- figures
 setplot $work
-echo "psr_ac_100k_db = $&worst_100k"
-echo "psr_ac_5m_db = $&worst_5m"
-echo "psr_ac_quiet_gate_100k_db = $&quiet_100k"
-echo "psr_ac_quiet_gate_5m_db = $&quiet_5m"
+let rejection_100k = -db(hold_100k)
+let rejection_5m = -db(hold_5m)
+echo "psr_ac_100k_db = $&rejection_100k"
+echo "psr_ac_5m_db = $&rejection_5m"
+let rejection_100k = -db(quiet_100k)
+let rejection_5m = -db(quiet_5m)
+echo "psr_ac_quiet_gate_100k_db = $&rejection_100k"
+echo "psr_ac_quiet_gate_5m_db = $&rejection_5m"
+
+let total_100k = weight_100k * cds_100k + rst_100k
+let total_5m = weight_5m * cds_5m + rst_5m
+let index = 0
+foreach gain 1 2 4 8
+  let rejection_100k = -db(total_100k[index])
+  let rejection_5m = -db(total_5m[index])
+  echo "psr_cds_100k_db_g$gain = $&rejection_100k"
+  echo "psr_cds_5m_db_g$gain = $&rejection_5m"
+  let index = index + 1
+end
+let rejection_100k = -db(vecmax(total_100k))
+let rejection_5m = -db(vecmax(total_5m))
+echo "psr_cds_100k_db = $&rejection_100k"
+echo "psr_cds_5m_db = $&rejection_5m"
 .endc
 .end

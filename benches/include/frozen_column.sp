@@ -79,9 +79,12 @@ Vstrobe   strobe    0         0
 * ---------------------------------------------------------------- gate drives
 * The control script sets each gain to 1 for on and 0 for off. The dummy or
 * PMOS gate takes the complement, so a gate held on follows its supply as the
-* real drivers make it do.
-Eg_rst     g_rst      0          vgate      0     0
-Egb_rst    gb_rst     vgate      g_rst      0    -1
+* real drivers make it do. A bench that drives the reset switch from a real
+* driver opens Rg_rst and Rgb_rst.
+Eg_rst     g_rst_set  0          vgate      0     0
+Egb_rst    gb_rst_set vgate      g_rst_set  0    -1
+Rg_rst     g_rst_set  g_rst      1m    noisy=0
+Rgb_rst    gb_rst_set gb_rst     1m    noisy=0
 Eg_tx_a    g_tx_a     0          vgate      0     0
 Egb_tx_a   gb_tx_a    vgate      g_tx_a     0    -1
 Eg_tx_b    g_tx_b     0          vgate_b    0     0
