@@ -7,7 +7,8 @@ alevin-column supply rejection from VDD to the held residue
 .include "$ROOT/benches/include/frozen_column.sp"
 
 * The 1 GH inductor of the sources closes the capacitive loop for DC only, and
-* Vlevel sets the residue level. Gates held on follow VDD, as their drivers do.
+* Vlevel sets the residue level. Gates held on follow VTOP or VDD, as their
+* drivers do.
 
 .control
 set num_threads=1
@@ -65,17 +66,13 @@ alter vsupply ac = 1
 
 * ---------------------------------------------------------------- sweeps
 * Every configuration but RST runs at three residue levels, set from X at the
-* first operating point. The hold runs a second time with the gate of B's X
-* switch on a quiet source. The 50 points fall on 100 kHz and 5 MHz.
-let count = 9
+* first operating point. The 50 points fall on 100 kHz and 5 MHz.
 let rst_100k = unitvec(4) * 0
 let rst_5m = unitvec(4) * 0
 let cds_100k = unitvec(4) * 0
 let cds_5m = unitvec(4) * 0
 let hold_100k = 0
 let hold_5m = 0
-let quiet_100k = 0
-let quiet_5m = 0
 
 let k = 0
 foreach cfg $configs
@@ -85,10 +82,6 @@ foreach cfg $configs
     alter eg_{$sw} gain = $&state
   end
   let closed = on_rst[k]
-  let passes = 1
-  if k = 0
-    let passes = 2
-  end
 
   if closed = 1
     alter vlevel dc = 0
@@ -101,78 +94,58 @@ foreach cfg $configs
     destroy $oplot
   end
 
-  let pass = 0
-  while pass < passes
-    if pass = 1
-      alter egate_follow gain = 0
-      alter egate_quiet gain = 1
+  foreach level 044 086 128
+    setplot $work
+    let wanted = 1
+    if (closed = 1) & ($level <> 086)
+      let wanted = 0
     end
-    foreach level 044 086 128
+    if wanted = 1
+      if closed = 0
+        let shift = $level / 100 - x_level
+        alter vlevel dc = $&shift
+      end
+      ac lin 50 100k 5meg
+      set aplot = $curplot
       setplot $work
-      let wanted = 1
-      if (closed = 1) & ($level <> 086)
-        let wanted = 0
-      end
-      if wanted = 1
-        if closed = 0
-          let shift = $level / 100 - x_level
-          alter vlevel dc = $&shift
-        end
-        ac lin 50 100k 5meg
-        set aplot = $curplot
-        setplot $work
-        let response = abs({$aplot}.v(y))
-        let gain_100k = response[0]
-        let gain_5m = response[49]
-        destroy $aplot
+      let response = abs({$aplot}.v(y))
+      let gain_100k = response[0]
+      let gain_5m = response[49]
+      destroy $aplot
 
-        if k = 0
-          let rejection_100k = -db(gain_100k)
-          let rejection_5m = -db(gain_5m)
-          if pass = 0
-            echo "psr_ac_100k_db_y$level = $&rejection_100k"
-            echo "psr_ac_5m_db_y$level = $&rejection_5m"
-            if gain_100k gt hold_100k
-              let hold_100k = gain_100k
-            end
-            if gain_5m gt hold_5m
-              let hold_5m = gain_5m
-            end
-          else
-            echo "psr_ac_quiet_gate_100k_db_y$level = $&rejection_100k"
-            if gain_100k gt quiet_100k
-              let quiet_100k = gain_100k
-            end
-            if gain_5m gt quiet_5m
-              let quiet_5m = gain_5m
-            end
-          end
+      if k = 0
+        let rejection_100k = -db(gain_100k)
+        let rejection_5m = -db(gain_5m)
+        echo "psr_ac_100k_db_y$level = $&rejection_100k"
+        echo "psr_ac_5m_db_y$level = $&rejection_5m"
+        if gain_100k gt hold_100k
+          let hold_100k = gain_100k
         end
-        if (k >= 1) & (k <= 4)
-          let index = k - 1
-          let rst_100k[index] = gain_100k
-          let rst_5m[index] = gain_5m
-          let rejection_100k = -db(gain_100k)
-          echo "$cfg supply gain at the reset sample: $&rejection_100k dB at 100 kHz"
+        if gain_5m gt hold_5m
+          let hold_5m = gain_5m
         end
-        if k >= 5
-          let index = k - 5
-          let rejection_100k = -db(gain_100k)
-          let rejection_5m = -db(gain_5m)
-          echo "$cfg at Y $level: $&rejection_100k dB at 100 kHz, $&rejection_5m dB at 5 MHz, unweighted"
-          if gain_100k gt cds_100k[index]
-            let cds_100k[index] = gain_100k
-          end
-          if gain_5m gt cds_5m[index]
-            let cds_5m[index] = gain_5m
-          end
+      end
+      if (k ge 1) & (k le 4)
+        let index = k - 1
+        let rst_100k[index] = gain_100k
+        let rst_5m[index] = gain_5m
+        let rejection_100k = -db(gain_100k)
+        echo "$cfg supply gain at the reset sample: $&rejection_100k dB at 100 kHz"
+      end
+      if k ge 5
+        let index = k - 5
+        let rejection_100k = -db(gain_100k)
+        let rejection_5m = -db(gain_5m)
+        echo "$cfg at Y $level: $&rejection_100k dB at 100 kHz, $&rejection_5m dB at 5 MHz, unweighted"
+        if gain_100k gt cds_100k[index]
+          let cds_100k[index] = gain_100k
+        end
+        if gain_5m gt cds_5m[index]
+          let cds_5m[index] = gain_5m
         end
       end
     end
-    let pass = pass + 1
   end
-  alter egate_follow gain = 1
-  alter egate_quiet gain = 0
   let k = k + 1
 end
 
@@ -182,10 +155,6 @@ let rejection_100k = -db(hold_100k)
 let rejection_5m = -db(hold_5m)
 echo "psr_ac_100k_db = $&rejection_100k"
 echo "psr_ac_5m_db = $&rejection_5m"
-let rejection_100k = -db(quiet_100k)
-let rejection_5m = -db(quiet_5m)
-echo "psr_ac_quiet_gate_100k_db = $&rejection_100k"
-echo "psr_ac_quiet_gate_5m_db = $&rejection_5m"
 
 let total_100k = weight_100k * cds_100k + rst_100k
 let total_5m = weight_5m * cds_5m + rst_5m

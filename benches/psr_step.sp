@@ -7,13 +7,13 @@ alevin-column supply step between the two CDS samples at gain 8
 
 * ---------------------------------------------------------------- supply
 * Estep adds 100 mV with a 10 ns edge halfway between the reset sample at
-* 351 ns and the signal sample at 1351 ns. Gates held on follow VDD.
+* 351 ns and the signal sample at 1351 ns. Bottom-plate gates held on follow
+* VDD, and top-plate gates VTOP.
 Vsupply       vdd_dc       0            {vdd}
 Estep         vdd_step     vdd_dc       wave       0   0
 Vwave         wave         0            PWL(0 0  846n 0  856n 0.1)
 Rsupply       vdd_step     vdd          1
 Egate         vgate        0            vdd        0   1
-Egate_b       vgate_b      0            vdd        0   1
 
 * ---------------------------------------------------------------- references
 Vvrp          vrp_source   0            1.28
@@ -22,12 +22,14 @@ Vvrn          vrn_source   0            0.44
 Vvthp         vthp_source  0            0.965
 Vvthn         vthn_source  0            0.755
 Vvcmi         vcmi_source  0            0.46
+Vvtop         vtop_source  0            {vdd}
 Rvrp          vrp_source   vrp          200
 Rvcm          vcm_source   vcm          200
 Rvrn          vrn_source   vrn          200
 Rvthp         vthp_source  vthp         200
 Rvthn         vthn_source  vthn         200
 Rvcmi         vcmi_source  vcmi         200
+Rvtop         vtop_source  vtop         200
 
 * ---------------------------------------------------------------- bias
 Iref          vdd          iref         10u
@@ -55,7 +57,7 @@ Vmk           mk_source    0            PULSE(0 {vdd} 54n 1n 1n 1.8n 100n)
 Ren           en_source    en_rst       200
 Rbrk          brk_source   brk          200
 Rmk           mk_source    mk           200
-xd_rst        en_rst       brk          mk         drive_g   drive_gb  vdd  0  swdrv
+xd_rst        en_rst       brk          mk         drive_g   drive_gb  vtop  0  swdrv
 Rdrive_g      drive_g      g_rst        1T
 Rdrive_gb     drive_gb     gb_rst       1T
 
@@ -65,7 +67,7 @@ Rdrive_gb     drive_gb     gb_rst       1T
 
 .control
 set num_threads=1
-save y x g_rst gb_rst
+save y x g_rst gb_rst i(vvtop)
 
 setplot new
 set work = $curplot
@@ -108,9 +110,11 @@ foreach step 0 1
   meas tran g_reset find v(g_rst) at=340n
   meas tran g_signal find v(g_rst) at=1340n
   meas tran gb_signal find v(gb_rst) at=1340n
+  meas tran vtop_charge integ i(vvtop) from=340n to=400n
   set tplot = $curplot
   setplot $work
   let y_end[index] = {$tplot}.y_sample
+  let vtop_charge_fc = -1e15 * {$tplot}.vtop_charge
   let g_reset = {$tplot}.g_reset
   let g_signal = {$tplot}.g_signal
   let gb_signal = {$tplot}.gb_signal
@@ -134,6 +138,7 @@ else
   echo "y_change_mv_g8 = $&change_mv"
   echo "psr_step_db_g8 = $&psr_step_db_g8"
   echo "psr_step_predicted_db_g8 = $&psr_step_predicted_db_g8"
+  echo "vtop_charge_break_fc = $&vtop_charge_fc"
 end
 .endc
 .end

@@ -51,7 +51,7 @@ reviewers' estimates by hand, not simulations.
      - supply rejection budgeted 9 dB high and read at the bottom of the range
      - costs margin
      - B's X switch at minimum gate area, VDD-referenced cascode bias, ``psr`` at three levels
-     - ``psr`` .ac in hold with Y at 0.44, 0.86 and 1.28 V, and once with B's gate on a quiet source
+     - ``psr`` .ac in hold with Y at 0.44, 0.86 and 1.28 V
    * - L1
      - 0.8 V at gain 1 did not convert to below code 1023
      - blocks a requirement
@@ -118,8 +118,13 @@ The cases below came from a second reading of the plan and the specification.
      - a constant VDD step is cancelled by CDS, so ripple between the reset and signal samples
        (about 21 mV/V at gain 8 from the X-switch gates) goes unseen
      - may hide a miss of ``psr_100k``
-     - none yet
-     - *not built* (``psr_tone``): a 100 kHz tone through the whole CDS at each gain
+     - the drivers of every top-plate switch, the reset switch and their dummies run from VTOP, a
+       quiet gate level (new reference port)
+     - ``benches/psr_ac.sp`` prints the .ac of RST and SIG at each gain, weighted by
+       2 sin(π f T) with T = 1 µs (``psr_cds_*``), and ``benches/psr_step.sp`` a 100 mV VDD step
+       between the samples at gain 8 against its prediction; taking ``psr_cds_*`` into
+       ``psr_100k`` and running the step in ``psr`` are *not built* (``psr_tone``), and the column
+       benches tie VTOP to VDD (``vtop_column_benches``)
    * - R2
      - enables launched at the same edge as the break strobe arrive after it, so a top switch opens
        only at the make

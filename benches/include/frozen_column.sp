@@ -79,40 +79,41 @@ Vstrobe   strobe    0         0
 * ---------------------------------------------------------------- gate drives
 * The control script sets each gain to 1 for on and 0 for off. The dummy or
 * PMOS gate takes the complement, so a gate held on follows its supply as the
-* real drivers make it do. A bench that drives the reset switch from a real
-* driver opens Rg_rst and Rgb_rst.
-Eg_rst     g_rst_set  0          vgate      0     0
-Egb_rst    gb_rst_set vgate      g_rst_set  0    -1
-Rg_rst     g_rst_set  g_rst      1m    noisy=0
-Rgb_rst    gb_rst_set gb_rst     1m    noisy=0
-Eg_tx_a    g_tx_a     0          vgate      0     0
-Egb_tx_a   gb_tx_a    vgate      g_tx_a     0    -1
-Eg_tx_b    g_tx_b     0          vgate_b    0     0
-Egb_tx_b   gb_tx_b    vgate_b    g_tx_b     0    -1
-Eg_tx_c    g_tx_c     0          vgate      0     0
-Egb_tx_c   gb_tx_c    vgate      g_tx_c     0    -1
-Eg_tx_d    g_tx_d     0          vgate      0     0
-Egb_tx_d   gb_tx_d    vgate      g_tx_d     0    -1
-Eg_tx_e    g_tx_e     0          vgate      0     0
-Egb_tx_e   gb_tx_e    vgate      g_tx_e     0    -1
-Eg_tx_f    g_tx_f     0          vgate      0     0
-Egb_tx_f   gb_tx_f    vgate      g_tx_f     0    -1
-Eg_tx_g    g_tx_g     0          vgate      0     0
-Egb_tx_g   gb_tx_g    vgate      g_tx_g     0    -1
-Eg_tv_a    g_tv_a     0          vgate      0     0
-Egb_tv_a   gb_tv_a    vgate      g_tv_a     0    -1
-Eg_tv_b    g_tv_b     0          vgate      0     0
-Egb_tv_b   gb_tv_b    vgate      g_tv_b     0    -1
-Eg_tv_c    g_tv_c     0          vgate      0     0
-Egb_tv_c   gb_tv_c    vgate      g_tv_c     0    -1
-Eg_tv_d    g_tv_d     0          vgate      0     0
-Egb_tv_d   gb_tv_d    vgate      g_tv_d     0    -1
-Eg_tv_e    g_tv_e     0          vgate      0     0
-Egb_tv_e   gb_tv_e    vgate      g_tv_e     0    -1
-Eg_tv_f    g_tv_f     0          vgate      0     0
-Egb_tv_f   gb_tv_f    vgate      g_tv_f     0    -1
-Eg_tv_g    g_tv_g     0          vgate      0     0
-Egb_tv_g   gb_tv_g    vgate      g_tv_g     0    -1
+* real drivers make it do: VTOP for the top-plate switches, VDD for the rest.
+* A bench that drives the reset switch from a real driver opens Rg_rst and
+* Rgb_rst.
+Eg_rst     g_rst_set  0          vtop       0     0
+Egb_rst    gb_rst_set vtop       g_rst_set  0    -1
+Rg_rst     g_rst_set  g_rst      1m         noisy=0
+Rgb_rst    gb_rst_set gb_rst     1m         noisy=0
+Eg_tx_a    g_tx_a     0          vtop       0     0
+Egb_tx_a   gb_tx_a    vtop       g_tx_a     0    -1
+Eg_tx_b    g_tx_b     0          vtop       0     0
+Egb_tx_b   gb_tx_b    vtop       g_tx_b     0    -1
+Eg_tx_c    g_tx_c     0          vtop       0     0
+Egb_tx_c   gb_tx_c    vtop       g_tx_c     0    -1
+Eg_tx_d    g_tx_d     0          vtop       0     0
+Egb_tx_d   gb_tx_d    vtop       g_tx_d     0    -1
+Eg_tx_e    g_tx_e     0          vtop       0     0
+Egb_tx_e   gb_tx_e    vtop       g_tx_e     0    -1
+Eg_tx_f    g_tx_f     0          vtop       0     0
+Egb_tx_f   gb_tx_f    vtop       g_tx_f     0    -1
+Eg_tx_g    g_tx_g     0          vtop       0     0
+Egb_tx_g   gb_tx_g    vtop       g_tx_g     0    -1
+Eg_tv_a    g_tv_a     0          vtop       0     0
+Egb_tv_a   gb_tv_a    vtop       g_tv_a     0    -1
+Eg_tv_b    g_tv_b     0          vtop       0     0
+Egb_tv_b   gb_tv_b    vtop       g_tv_b     0    -1
+Eg_tv_c    g_tv_c     0          vtop       0     0
+Egb_tv_c   gb_tv_c    vtop       g_tv_c     0    -1
+Eg_tv_d    g_tv_d     0          vtop       0     0
+Egb_tv_d   gb_tv_d    vtop       g_tv_d     0    -1
+Eg_tv_e    g_tv_e     0          vtop       0     0
+Egb_tv_e   gb_tv_e    vtop       g_tv_e     0    -1
+Eg_tv_f    g_tv_f     0          vtop       0     0
+Egb_tv_f   gb_tv_f    vtop       g_tv_f     0    -1
+Eg_tv_g    g_tv_g     0          vtop       0     0
+Egb_tv_g   gb_tv_g    vtop       g_tv_g     0    -1
 Eg_a_vin   g_a_vin    0          vgate      0     0
 Egb_a_vin  gb_a_vin   vgate      g_a_vin    0    -1
 Eg_a_y     g_a_y      0          vgate      0     0

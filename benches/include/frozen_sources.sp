@@ -6,13 +6,8 @@
 * 5 kohm stands for the pixel follower, whose noise is not the column's.
 
 * ---------------------------------------------------------------- supply
-* vgate_b follows VDD through Egate_follow, or the quiet source through
-* Egate_quiet, by the gains the bench sets.
 Vsupply       vdd          0            dc {vdd}  ac 0
 Egate         vgate        0            vdd        0   1
-Vquiet        quiet        0            {vdd}
-Egate_follow  vgate_b      gate_mix     vdd        0   1
-Egate_quiet   gate_mix     0            quiet      0   0
 
 * ---------------------------------------------------------------- references
 Vvrp          vrp_source   0            1.28
@@ -21,12 +16,14 @@ Vvrn          vrn_source   0            0.44
 Vvthp         vthp_source  0            0.965
 Vvthn         vthn_source  0            0.755
 Vvcmi         vcmi_source  0            0.46
+Vvtop         vtop_source  0            {vdd}
 Rvrp          vrp_source   vrp          200   noisy=0
 Rvcm          vcm_source   vcm          200   noisy=0
 Rvrn          vrn_source   vrn          200   noisy=0
 Rvthp         vthp_source  vthp         200   noisy=0
 Rvthn         vthn_source  vthn         200   noisy=0
 Rvcmi         vcmi_source  vcmi         200   noisy=0
+Rvtop         vtop_source  vtop         200   noisy=0
 
 * ---------------------------------------------------------------- bias
 Iref          vdd          iref         10u

@@ -13,7 +13,9 @@ CMOS Image Sensors" (Shizuoka University), sections 2 and 3.
 ## 1. Block diagram
 
 The analog core (`spice/column_core.spice`) holds the blocks below. The conversion control
-(`rtl/column_ctrl.sv`) reaches it through one enable a switch.
+(`rtl/column_ctrl.sv`) reaches it through one enable a switch. The drivers of the switches on the
+top plates and of the reset switch run from VTOP, a quiet gate level, so that no gate on X follows
+the supply between the two CDS samples.
 
 ```
 pixel SF ─ VIN ─[tg]──┐  bottom plates    ┌─────────── caparray ────────────┐   top plates
@@ -113,16 +115,23 @@ the benches they come from bench sources through a real source impedance.
 
 | port | direction | value | use |
 |---|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V | core and switch drivers |
+| vdd, vss | supply | 1.71 to 1.89 V | core, strobes and bottom-plate switch drivers |
 | vin | input | 0.4 to 1.2 V | column line from the pixel source follower |
 | vrp, vcm, vrn | reference | 1.28, 0.86, 0.44 V | ADC span 0.84 V (Vref 0.42 V, LSB 0.820 mV) |
 | vthp, vthn | reference | 0.965, 0.755 V | comparator thresholds at VCM ± Vref/4 |
 | vcmi | reference | 0.46 V | OTA input level and top-plate sampling level |
+| vtop | reference | DC level of vdd, 1.71 to 1.89 V | supply of the top-plate and reset switch drivers |
 | iref | input | 10 µA | bias reference current, into the bias diode |
 | clk | input | 10 MHz | break and make strobes, comparator strobe |
 | en_* | input | 0 or VDD | switch enables from `column_ctrl` |
 | cmp_en | input | 0 or VDD | comparator strobe enable from `column_ctrl` |
 | hi, lo | output | 0 or VDD | latched decisions |
+
+VTOP carries only the gate charge of the 15 top-plate and reset switch drivers, about 34 fC an
+edge for the reset driver (`benches/psr_step.sp` at tt). It must be free of the supply's ripple,
+because at gain 8 the residue moves by about 40 mV per volt of VTOP between the two CDS samples.
+These ports belong to `column_core_vtop`. The column benches still use `column_core`, the same core
+with VTOP tied to VDD inside.
 
 The control `column_ctrl` takes CLK, RST_N, START and GAIN[1:0] (0 to 3 for gains 1, 2, 4 and 8),
 with the decisions HI and LO, and gives the enables, D[9:0], VALID and FLAG. A row takes 43 clocks
@@ -139,7 +148,8 @@ The sources are laid out as follows.
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells: ota, bias, caparray, nsw, nsw_min, nsw_rst, tg, swdrv, nov, cmp |
-| `spice/column_core.spice` | switch matrix, blocks and estimated wire loads |
+| `spice/column_core.spice` | the core's two port lists, with and without VTOP |
+| `spice/column_core_body.spice` | switch matrix, blocks and estimated wire loads |
 | `rtl/` | `column_ctrl` with `column_seq` and `column_digital`, and the d_cosim wrapper |
 | `benches/` | column benches, frozen-configuration benches, `blocks/` for leaf cells, `levels/` for the pixel levels of each bench |
 | `scripts/` | stimulus writer, deck driver of the command benches, figure scripts |

@@ -115,3 +115,50 @@ ngspice expands only in `.include` paths, so the library did not load, d_cosim p
 the transient ran with no control. `scripts/run_decks.py` now inlines the project's includes with
 `$ROOT` resolved, as signoff does for its own decks, and fails any deck whose log shows an error, a
 library that failed to load or an aborted run.
+
+## 15. Supply rejection through CDS at 32 dB
+
+The hold .ac met psr_100k, but VDD moving between the reset sample and the signal sample reached Y
+through every gate held at VDD on X or on a top plate joined to X in SIG: the on top switches, the
+reset switch's dummy, F's dummy and the dummies of the VCMI switches, about 8.2 µm of width at gain
+8. The .ac of SIG, weighted by 2 sin(π f T) with T = 1 µs, gave 32.2 dB at gain 8 at tt and 30.7 dB
+at ff_hot (`benches/psr_ac.sp`, `psr_cds_100k_db_g8`, schematic). A 100 mV step halfway between the
+samples moved Y by −3.93 mV (28.1 dB) against 28.2 dB predicted by the .ac (`benches/psr_step.sp`,
+tt). Moving the drive of each gate onto a quiet source in turn showed about 5 mV/V at Y per µm of
+gate width (scratch copy of `psr_ac.sp`, SIG at gain 8, tt). The attempts, each at gain 8 with
+`psr_ac.sp` on the schematic:
+
+1. Least gate area, in a scratch copy not kept: every dummy on X and on the tops taken out, and the
+   X switches of A, E and F at 0.42 µm: 43.0 dB at tt and 41.2 dB at ff_hot. The on switches alone
+   set this floor, the switch charge on X would then follow VDD (row `switch_supply_charge`), and
+   plain switches on E and F cost the park clock its margin (entry 11).
+2. The drivers of every top-plate switch, of the reset switch and of their dummies run from VTOP, a
+   new reference port at the DC level of the supply, so no gate on X or on a top plate follows VDD:
+   56.6 dB at tt, 54.2 dB at ss_cold, 56.5 dB at ss_hot and 59.1 dB at ff_hot, and 54.2 dB or more
+   at every gain and corner. The hold .ac rose from 40.9 to 71.1 dB at its worst corner. The step
+   moved Y by 0.13 mV (57.6 dB) against 55.0 dB predicted. With it the worst term of psr_100k at
+   tt is the held change with VDD, 51.1 dB at gain 8 after A2 (`psr`). This is the circuit now.
+
+The core with VTOP is `column_core_vtop`. The column benches still instantiate `column_core`, the
+same devices with VTOP tied to VDD inside, so their held change with VDD (`psr`, sampled term)
+still holds the top-plate switch charge at 3.2 mV/V (`nsw_charge`, tt). At 5 MHz the CDS term stays
+near 24 dB, because the OTA's own supply gain in SIG at gain 8 rises from 1.6 mV/V at 1 kHz to
+39 mV/V at 10 MHz (tt), so the stretch row psr_5m is still missed.
+
+## 16. A two-point linear .ac gave one point
+
+`ac lin 2 100k 5meg` returned only the 100 kHz point, so indexing the 5 MHz one failed. The deck now
+sweeps 50 points, which fall on both frequencies.
+
+## 17. A check on another plot's vector went on as true
+
+In `psr_step.sp` an `if` on `{$tplot}.g_reset` printed "not available" and went on, so the check
+that the reset switch had opened could not fail. The deck now copies each measure into its own plot
+before the test.
+
+## 18. Hand runs of a deck disagreed with signoff by 1 dB
+
+Running a deck of `build/signoff` with plain `ngspice -b` gave 55.7 dB where `signoff sim` gave
+56.6 dB for the SIG residue at gain 8, because signoff's start-up file sets `ngbehavior=hsa`. Hand
+runs now set `SPICE_USERINIT_DIR` to the `spice` folder of the signoff run, which gives the same
+figures.
