@@ -162,7 +162,8 @@ def powered_sources(vthp=0.965, vthn=0.755):
     The operating point at zero has one solution, where the drivers' latches
     at full supply have two and the time steps after it can stall."""
     ramp = f"{RAMP_NS:.0f}n"
-    lines = [f"Vsupply vdd 0 PWL(0 0 {ramp} {{vdd}})", f"Iref vdd iref PWL(0 0 {ramp} 10u)"]
+    lines = [f"Vsupply vdd 0 PWL(0 0 {ramp} {{vdd}})", f"Iref vdd iref PWL(0 0 {ramp} 10u)",
+             f"Vvtop vtop_source 0 PWL(0 0 {ramp} {{vdd}})"]
     for name, value in (("vrp", 1.28), ("vcm", 0.86), ("vrn", 0.44), ("vthp", vthp), ("vthn", vthn),
                         ("vcmi", 0.46)):
         lines.append(f"V{name} {name}_source 0 PWL(0 0 {ramp} {value})")
@@ -182,7 +183,7 @@ def frozen_deck(body, on, moves, edges, strobe=None, sources=(), thresholds=(0.9
     lines = []
     for line in text.splitlines():
         words = line.split()
-        gate = re.match(r"^Egb?_(\w+)$", words[0]) if words else None
+        gate = re.match(r"^[ER]gb?_(\w+)$", words[0]) if words else None
         if gate and gate.group(1) in moves:
             continue
         if gate and words[0].startswith("Eg_") and gate.group(1) in on:
@@ -196,8 +197,8 @@ def frozen_deck(body, on, moves, edges, strobe=None, sources=(), thresholds=(0.9
         drives.append(pulse_source(name, name, [(edge + start, edge + end) for edge in edges], low))
     drives.append(pulse_source("strobe", "strobe", [strobe] if strobe else []))
     for switch, changes in moves.items():
-        breaker = "brk_t_n" if switch in TOP_SWITCHES else "brk_b_n"
-        drives.append(f"xd_{switch} en_{switch} {breaker} mk g_{switch} gb_{switch} vdd 0 swdrv")
+        breaker, supply = ("brk_t_n", "vtop") if switch in TOP_SWITCHES else ("brk_b_n", "vdd")
+        drives.append(f"xd_{switch} en_{switch} {breaker} mk g_{switch} gb_{switch} {supply} 0 swdrv")
         drives.append(level_source(f"en_{switch}", f"en_{switch}", switch in on, changes))
     return "\n".join(lines).replace("{drives}", "\n".join(drives))
 
@@ -386,11 +387,14 @@ def psr(folder):
                 text = text.replace("{" + key + "}", f"{value}")
             works.append(write_frozen(folder, f"g{gain}_{level:.3f}", text, header))
 
-    ac = folder / "ac"
-    ac.mkdir(exist_ok=True)
-    ac_body = (ROOT / "benches" / "psr_ac.sp").read_text()
-    (ac / "deck.sp").write_text(deck_text(ac_body, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    results = {"cpu_s": run_all(works + [ac])}
+    # The .ac decks, and at tt the step between the samples that checks the
+    # weighted .ac of SIG.
+    small = ["psr_ac"] + (["psr_step"] if os.environ.get("SIGNOFF_CORNER") == "tt" else [])
+    for name in small:
+        (folder / name).mkdir(exist_ok=True)
+        (folder / name / "deck.sp").write_text(deck_text((ROOT / "benches" / f"{name}.sp").read_text(),
+                                                         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    results = {"cpu_s": run_all(works + [folder / name for name in small])}
 
     sampled = []
     for index, (_, gain, _, _) in enumerate(rows):
@@ -403,13 +407,18 @@ def psr(folder):
             sampled.append(rejection)
     results["sampled_worst_db"] = min(sampled)
 
-    ac_figures = printed_figures(ac / "deck.log")
-    for name in ("psr_ac_100k_db", "psr_ac_5m_db"):
-        if name not in ac_figures:
-            raise SystemExit(f"run_decks: {name} missing from the hold .ac deck")
-        results[name] = ac_figures[name]
-    results["psr_100k_db"] = min(results["psr_ac_100k_db"], results["sampled_worst_db"])
-    results["psr_5m_db"] = min(results["psr_ac_5m_db"], results["sampled_worst_db"])
+    expected = {"psr_ac": ["psr_ac_100k_db", "psr_ac_5m_db", "psr_cds_100k_db", "psr_cds_5m_db"]
+                + [f"psr_cds_{band}_db_g{gain}" for band in ("100k", "5m") for gain in (1, 2, 4, 8)],
+                "psr_step": ["psr_step_db_g8", "psr_step_predicted_db_g8"]}
+    for name in small:
+        figures = printed_figures(folder / name / "deck.log")
+        for figure in expected[name]:
+            if figure not in figures:
+                raise SystemExit(f"run_decks: {figure} missing from {name}")
+            results[figure] = figures[figure]
+    for band in ("100k", "5m"):
+        results[f"psr_{band}_db"] = min(results[f"psr_ac_{band}_db"], results[f"psr_cds_{band}_db"],
+                                        results["sampled_worst_db"])
     return results
 
 
