@@ -18,6 +18,7 @@ import rows_file  # noqa: E402
 import stimulus  # noqa: E402
 
 VDD_STEP = 0.01
+PRINTED_VOLTS = 1e-6      # resolution of the levels that the decks echo
 
 
 # ---------------------------------------------------------------- deck assembly
@@ -402,7 +403,7 @@ def psr(folder):
         after = read_values(works[len(rows) + index] / "psr.txt")
         for point in ("y_s1", "y_a2"):
             change = abs(after[point] - before[point]) / VDD_STEP
-            rejection = -20 * math.log10(max(change, 1e-6))
+            rejection = -20 * math.log10(max(change, PRINTED_VOLTS / VDD_STEP))
             results[f"sampled_{point}_g{gain}_db"] = rejection
             sampled.append(rejection)
     results["sampled_worst_db"] = min(sampled)

@@ -89,13 +89,15 @@ budget stands in `signoff/pending`.
 The two commands are:
 
 ```
-make          # builds netlists, stimulus and the control, then converts one level at typical
+make          # builds netlists, layouts, stimulus and the control, then converts one level at typical
 make check    # the test command: build, script tests, signoff run on every configuration, pending list
 ```
 
-`.ci/run` installs what the checks use (scipy and pytest from PyPI) and runs `make check`. It needs
-ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Python 3 with numpy, and the SKY130 kit
-under `$PDK_ROOT`.
+The conversion of `make` runs `benches/conversion.toml`, which CI does not run. `.ci/run` installs
+what the checks use (scipy and pytest from PyPI) and runs `make check`. It needs ngspice 45 with
+XSPICE, xschem, Magic, Verilator, Icarus Verilog, Python 3 with numpy, and the SKY130 kit under
+`$PDK_ROOT`. After each configuration, `make check` prints the CPU and wall time of every bench run
+from the runs themselves (`scripts/bench_times.py`); a run that timed out or failed shows no CPU time.
 
 ## 4. Sign-off
 
@@ -103,9 +105,16 @@ The project's sign-off is the `signoff` command, a tool that this project needs 
 provide. `make check` runs `signoff run` on each configuration in `signoff/`: `column.toml` holds the
 specification's rows (its limits are the locked `signoff/column.limits.toml`), and `blocks.toml` holds
 the project's own rows on the leaf cells. Each drawn block has a configuration of its own, judged on
-its extracted layout: `caparray.toml` holds the DRC, LVS and group-ratio checks of the drawn MIM array. Only a last line of SIGNOFF PASS is signed off. Until then a
-run ends in SIGNOFF OPEN, and every row or part not yet met is listed, with its reason, in
-`signoff/pending`, which CI prints.
+its extracted layout: `caparray.toml` holds the DRC, LVS and group-ratio checks of the drawn MIM
+array. Only a last line of SIGNOFF PASS is signed off. Until then a run ends in SIGNOFF OPEN, and
+every row or part not yet met is listed, with its reason, in `signoff/pending`, which CI prints.
+
+The whole-column benches (`column`, `column_ramp`) run the core with the control through d_cosim from
+a VDD ramp. The PGA, settling and sampled supply benches (`pga`, `settle`, `psr`) run the frozen
+column of `benches/include/frozen_column.sp` from a supply ramp, with the real driver of every switch
+that moves in the run, its enable from the bench at the falling edge before its strobes, and break
+and make strobes from the bench at the times `nov` gives at tt. The switch states of every phase come
+from the one table in `benches/stab.sp`.
 
 ## 5. Ports
 
@@ -114,11 +123,12 @@ the benches they come from bench sources through a real source impedance.
 
 | port | direction | value | use |
 |---|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V | core and switch drivers |
+| vdd, vss | supply | 1.71 to 1.89 V | core and bottom-plate switch drivers |
 | vin | input | 0.4 to 1.2 V | column line from the pixel source follower |
 | vrp, vcm, vrn | reference | 1.28, 0.86, 0.44 V | ADC span 0.84 V (Vref 0.42 V, LSB 0.820 mV) |
 | vthp, vthn | reference | 0.965, 0.755 V | comparator thresholds at VCM ± Vref/4 |
 | vcmi | reference | 0.46 V | OTA input level and top-plate sampling level |
+| vtop | reference | VDD level, quiet | supply of the top-plate and reset switch drivers, so that no gate on X follows VDD |
 | iref | input | 10 µA | bias reference current, into the bias diode |
 | clk | input | 10 MHz | break and make strobes, comparator strobe |
 | en_* | input | 0 or VDD | switch enables from `column_ctrl` |
