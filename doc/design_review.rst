@@ -122,11 +122,12 @@ The cases below came from a second reading of the plan and the specification.
      - may hide a miss of ``psr_100k``
      - the drivers of every top-plate switch, the reset switch and their dummies run from VTOP, a
        quiet gate level (new reference port)
-     - ``benches/psr_ac.sp`` prints the .ac of RST and SIG at each gain, weighted by
-       2 sin(π f T) with T = 1 µs (``psr_cds_*``), and ``benches/psr_step.sp`` a 100 mV VDD step
-       between the samples at gain 8 against its prediction; taking ``psr_cds_*`` into
-       ``psr_100k`` and running the step in ``psr`` are *not built* (``psr_tone``), and the column
-       benches tie VTOP to VDD (``vtop_column_benches``)
+     - ``column``, rows ``psr_100k`` and ``psr_5m``: ``psr`` takes the worst of the hold .ac, the
+       .ac of RST and SIG at each gain weighted by 2 sin(π f T) with T = 1 µs (``psr_cds_*``) and
+       the sampled change with VDD, at every corner, and at tt runs ``benches/psr_step.sp``, a
+       100 mV VDD step between the samples at gain 8, against its prediction (57.6 dB against
+       55.0 dB, ``signoff sim`` at tt, schematic); the 100 kHz tone read in the code spectrum is
+       *not built* (``psr_tone``)
    * - R2
      - enables launched at the same edge as the break strobe arrive after it, so a top switch opens
        only at the make
