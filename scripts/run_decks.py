@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# run_decks.py  Parallel column decks of the command benches
+# run_decks.py  Decks and figures of the command benches
 # ============================================================================
 
 import math
@@ -118,9 +118,10 @@ def column_ramp(folder):
 
 
 # ---------------------------------------------------------------- frozen transients
-# The frozen column holds every gate on a source that follows VDD. A switch
-# that moves in the run gets its real driver instead, with its enable from the
-# bench at the falling edge before the strobes, as the control launches it.
+# The frozen column holds every gate on a source that follows its driver's
+# supply. A switch that moves in the run gets its real driver instead, with its
+# enable from the bench at the falling edge before the strobes, as the control
+# launches it.
 TOP_SWITCHES = ("rst", "tx_a", "tx_b", "tx_c", "tx_d", "tx_e", "tx_f", "tx_g",
                 "tv_a", "tv_b", "tv_c", "tv_d", "tv_e", "tv_f", "tv_g")
 EDGE_NS = 0.2             # enable edge, as from a standard-cell output
@@ -161,10 +162,13 @@ def level_source(name, node, first, changes, high="{vdd}"):
 def powered_sources(vthp=0.965, vthn=0.755):
     """Supply, references and bias ramped from zero, as in a row from power-up.
     The operating point at zero has one solution, where the drivers' latches
-    at full supply have two and the time steps after it can stall."""
+    at full supply have two and the time steps after it can stall. VTOP is a
+    reference at the corner's supply level, so it stays there when a bench
+    moves VDD."""
     ramp = f"{RAMP_NS:.0f}n"
+    vtop = float(os.environ["SIGNOFF_VDD"])
     lines = [f"Vsupply vdd 0 PWL(0 0 {ramp} {{vdd}})", f"Iref vdd iref PWL(0 0 {ramp} 10u)",
-             f"Vvtop vtop_source 0 PWL(0 0 {ramp} {{vdd}})"]
+             f"Vvtop vtop_source 0 PWL(0 0 {ramp} {vtop})"]
     for name, value in (("vrp", 1.28), ("vcm", 0.86), ("vrn", 0.44), ("vthp", vthp), ("vthn", vthn),
                         ("vcmi", 0.46)):
         lines.append(f"V{name} {name}_source 0 PWL(0 0 {ramp} {value})")

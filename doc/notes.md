@@ -256,3 +256,22 @@ Running a deck of `build/signoff` with plain `ngspice -b` gave 55.7 dB where `si
 56.6 dB for the SIG residue at gain 8, because signoff's start-up file sets `ngbehavior=hsa`. Hand
 runs now set `SPICE_USERINIT_DIR` to the `spice` folder of the signoff run, which gives the same
 figures.
+
+## 30. Held change with VDD at ss_cold
+
+With VTOP in place the held residue still moved with VDD at ss_cold: after A2 at gain 8 it fell by
+0.19 mV for 10 mV of VDD (34.3 dB), against 56.5 dB at tt, 40.2 dB at ss_hot and 41.3 dB at ff_hot
+(bench `psr`, sampled term, clean-clone CI run of 2026-12-23, schematic). In that run the frozen
+supply decks raised VTOP with VDD. VTOP is a reference like VCMI and the ADC references, so the
+decks now hold it at the corner's supply level while VDD moves, which gave 39.7 dB at ss_cold
+(`signoff sim` of `psr` at ss_cold, schematic). The attempts on psr_100k, each at gain 8:
+
+1. Least gate area on X, every dummy taken out (entry 26): 43.0 dB at tt and 41.2 dB at ff_hot for
+   the weighted CDS term, with the switch charge then following VDD. Not kept.
+2. Top-plate and reset drivers on VTOP (entry 26): the weighted CDS term 54.2 dB or more at every
+   corner, the hold .ac 71 dB or more. Kept.
+3. VTOP held quiet in the sampled term: 39.7 dB at ss_cold, 0.3 dB short, with the S1 change at
+   45.4 dB and the change doubled by A2. Its cause at ss_cold, where the headroom is least, is not
+   found yet.
+
+The row stands in `signoff/pending` with this figure.
