@@ -30,29 +30,30 @@ CLK RST_N START GAIN[1:0] ─► column_ctrl ─► enables ◄─────�
 ## 2. Results
 
 The table below gives each row of the specification with its limit, its figure at the typical
-corner and at its worst corner. Every figure comes from the CI run of 2026-12-22 (`.ci/run` on a clean
-clone, `signoff run signoff/column.toml`) on the schematic netlists, and the table was written from
-that run's `values.csv` by `scripts/results_table.py`. Rows without a figure are not built yet and are
-listed in `signoff/pending`.
+corner and at its worst corner. Every figure comes from the CI run of 2026-12-23 (`.ci/run` on a
+clean clone, `signoff run signoff/column.toml`) on the schematic netlists, and the table was written
+from that run's `values.csv` by `scripts/results_table.py`. The drawn array is signed off in its own
+configuration but is not yet in the column, so no figure here comes from an extracted layout. Rows
+without a figure are not built yet and are listed in `signoff/pending`.
 
 | row | limit | tt | worst corner | tt met | view |
 |---|---|---|---|---|---|
 | pga_gain_1 | ≥ 0.99 and ≤ 1.01 V/V | 0.9999 | 0.9999 at ff_hot | yes | schematic |
 | pga_gain_2 | ≥ 1.98 and ≤ 2.02 V/V | 2 | 2 at ff_hot | yes | schematic |
 | pga_gain_4 | ≥ 3.96 and ≤ 4.04 V/V | 3.999 | 3.999 at ff_hot | yes | schematic |
-| pga_gain_8 | ≥ 7.92 and ≤ 8.08 V/V | 7.997 | 7.996 at ff_hot | yes | schematic |
-| residue_settling | ≤ 0.5 mV | 0.031 | 0.066 at ff_hot | yes | schematic |
-| pm_reset | ≥ 55 deg | 81.08 | 78.19 at ff_hot | yes | schematic |
-| pm_pga | ≥ 55 deg | 85.82 | 85.1 at ff_hot | yes | schematic |
-| pm_transfer | ≥ 55 deg | 61.02 | 59.6 at ss_hot | yes | schematic |
-| pm_sample | ≥ 55 deg | 79.2 | 76.01 at ff_hot | yes | schematic |
-| pm_amplify | ≥ 55 deg | 78.43 | 76.73 at ff_hot | yes | schematic |
-| noise_gain8 | ≤ 180 uV rms | 124.5 | 154.1 at ff_hot | yes | schematic |
-| psr_100k | ≥ 40 dB | 42.35 | 40.91 at ff_hot | yes | schematic |
-| psr_5m (stretch) | ≥ 40 dB | 39.09 | 37.83 at ff_hot | no | schematic |
-| power | ≤ 0.8 mW | 0.3428 | 0.3428 at tt | yes | schematic |
-| column_typical | ≤ 1 LSB | 1 | 1 at tt | yes | schematic |
-| column_corners | ≤ 1.5 LSB | 0 | 1 at ff_hot | yes | schematic |
+| pga_gain_8 | ≥ 7.92 and ≤ 8.08 V/V | 7.998 | 7.996 at ff_hot | yes | schematic |
+| residue_settling | ≤ 0.5 mV | 0.01 | 0.01 at tt | yes | schematic |
+| pm_reset | ≥ 55 deg | 80.94 | 78.04 at ff_hot | yes | schematic |
+| pm_pga | ≥ 55 deg | 85.32 | 84.58 at ff_hot | yes | schematic |
+| pm_transfer | ≥ 55 deg | 57.41 | 56.41 at ff_hot | yes | schematic |
+| pm_sample | ≥ 55 deg | 78.11 | 75.18 at ff_hot | yes | schematic |
+| pm_amplify | ≥ 55 deg | 76.39 | 74.72 at ff_hot | yes | schematic |
+| noise_gain8 | ≤ 180 uV rms | 124.7 | 154.2 at ff_hot | yes | schematic |
+| psr_100k | ≥ 40 dB | 56.59 | 39.41 at ss_hot | yes | schematic |
+| psr_5m (stretch) | ≥ 40 dB | 24.12 | 24.12 at tt | no | schematic |
+| power | ≤ 0.8 mW | 0.3415 | 0.3415 at tt | yes | schematic |
+| column_typical | ≤ 1 LSB | 0.7045 | 0.7045 at tt | yes | schematic |
+| column_corners | ≤ 1.5 LSB | 0.2296 | 1.021 at ss_hot | yes | schematic |
 | dnl | ≤ 0.9 LSB | no figure | | not built | |
 | missing_codes | ≤ 0 codes | no figure | | not built | |
 | dnl_mismatch | ≤ 0.9 LSB | no figure | | not built | |
@@ -69,20 +70,24 @@ listed in `signoff/pending`.
 | flow_antenna | ≤ 0 violations | no figure | | not built | |
 
 The same run gave the whole-column figures below at tt, from `column` (dark and full scale at each
-gain, each gain's offset taken at dark).
+gain, each gain's offset taken at dark against the real-valued ideal conversion).
 
 | gain | dark code | full-scale code | offset (LSB) |
 |---|---|---|---|
-| 1 | 23 | 998 | −1 |
-| 2 | 23 | 998 | −1 |
-| 4 | 24 | 999 | 0 |
-| 8 | 25 | 1000 | 1 |
+| 1 | 22 | 997 | −1.78 |
+| 2 | 23 | 998 | −0.82 |
+| 4 | 23 | 998 | −0.76 |
+| 8 | 24 | 999 | 0.47 |
 
-The step of Y from the end of SIG to the end of S1 varied by 0.068 mV across the gain-8 levels at tt
-and by at most 0.169 mV (ff_hot) at the other corners. The lowest X in S1 was 0.25 V. The stretch row
-psr_5m is missed by up to 2.2 dB. The CI run took 57 minutes on 8 cores and 349 CPU-minutes of user
-time, more than the 200 that a 2-core machine could finish within the 120-minute limit, so the
-budget stands in `signoff/pending`.
+psr_100k is missed at ss_hot by 0.6 dB in the sampled term (held change with VDD after A2 at gain
+8) and stands in `signoff/pending`. Its weighted CDS term is 54.2 dB or more at every corner, and at
+tt a 100 mV VDD step between the samples moved Y by 57.6 dB against 55.0 dB predicted by the
+weighted .ac. The stretch row psr_5m is missed at about 24 dB, set by the OTA's own supply gain in
+SIG at 5 MHz. The settling figure is 0.01 mV at every corner with a resolution of 0.039 mV. The step
+of Y from the end of SIG to the end of S1 varied by up to 0.35 mV across the gain-8 levels (tt), and
+the lowest X in S1 was 0.25 V. The run took 37 minutes on 8 cores and 250 CPU-minutes of user time,
+more than the 200 that a 2-core machine could finish within the 120-minute limit, so the budget
+stands in `signoff/pending`.
 
 ## 3. Use
 

@@ -270,8 +270,10 @@ decks now hold it at the corner's supply level while VDD moves, which gave 39.7 
    the weighted CDS term, with the switch charge then following VDD. Not kept.
 2. Top-plate and reset drivers on VTOP (entry 26): the weighted CDS term 54.2 dB or more at every
    corner, the hold .ac 71 dB or more. Kept.
-3. VTOP held quiet in the sampled term: 39.7 dB at ss_cold, 0.3 dB short, with the S1 change at
-   45.4 dB and the change doubled by A2. Its cause at ss_cold, where the headroom is least, is not
-   found yet.
+3. VTOP held quiet in the sampled term: 39.7 dB at ss_cold by hand, with the S1 change at 45.4 dB
+   and the change doubled by A2. In the clean-clone CI run of 2026-12-23 the same bench gave
+   41.4 dB at ss_cold and 39.4 dB at ss_hot. A change of 0.1 mV for 10 mV of VDD is near what
+   reltol 1e-4 resolves, so the figure moves by about 2 dB between runs. Its cause is not found
+   yet.
 
-The row stands in `signoff/pending` with this figure.
+The row stands in `signoff/pending` with the CI figure.
