@@ -92,8 +92,9 @@ reviewers' estimates by hand, not simulations.
      - the longest run and CI were understated
      - costs margin on the CI aim
      - one conversion timed first, column benches split into parallel decks, ``minutes`` set
-     - one conversion at gain 8 (``make``, bench ``one``) took 109 s at tt and 100 s at ss_cold
-       on the schematic, run by hand outside CI; CI prints each bench's wall time
+     - one conversion at gain 8 (``make``, bench ``one``, 4.95 µs) took 251 s of CPU at tt on the
+       schematic, against 446 s before the ten-transistor driver and the gated strobes, run by hand
+       under ``/usr/bin/time`` outside CI; CI prints each bench's wall time
    * - B4
      - array area ignored the MIM spacing rules
      - cosmetic

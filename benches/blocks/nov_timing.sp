@@ -16,13 +16,13 @@ Vchg  chgs  0   PWL(0 {vdd}  300n {vdd}  300.2n 0)
 Rchg  chgs  change 200
 
 * ---------------------------------------------------------------- strobe generator and loads
-* The break lines are active low. Each break and make line feeds up to 32
-* driver inputs of about 2.5 fF, plus wire.
+* The break lines are active low and feed 15 and 17 driver inputs of about
+* 3.5 fF, the make line 32 of about 2 fF, plus wire.
 Xnov  clk cmp_en change brk_t_n brk_b_n mk strobe vdd 0  nov
 Cbt   brk_t_n  0  100f
 Cbb   brk_b_n  0  100f
-Cmk   mk     0  100f
-Cst   strobe 0  40f
+Cmk   mk       0  100f
+Cst   strobe   0  40f
 
 * ---------------------------------------------------------------- measures
 .control
