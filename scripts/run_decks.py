@@ -219,17 +219,17 @@ def write_frozen(folder, name, text, header=None):
 
 
 def regular_edges(first_ns, last_ns):
-    return [(time, 100.0) for time in range(int(first_ns), int(last_ns) + 1, 100)]
+    return [float(time) for time in range(int(first_ns), int(last_ns) + 1, 100)]
 
 
-def phase_moves(phases, edges):
+def phase_moves(phases, clock):
     """Closed switches of the first (edge, state) and the enable changes after
-    it, each launched at the last falling edge of the clock edges before its
-    strobes, and the rising edges that need strobes."""
+    it, each launched at the falling edge that follows the last rising clock
+    edge before its strobes, and the rising edges that need strobes."""
     first = phases[0][1]
     moves, previous = {}, first
     for edge, state in phases[1:]:
-        launch = max(rise for rise, _ in edges if rise < edge) + 50
+        launch = max(rise for rise in clock if rise < edge) + 50
         for switch in previous ^ state:
             moves.setdefault(switch, []).append((launch, int(switch in state)))
         previous = state
@@ -262,8 +262,8 @@ def switch_table():
 # Each case runs a gain-1 row whose S1 level lies 10 mV past a bench threshold,
 # so that the first decision is the one named. The far cases move the
 # threshold 100 mV, so that the DAC step is near Vref. A2 and S2 are stretched
-# to read the settled values in the same run, with the clock falling and the
-# enables moving 50 ns after each edge as in a row.
+# to read the settled values in the same run, with the enables moving 50 ns
+# after each edge as in a row.
 SETTLE_CASES = (
     # name            S1 level  VTHP   VTHN   decision
     ("up",           0.975,    0.965, 0.755, +1),
@@ -285,14 +285,14 @@ def settle(folder):
     amplify = park + 300
     sample = amplify + LONG_NS
     stop = sample + LONG_NS
-    edges = regular_edges(50, amplify - 100) + [(amplify, LONG_NS), (sample, LONG_NS)]
+    clock = regular_edges(50, amplify - 100) + [amplify, sample]
     works = []
     for name, level, vthp, vthn, decision in SETTLE_CASES:
         dac = "a_vrp" if decision > 0 else "a_vrn"
         phases = [(0, table["rst_g1"]), (SIGNAL_EDGE_NS, table["sig_g1"]), (park, table["park_g1"]),
                   (park + 100, table["transfer_g1"]), (amplify, table["amplify"] - {"a_vcm"} | {dac}),
                   (sample, table["sample"])]
-        on, moves, strobes = phase_moves(phases, edges)
+        on, moves, strobes = phase_moves(phases, clock)
         text = frozen_deck(body, on, moves, strobes, strobe=(amplify - 49.7, amplify + 0.3),
                            sources=[f"Vpixel pixel 0 {pixel_source(1.2, 1.2 - (level - 0.46))}"],
                            thresholds=(vthp, vthn))
@@ -345,9 +345,8 @@ def pga(folder):
     stop = SIGNAL_EDGE_NS + SIGNAL_NS
     works = []
     for index, (_, gain, reset, signal) in enumerate(rows):
-        edges = regular_edges(50, stop)
         on, moves, strobes = phase_moves([(0, table[f"rst_g{gain}"]), (SIGNAL_EDGE_NS, table[f"sig_g{gain}"])],
-                                         edges)
+                                         regular_edges(50, stop))
         text = frozen_deck(body, on, moves, strobes,
                            sources=[f"Vpixel pixel 0 {pixel_source(reset, signal)}"])
         for key, value in (("stop_ns", stop), ("reset_ns", SIGNAL_EDGE_NS - 5), ("signal_ns", stop - 5)):
@@ -384,8 +383,8 @@ def psr(folder):
         for index, (_, gain, reset, signal) in enumerate(rows):
             phases = [(0, f"rst_g{gain}"), (SIGNAL_EDGE_NS, f"sig_g{gain}"), (park, f"park_g{gain}"),
                       (park + 100, f"transfer_g{gain}"), (park + 300, "amplify")]
-            edges = regular_edges(50, stop)
-            on, moves, strobes = phase_moves([(edge, table[state]) for edge, state in phases], edges)
+            on, moves, strobes = phase_moves([(edge, table[state]) for edge, state in phases],
+                                             regular_edges(50, stop))
             text = frozen_deck(body, on, moves, strobes,
                                sources=[f"Vpixel pixel 0 {pixel_source(reset, signal)}"])
             for key, value in (("stop_ns", stop), ("s1_ns", park + 295), ("a2_ns", park + 395)):

@@ -53,16 +53,16 @@ def test_garbled_table_fails():
 
 
 def test_enables_move_at_the_falling_edge_before_their_strobes():
-    edges = run_decks.regular_edges(50, 450)
-    first, moves, strobes = run_decks.phase_moves([(0, {"a"}), (250, {"b"}), (350, {"b", "c"})], edges)
+    clock = run_decks.regular_edges(50, 450)
+    first, moves, strobes = run_decks.phase_moves([(0, {"a"}), (250, {"b"}), (350, {"b", "c"})], clock)
     assert first == {"a"}
     assert moves == {"a": [(200, 0)], "b": [(200, 1)], "c": [(300, 1)]}
     assert strobes == [*run_decks.SETUP_EDGES, 250, 350]
 
 
 def test_enables_after_a_stretched_phase_move_at_its_falling_edge():
-    edges = [(50, 100.0), (150, 600.0), (750, 100.0)]
-    _, moves, _ = run_decks.phase_moves([(0, {"a"}), (150, {"b"}), (750, {"a"})], edges)
+    clock = [50.0, 150.0, 750.0]
+    _, moves, _ = run_decks.phase_moves([(0, {"a"}), (150, {"b"}), (750, {"a"})], clock)
     assert moves == {"a": [(100, 0), (200, 1)], "b": [(100, 1), (200, 0)]}
 
 
