@@ -230,7 +230,7 @@ def phase_moves(phases, clock):
     moves, previous = {}, first
     for edge, state in phases[1:]:
         launch = max(rise for rise in clock if rise < edge) + 50
-        for switch in previous ^ state:
+        for switch in sorted(previous ^ state):
             moves.setdefault(switch, []).append((launch, int(switch in state)))
         previous = state
     return first, moves, [*SETUP_EDGES, *(edge for edge, _ in phases[1:])]
