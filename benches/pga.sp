@@ -3,10 +3,10 @@ alevin-column PGA gain with CDS at one setting and pixel level
 * pga.sp  CDS output at the end of SIG from the frozen RST state
 * ============================================================================
 
-* run_decks.py puts the reset switch's driver, its enable, the clock and the
-* pixel source in place of the drives line, and sets the sample times. Every
-* other switch holds its RST state of the gain through the frozen bench's gate
-* sources, which is also its SIG state.
+* run_decks.py puts the reset switch's driver, its enable, the strobes, the
+* pixel source and the ramped supply in place of the drives line, and sets the
+* sample times. Every other switch holds its RST state of the gain through the
+* frozen bench's gate sources, which is also its SIG state.
 
 .include "$ROOT/benches/include/frozen_sources.sp"
 .include "$ROOT/benches/include/frozen_column.sp"

@@ -4,7 +4,7 @@ alevin-column residue settling of an amplify phase and the sample phase after it
 * ============================================================================
 
 * run_decks.py puts the drivers of every switch that moves, their enables, the
-* clock, the pixel source and the ramped supply in place of the drives line.
+* strobes, the pixel source and the ramped supply in place of the drives line.
 * The row runs RST, SIG and S1 at gain 1 to bring Y to the level of the case,
 * 10 mV past a bench threshold, then A2 and S2.
 

@@ -277,3 +277,12 @@ decks now hold it at the corner's supply level while VDD moves, which gave 39.7 
    yet.
 
 The row stands in `signoff/pending` with the CI figure.
+
+## 31. The extracted array left its substrate untied
+
+With the drawn array named in `column.toml`, the extracted `caparray` put its wiring capacitance to
+substrate (25 to 35 fF a top-plate net) on a node of its own, `untied_substrate`, because the array
+has no ground port (`signoff sim` of `stab`, netlist read before the run was stopped). A floating
+node joined to every plate net couples them all in series. The column keeps the schematic array and
+its estimated plate loads until the array gets a ground port (`caparray_layout` in
+`signoff/pending`).
