@@ -46,7 +46,7 @@ T {long channel sets about 0.6 ns a stage at tt} 245 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MN3 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l21 lab=s1}
 C {lab_pin.sym} 180 700 0 0 {name=l22 lab=ck}
-C {lab_pin.sym} 220 730 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 220 730 0 1 {name=l23 lab=s1_pull}
 C {lab_pin.sym} 220 700 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MP4 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 470 0 1 {name=l25 lab=vdd}
@@ -356,3 +356,14 @@ C {lab_pin.sym} 780 3000 0 0 {name=l230 lab=brk_b}
 C {lab_pin.sym} 820 3030 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 820 3000 0 1 {name=l232 lab=vss}
 T {starts the bottom break within 0.3 ns} 845 3075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 500 0 0 {name=MP3c L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 470 0 1 {name=l950 lab=vdd}
+C {lab_pin.sym} 4180 500 0 0 {name=l951 lab=change}
+C {lab_pin.sym} 4220 530 0 1 {name=l952 lab=s1}
+C {lab_pin.sym} 4220 500 0 1 {name=l953 lab=vdd}
+T {change low parks the chain, so idle edges stop at ck} 4245 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 700 0 0 {name=MN3c L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 670 0 1 {name=l954 lab=s1_pull}
+C {lab_pin.sym} 4180 700 0 0 {name=l955 lab=change}
+C {lab_pin.sym} 4220 730 0 1 {name=l956 lab=vss}
+C {lab_pin.sym} 4220 700 0 1 {name=l957 lab=vss}

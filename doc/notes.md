@@ -286,3 +286,14 @@ has no ground port (`signoff sim` of `stab`, netlist read before the run was sto
 node joined to every plate net couples them all in series. The column keeps the schematic array and
 its estimated plate loads until the array gets a ground port (`caparray_layout` in
 `signoff/pending`).
+
+## 32. The strobe delay line toggled on every clock edge
+
+A count of the time points of one conversion at gain 8 (options of `column.sp`, tt, schematic)
+showed about 130 points after every clock edge, rising and falling, and only a handful between
+edges. The 13 inverters of `nov`'s delay line toggled on every edge, also on the 40 or so edges of a
+row where no enable changes. The first stage is now a NAND with CHANGE, so the line rests while
+CHANGE is low and only the clock buffers move on an idle edge. The conversion went from 186 to
+143 CPU-seconds and from 17 172 to 13 178 time points, with the same code and Y at the end of SIG
+within 0.1 mV. The strobe edges of `nov_timing` at tt moved by less than 10 ps. Two-thirds of the
+points now sit in the ten cycles, where every rising edge changes an enable.
