@@ -18,7 +18,7 @@ PICTURES   := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 CONFIGS    := $(wildcard signoff/*.toml)
 
 # ---------------------------------------------------------------- top targets
-.PHONY: all build netlist layout pictures conversion check test signoff pending clean
+.PHONY: all build netlist layout pictures conversion sweeps check test signoff pending clean
 all: conversion
 
 build: $(NETLISTS) $(STIMULI) $(CONTROL) $(LAYOUTS)
@@ -33,6 +33,10 @@ pictures: $(PICTURES)
 # one conversion of the whole column at typical, printing its code
 conversion: build
 	signoff sim benches/conversion.toml one --corner tt
+
+# whole-column sweeps outside CI, about an hour of CPU
+sweeps: build
+	signoff run benches/sweeps.toml
 
 # The pending list is printed whatever the verdict.
 check: build test

@@ -41,14 +41,26 @@ def deck_text(body, header, netlist, stimulus_path=None):
     return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{rest}\n"
 
 
-def write_deck(folder, name, body, header, rows):
+def write_deck(folder, name, body, header, rows, thresholds=None):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     stimulus_path = work / "stimulus.sp"
     stimulus_path.write_text(stimulus.stimulus(rows))
-    deck = work / "deck.sp"
-    deck.write_text(deck_text(body, header, os.environ["SIGNOFF_NETLIST"], stimulus_path))
+    text = deck_text(body, header, os.environ["SIGNOFF_NETLIST"], stimulus_path)
+    if thresholds:
+        text = moved_thresholds(text, thresholds)
+    (work / "deck.sp").write_text(text)
     return work
+
+
+# The comparator thresholds ramp up with the supply like every reference.
+def moved_thresholds(text, thresholds):
+    for name, level in zip(("Vvthp", "Vvthn"), thresholds):
+        text, count = re.subn(rf"^({name}\s+\S+\s+0\s+PWL\(0 0\s+200n )[0-9.]+\)",
+                              rf"\g<1>{level:.3f})", text, flags=re.M)
+        if count != 1:
+            raise SystemExit(f"run_decks: {name} not found once in the deck")
+    return text
 
 
 def run_all(works, at_once=1):
@@ -87,12 +99,13 @@ def corner_header(folder, vdd):
 # ---------------------------------------------------------------- column and column_ramp
 # The rows of a level table are shared out over decks that run side by side,
 # each from power-up. Power is the row-weighted mean of the decks' figures.
-def column_rows(folder, levels, parts):
+def column_rows(folder, levels, parts, thresholds=None):
     rows = stimulus.read_levels(ROOT / "benches" / "levels" / f"{levels}.csv")
     body = (ROOT / "benches" / "column.sp").read_text()
     header = os.environ["SIGNOFF_HEADER"]
     shares = [rows[index::parts] for index in range(parts)]
-    works = [write_deck(folder, f"part{index}", body, header, share) for index, share in enumerate(shares)]
+    works = [write_deck(folder, f"part{index}", body, header, share, thresholds)
+             for index, share in enumerate(shares)]
     cpu = run_all(works, at_once=parts)
 
     merged, kinds, power = [], [], 0.0
@@ -115,6 +128,16 @@ def column(folder):
 
 def column_ramp(folder):
     return column_rows(folder, "column_ramp", 3)
+
+
+# Outside CI: the top of the gain-1 range, and the ramp with both comparator
+# thresholds moved 100 mV outwards, which the redundancy must absorb.
+def range_end(folder):
+    return column_rows(folder, "range_end", 3)
+
+
+def threshold_ramp(folder):
+    return column_rows(folder, "column_ramp", 3, thresholds=(0.965 + 0.1, 0.755 - 0.1))
 
 
 # ---------------------------------------------------------------- frozen transients
@@ -439,7 +462,8 @@ def printed_figures(log):
 
 
 # ---------------------------------------------------------------- main
-PLANS = {"column": column, "column_ramp": column_ramp, "settle": settle, "pga": pga, "psr": psr}
+PLANS = {"column": column, "column_ramp": column_ramp, "range_end": range_end,
+         "threshold_ramp": threshold_ramp, "settle": settle, "pga": pga, "psr": psr}
 
 
 def main(argv):
