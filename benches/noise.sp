@@ -29,7 +29,7 @@ Rq        charge    0         1T        noisy=0
 
 * ---------------------------------------------------------------- unit capacitor
 * A spare array under AC sets the unit at the corner, for referring charge.
-xunit     unit_t    0  0 0  0 0  0 0  0 0  0 0  0 0  caparray
+xunit     unit_t    0  0 0  0 0  0 0  0 0  0 0  0 0  0  caparray
 Vunit     unit_t    0         dc 0  ac 0
 
 .control

@@ -142,6 +142,11 @@ foreach cut {via2 via1 mcon psc} metal {m2 m1 li psd} {
     set y [expr {$y + 1.5}]
 }
 
+# ground port on the spine, which names the substrate in the extraction
+set y [expr {$top_base + 7 * $step}]
+box values {*}[lmap v [list [expr {$spine - 0.2}] $y [expr {$spine + 0.2}] [expr {$y + 0.3}]] {format %.3fum $v}]
+label vss c m3
+
 # ---------------------------------------------------------------- tracks
 # In each column a group's top is a metal5 track over its units, and its bottom a
 # metal4 track in the channel to the east. Groups sit in row bands, so bottom

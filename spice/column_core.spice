@@ -14,7 +14,7 @@ xbias  iref ibota ibhi iblo vdd vss  bias
 xota   vcmi x y ibota vdd vss        ota
 
 * ---------------------------------------------------------------- capacitor array
-xarray t_a b_a t_b b_b t_c b_c t_d b_d t_e b_e t_f b_f t_g b_g  caparray
+xarray t_a b_a t_b b_b t_c b_c t_d b_d t_e b_e t_f b_f t_g b_g vss  caparray
 
 * ---------------------------------------------------------------- strobes
 xnov   clk cmp_en change brk_t_n brk_b_n mk strobe vdd vss  nov
@@ -106,22 +106,9 @@ xcmp_hi  y    thr  strobe hi ibhi vdd vss  cmp
 xcmp_lo  vthn y    strobe lo iblo vdd vss  cmp
 
 * ---------------------------------------------------------------- estimated wire loads
-* Removed once the block around them is drawn and extracted.
+* Removed once the block around them is drawn and extracted. The plate nets
+* take theirs from the extracted array.
 cw_x    x    vss  15f
 cw_y    y    vss  25f
-cw_t_a  t_a  vss  3f
-cw_t_b  t_b  vss  3f
-cw_t_c  t_c  vss  3f
-cw_t_d  t_d  vss  3f
-cw_t_e  t_e  vss  3f
-cw_t_f  t_f  vss  3f
-cw_t_g  t_g  vss  3f
-cw_b_a  b_a  vss  3f
-cw_b_b  b_b  vss  3f
-cw_b_c  b_c  vss  3f
-cw_b_d  b_d  vss  3f
-cw_b_e  b_e  vss  3f
-cw_b_f  b_f  vss  3f
-cw_b_g  b_g  vss  3f
 
 .ends

@@ -19,6 +19,7 @@ C {iopin.sym} -200 0 0 0 {name=p910 lab=tf}
 C {iopin.sym} -200 20 0 0 {name=p911 lab=bf}
 C {iopin.sym} -200 40 0 0 {name=p912 lab=tg}
 C {iopin.sym} -200 60 0 0 {name=p913 lab=bg}
+C {iopin.sym} -200 80 0 0 {name=p914 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=5.975 L=5.975 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=ta}
 C {lab_pin.sym} 200 30 0 1 {name=l2 lab=ba}

@@ -12,19 +12,19 @@ Vac   src  0   dc 0 ac 1
 
 * ---------------------------------------------------------------- devices
 Ra    src  ta1  {rs}
-Xa    ta1 0  0 0  0 0  0 0  0 0  0 0  0 0  caparray
+Xa    ta1 0  0 0  0 0  0 0  0 0  0 0  0 0  0  caparray
 Rb    src  tb2  {rs}
-Xb    0 0  tb2 0  0 0  0 0  0 0  0 0  0 0  caparray
+Xb    0 0  tb2 0  0 0  0 0  0 0  0 0  0 0  0  caparray
 Rc    src  tc3  {rs}
-Xc    0 0  0 0  tc3 0  0 0  0 0  0 0  0 0  caparray
+Xc    0 0  0 0  tc3 0  0 0  0 0  0 0  0 0  0  caparray
 Rd    src  td4  {rs}
-Xd    0 0  0 0  0 0  td4 0  0 0  0 0  0 0  caparray
+Xd    0 0  0 0  0 0  td4 0  0 0  0 0  0 0  0  caparray
 Re    src  te5  {rs}
-Xe    0 0  0 0  0 0  0 0  te5 0  0 0  0 0  caparray
+Xe    0 0  0 0  0 0  0 0  te5 0  0 0  0 0  0  caparray
 Rf    src  tf6  {rs}
-Xf    0 0  0 0  0 0  0 0  0 0  tf6 0  0 0  caparray
+Xf    0 0  0 0  0 0  0 0  0 0  tf6 0  0 0  0  caparray
 Rg    src  tg7  {rs}
-Xg    0 0  0 0  0 0  0 0  0 0  0 0  tg7 0  caparray
+Xg    0 0  0 0  0 0  0 0  0 0  0 0  tg7 0  0  caparray
 
 * ---------------------------------------------------------------- measures
 .control

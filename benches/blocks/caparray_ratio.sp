@@ -24,7 +24,7 @@ Vtg   tg   0   dc 0 ac 0
 Vbg   bg   0   dc 0 ac 0
 
 * ---------------------------------------------------------------- device
-Xdut  ta ba  tb bb  tc bc  td bd  te be  tf bf  tg bg  caparray
+Xdut  ta ba  tb bb  tc bc  td bd  te be  tf bf  tg bg  0  caparray
 
 * ---------------------------------------------------------------- measures
 .control

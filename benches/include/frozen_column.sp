@@ -12,7 +12,7 @@ Vprobe    y         ota_out   dc 0  ac 0
 Iprobe    0         y         dc 0  ac 0
 
 * ---------------------------------------------------------------- capacitor array
-xarray    t_a b_a t_b b_b t_c b_c t_d b_d t_e b_e t_f b_f t_g b_g  caparray
+xarray    t_a b_a t_b b_b t_c b_c t_d b_d t_e b_e t_f b_f t_g b_g  0  caparray
 
 * ---------------------------------------------------------------- top-plate switches
 * Zero-volt sources on the plate side of each X switch, on the VCMI side of each
@@ -152,17 +152,3 @@ Egb_thr_v  gb_thr_v   vgate      g_thr_v    0    -1
 * ---------------------------------------------------------------- estimated wire loads
 cw_x      x         0   15f
 cw_y      y         0   25f
-cw_t_a    t_a       0   3f
-cw_t_b    t_b       0   3f
-cw_t_c    t_c       0   3f
-cw_t_d    t_d       0   3f
-cw_t_e    t_e       0   3f
-cw_t_f    t_f       0   3f
-cw_t_g    t_g       0   3f
-cw_b_a    b_a       0   3f
-cw_b_b    b_b       0   3f
-cw_b_c    b_c       0   3f
-cw_b_d    b_d       0   3f
-cw_b_e    b_e       0   3f
-cw_b_f    b_f       0   3f
-cw_b_g    b_g       0   3f
