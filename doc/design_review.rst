@@ -86,8 +86,9 @@ reviewers' estimates by hand, not simulations.
      - VDD-to-X capacitance not budgeted
      - costs margin
      - input well on the common source, every VDD-to-X path under 2 fF
-     - ``psr`` at ff_hot and ss_hot; the extracted X-to-VDD capacitance is *not built*
-       (``ota_layout``, ``caparray_layout``)
+     - ``psr`` at ff_hot and ss_hot. The extracted array holds no VDD net, and its top plates
+       couple only to ground and to other plates (``signoff run signoff/caparray.toml``). The
+       OTA's part of the X-to-VDD capacitance is *not built* (``ota_layout``)
    * - B3
      - the longest run and CI were understated
      - costs margin on the CI aim
