@@ -32,7 +32,7 @@ set num_threads=1
 let w   = 2 * pi * 1e6
 
 * one run per driven top
-* The sources' currents sum to minus the current into ground, which is the substrate.
+* The sources' currents sum to minus the current into ground, which is the vss port.
 foreach group a b c d e f g
   alter @vt{$group}[acmag] = 1
   ac lin 1 1meg 1meg
