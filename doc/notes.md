@@ -283,9 +283,12 @@ The row stands in `signoff/pending` with the CI figure.
 With the drawn array named in `column.toml`, the extracted `caparray` put its wiring capacitance to
 substrate (25 to 35 fF a top-plate net) on a node of its own, `untied_substrate`, because the array
 has no ground port (`signoff sim` of `stab`, netlist read before the run was stopped). A floating
-node joined to every plate net couples them all in series. The column keeps the schematic array and
-its estimated plate loads until the array gets a ground port (`caparray_layout` in
-`signoff/pending`).
+node joined to every plate net couples them all in series. The substrate tap under the array's spine
+already tied its dummies and shields, but carried no label. A `vss` label on the spine and a
+matching port in `caparray.sch` now name the node, and every instance ties it to ground. The array
+passes DRC, LVS and its ratio row alone (0.035 % worst, ff_hot), and the column takes the extracted
+array in place of the 14 estimated plate loads. `pga` and `settle` at tt gave the same figures within
+0.09 % and 0.01 mV (`signoff sim`, extracted array, other blocks schematic).
 
 ## 32. The strobe delay line toggled on every clock edge
 
