@@ -172,37 +172,37 @@ T {pulse gates} 200 1000 0 0 0.3 0.3 {}
 T {Each pulse gate has a third input, change, that keeps the strobes idle at edges where no enable changes.} 200 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MP16c L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l234 lab=vdd}
-C {lab_pin.sym} 980 1200 0 0 {name=l235 lab=change}
+C {lab_pin.sym} 980 1200 0 0 {name=l235 lab=change_d}
 C {lab_pin.sym} 1020 1230 0 1 {name=l236 lab=nbt}
 C {lab_pin.sym} 1020 1200 0 1 {name=l237 lab=vdd}
 T {change low holds the line idle} 1045 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MN16c L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1770 0 1 {name=l238 lab=ybt}
-C {lab_pin.sym} 980 1800 0 0 {name=l239 lab=change}
+C {lab_pin.sym} 980 1800 0 0 {name=l239 lab=change_d}
 C {lab_pin.sym} 1020 1830 0 1 {name=l240 lab=vss}
 C {lab_pin.sym} 1020 1800 0 1 {name=l241 lab=vss}
 T {at the bottom, as change settles half a clock early} 1045 1875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MP18c L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l242 lab=vdd}
-C {lab_pin.sym} 1980 1200 0 0 {name=l243 lab=change}
+C {lab_pin.sym} 1980 1200 0 0 {name=l243 lab=change_d}
 C {lab_pin.sym} 2020 1230 0 1 {name=l244 lab=nbb}
 C {lab_pin.sym} 2020 1200 0 1 {name=l245 lab=vdd}
 T {change low holds the line idle} 2045 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MN18c L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1770 0 1 {name=l246 lab=ybb}
-C {lab_pin.sym} 1980 1800 0 0 {name=l247 lab=change}
+C {lab_pin.sym} 1980 1800 0 0 {name=l247 lab=change_d}
 C {lab_pin.sym} 2020 1830 0 1 {name=l248 lab=vss}
 C {lab_pin.sym} 2020 1800 0 1 {name=l249 lab=vss}
 T {at the bottom, as change settles half a clock early} 2045 1875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 1200 0 0 {name=MP20c L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1170 0 1 {name=l250 lab=vdd}
-C {lab_pin.sym} 2980 1200 0 0 {name=l251 lab=change}
+C {lab_pin.sym} 2980 1200 0 0 {name=l251 lab=change_d}
 C {lab_pin.sym} 3020 1230 0 1 {name=l252 lab=nmk}
 C {lab_pin.sym} 3020 1200 0 1 {name=l253 lab=vdd}
 T {change low holds the line idle} 3045 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1800 0 0 {name=MN20c L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1770 0 1 {name=l254 lab=ymk}
-C {lab_pin.sym} 2980 1800 0 0 {name=l255 lab=change}
+C {lab_pin.sym} 2980 1800 0 0 {name=l255 lab=change_d}
 C {lab_pin.sym} 3020 1830 0 1 {name=l256 lab=vss}
 C {lab_pin.sym} 3020 1800 0 1 {name=l257 lab=vss}
 T {at the bottom, as change settles half a clock early} 3045 1875 0 0 0.2 0.2 {}
@@ -358,12 +358,33 @@ C {lab_pin.sym} 820 3000 0 1 {name=l232 lab=vss}
 T {starts the bottom break within 0.3 ns} 845 3075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 500 0 0 {name=MP3c L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 470 0 1 {name=l950 lab=vdd}
-C {lab_pin.sym} 4180 500 0 0 {name=l951 lab=change}
+C {lab_pin.sym} 4180 500 0 0 {name=l951 lab=change_d}
 C {lab_pin.sym} 4220 530 0 1 {name=l952 lab=s1}
 C {lab_pin.sym} 4220 500 0 1 {name=l953 lab=vdd}
 T {change low parks the chain, so idle edges stop at ck} 4245 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 700 0 0 {name=MN3c L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 670 0 1 {name=l954 lab=s1_pull}
-C {lab_pin.sym} 4180 700 0 0 {name=l955 lab=change}
+C {lab_pin.sym} 4180 700 0 0 {name=l955 lab=change_d}
 C {lab_pin.sym} 4220 730 0 1 {name=l956 lab=vss}
 C {lab_pin.sym} 4220 700 0 1 {name=l957 lab=vss}
+T {change is launched by the falling clock edge, so it reaches the gates through two slow inverters after ck has fallen} 4245 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 900 0 0 {name=MP26 L=0.5 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 870 0 1 {name=l960 lab=vdd}
+C {lab_pin.sym} 4180 900 0 0 {name=l961 lab=change}
+C {lab_pin.sym} 4220 930 0 1 {name=l962 lab=change_b}
+C {lab_pin.sym} 4220 900 0 1 {name=l963 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1100 0 0 {name=MN26 L=0.5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 1070 0 1 {name=l964 lab=change_b}
+C {lab_pin.sym} 4180 1100 0 0 {name=l965 lab=change}
+C {lab_pin.sym} 4220 1130 0 1 {name=l966 lab=vss}
+C {lab_pin.sym} 4220 1100 0 1 {name=l967 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 900 0 0 {name=MP27 L=0.5 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4520 870 0 1 {name=l968 lab=vdd}
+C {lab_pin.sym} 4480 900 0 0 {name=l969 lab=change_b}
+C {lab_pin.sym} 4520 930 0 1 {name=l970 lab=change_d}
+C {lab_pin.sym} 4520 900 0 1 {name=l971 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 1100 0 0 {name=MN27 L=0.5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4520 1070 0 1 {name=l972 lab=change_d}
+C {lab_pin.sym} 4480 1100 0 0 {name=l973 lab=change_b}
+C {lab_pin.sym} 4520 1130 0 1 {name=l974 lab=vss}
+C {lab_pin.sym} 4520 1100 0 1 {name=l975 lab=vss}

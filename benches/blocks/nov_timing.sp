@@ -5,14 +5,16 @@ nov break and make strobe timing
 
 * ---------------------------------------------------------------- clock and enables
 * Rising edges cross half supply at 50 ns + k 100 ns, falling edges 50 ns later.
-* change falls at the falling edge at 300 ns, so the edges at 350 and 450 ns
-* must give no break or make strobe.
+* change falls at the falling edge at 300 ns, so the edge at 350 ns must give
+* no break or make strobe. It rises again at the falling edge at 400 ns, 0.2 ns
+* after the clock, earlier than the control launches it, and that edge must
+* stay quiet too.
 Vdd   vdd   0   {vdd}
 Vclk  clks  0   PULSE(0 {vdd} 49.5n 1n 1n 49n 100n)
 Rclk  clks  clk 100
 Ven   ens   0   PWL(0 0  252n 0  252.2n {vdd}  352n {vdd}  352.2n 0)
 Ren   ens   cmp_en 200
-Vchg  chgs  0   PWL(0 {vdd}  300n {vdd}  300.2n 0)
+Vchg  chgs  0   PWL(0 {vdd}  300n {vdd}  300.2n 0  400.1n 0  400.3n {vdd})
 Rchg  chgs  change 200
 
 * ---------------------------------------------------------------- strobe generator and loads
@@ -61,15 +63,19 @@ let quiet[1] = vsup - bb_fall_min
 let quiet[2] = mk_fall_max
 let falling_edge_mv = 1000 * vecmax(quiet)
 
-* quiet through the rising edges with change low
-meas tran bt_gated_min min v(brk_t_n) from=345n to=460n
-meas tran bb_gated_min min v(brk_b_n) from=345n to=460n
-meas tran mk_gated_max max v(mk)      from=345n to=460n
+* quiet through the rising edge with change low, and the falling edge where it rises
+meas tran bt_gated_min min v(brk_t_n) from=345n to=445n
+meas tran bb_gated_min min v(brk_b_n) from=345n to=445n
+meas tran mk_gated_max max v(mk)      from=345n to=445n
 let gated    = vector(3)
 let gated[0] = vsup - bt_gated_min
 let gated[1] = vsup - bb_gated_min
 let gated[2] = mk_gated_max
 let gated_edge_mv = 1000 * vecmax(gated)
+let quiet_edge_mv = 1000 * vecmax(quiet)
+if gated_edge_mv > quiet_edge_mv
+  let quiet_edge_mv = gated_edge_mv
+end
 
 * strobe while the clock is low with cmp_en high, and never with it low
 meas tran t_clk_fall  when v(clk)=$&v_half    fall=1 td=290n
@@ -92,6 +98,7 @@ echo "make_gap_ns = $&make_gap_ns"
 echo "make_clear_ns = $&make_clear_ns"
 echo "falling_edge_mv = $&falling_edge_mv"
 echo "gated_edge_mv = $&gated_edge_mv"
+echo "quiet_edge_mv = $&quiet_edge_mv"
 echo "strobe_on_ns = $&strobe_on_ns"
 echo "strobe_off_ns = $&strobe_off_ns"
 echo "strobe_idle_mv = $&strobe_idle_mv"
