@@ -276,7 +276,11 @@ decks now hold it at the corner's supply level while VDD moves, which gave 39.7 
    reltol 1e-4 resolves, so the figure moves by about 2 dB between runs. Its cause is not found
    yet.
 
-The row stands in `signoff/pending` with the CI figure.
+The bench was also run at ss_hot with VDD steps of 25 and 50 mV in place of 10 mV (`signoff sim`
+of `psr`, schematic): the sampled term after A2 at gain 8 read 40.0 and 40.8 dB, against 39.4 dB
+at 10 mV in CI. The figure grows with the step, so a larger step would read a large-signal figure
+above the small-signal one. The bench keeps the 10 mV step. The row stands in `signoff/pending` with
+the CI figure.
 
 ## 31. The extracted array left its substrate untied
 
