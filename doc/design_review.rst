@@ -27,8 +27,9 @@ reviewers' estimates by hand, not simulations.
      - break and make strobes at every edge where an enable changes (``nov``, ``swdrv``), tops
        before bottoms, closings after the gap, unchanged switches left on
      - ``column`` and ``column_ramp`` print ``s1_step_spread_mv_g8`` (Y at the end of S1 less Y at
-       the end of SIG across reset levels and signals at gain 8, within 0.2 mV); the edge-order check
-       of every gate is *not built* (``edge_order_check``)
+       the end of SIG across reset levels and signals at gain 8, within 0.2 mV); ``blocks`` row
+       ``edge_order`` judges every gate of ``nov`` and nine drivers over eight strobed edges, and
+       ``tests/test_edge_order.py`` and the fault ``nov_break_swap`` show a swapped order counted
    * - O2
      - standard devices at ss_cold, 1.71 V: both halves of a gate off near 0.9 V, PMOS pair and NMOS
        preamp without headroom
@@ -68,9 +69,10 @@ reviewers' estimates by hand, not simulations.
      - the last 1.5-bit decision lets comparator offsets reach the code edges
      - costs margin on ``dnl``
      - sign decision in S10 against VCM, D = (C + 1023) / 2
-     - built into ``column_ctrl`` and ``column_core`` and used by every column bench; the model's
-       code density with offsets and the transistor ramp with moved thresholds are *not built*
-       (``model``, ``threshold_ramp``)
+     - built into ``column_ctrl`` and ``column_core`` and used by every column bench; ``blocks`` row
+       ``cmp_offset_redundancy`` holds both comparators, at VTHP and VTHN, within the ±105 mV
+       redundancy with mismatch; the model's code density with offsets and the transistor ramp with
+       moved thresholds are *not built* (``model``, ``threshold_ramp``)
    * - L4
      - the transfer pulled X below ground at gains 2 and 4
      - costs about 2 LSB at ff_hot
@@ -152,7 +154,9 @@ The cases below came from a second reading of the plan and the specification.
      - OTA offset enters the dark level with weight 2.5 and can clip dark or full scale
      - may lose the ends of the range on some columns
      - rule: 2.5 Vos plus the pedestal and dark noise must fit in the 20 mV margins
-     - *not built* (``ota_offset``): a fixed-seed mismatch run of the OTA
+     - ``blocks`` rows ``ota_offset`` (ten fixed-seed samples of four OTAs in the reset loop) and
+       ``ota_offset_systematic`` (every corner), both against 5.68 mV; ``ota_offset`` is missed,
+       three of ten samples at tt exceed it and the worst is 9.83 mV (schematic, ``signoff sim``)
 
 3. Review of the first whole column
 ====================================
