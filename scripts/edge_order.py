@@ -134,6 +134,10 @@ def move_times(time, gates, old, new, supply, edge, end, label, errors):
 
 
 # ---------------------------------------------------------------- judging
+# A gate is at a rail while within BAND of it. A move begins when the first
+# gate of a switch leaves its old rail and is over when the last one reaches the
+# new rail. Closings are timed against the later of the bottom break strobe and
+# every opening at the same edge, so an edge with no opening still needs a break.
 def judge(waves):
     """Order errors, gaps and glitch of every edge after the first, and the list
     of what went wrong."""

@@ -96,6 +96,9 @@ Cwb_bof gb_bottom_off 0  5f
 
 * ---------------------------------------------------------------- waveforms
 * scripts/edge_order.py reads gates.txt and judges every edge after the first.
+* It pairs each gate with its enable by name (g_, gb_ and en_, then top or
+* bottom, then the switch). The antiphase dummy gates of the tops are left out,
+* because they carry no signal.
 .control
 set num_threads=1
 option method=gear
