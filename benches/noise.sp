@@ -265,7 +265,7 @@ let noise_signal_uv   = term[0] * 1e6
 let noise_reset_uv    = term[1] * 1e6
 let noise_transfer_uv = term[2] * 1e6
 let noise_cycles_uv   = sqrt(term[3] ^ 2 + term[4] ^ 2) * 1e6
-let noise_quant_uv    = 0.84 / 1024 / sqrt(12) / gain * 1e6
+let noise_quant_uv    = 0.88 / 1024 / sqrt(12) / gain * 1e6
 let noise_flicker_uv  = flicker * (noise_gain_sig - 1) / gain * 1e6
 let noise_lowfreq_uv  = lowfreq * 1e6
 let vin_uv = sqrt(noise_reset_uv ^ 2 + noise_signal_uv ^ 2 + noise_transfer_uv ^ 2 + noise_cycles_uv ^ 2 + noise_quant_uv ^ 2 + noise_flicker_uv ^ 2 + noise_lowfreq_uv ^ 2)

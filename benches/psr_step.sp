@@ -16,11 +16,11 @@ Rsupply       vdd_step     vdd          1
 Egate         vgate        0            vdd        0   1
 
 * ---------------------------------------------------------------- references
-Vvrp          vrp_source   0            1.28
+Vvrp          vrp_source   0            1.30
 Vvcm          vcm_source   0            0.86
-Vvrn          vrn_source   0            0.44
-Vvthp         vthp_source  0            0.965
-Vvthn         vthn_source  0            0.755
+Vvrn          vrn_source   0            0.42
+Vvthp         vthp_source  0            0.97
+Vvthn         vthn_source  0            0.75
 Vvcmi         vcmi_source  0            0.46
 Vvtop         vtop_source  0            {vdd}
 Rvrp          vrp_source   vrp          200

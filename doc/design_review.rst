@@ -154,10 +154,12 @@ The cases below came from a second reading of the plan and the specification.
    * - R5
      - OTA offset enters the dark level with weight 2.5 and can clip dark or full scale
      - may lose the ends of the range on some columns
-     - rule: 2.5 Vos plus the pedestal and dark noise must fit in the 20 mV margins
-     - ``blocks`` rows ``ota_offset`` (ten fixed-seed samples of four OTAs in the reset loop) and
-       ``ota_offset_systematic`` (every corner), both against 5.68 mV; ``ota_offset`` is missed,
-       three of ten samples at tt exceed it and the worst is 9.83 mV (schematic, ``signoff sim``)
+     - Vref raised from 0.42 to 0.44 V, so the margins at each end grow from 20 to 40 mV; rule:
+       2.6 Vos plus the pedestal and dark noise must fit in them
+     - ``blocks`` rows ``ota_offset`` (ten fixed-seed samples of four OTAs in the reset loop, 13.1 mV)
+       and ``ota_offset_systematic`` (every corner, 5.68 mV); ``column`` rows ``offset_dark_g8`` and
+       ``offset_full_g8``: dark and full scale at gain 8 with the worst sampled offset, 9.83 mV, in
+       series with the OTA's VCMI input
 
 3. Review of the first whole column
 ====================================

@@ -137,7 +137,29 @@ def range_end(folder):
 
 
 def threshold_ramp(folder):
-    return column_rows(folder, "column_ramp", 3, thresholds=(0.965 + 0.1, 0.755 - 0.1))
+    return column_rows(folder, "column_ramp", 3, thresholds=(VTHP + 0.1, VTHN - 0.1))
+
+
+# Dark and full scale at gain 8 with the largest OTA input offset of the
+# fixed-seed samples of ota_offset (tt, schematic), lumped at the OTA's VCMI
+# input.
+OTA_OFFSET_MV = 9.83
+
+
+def mismatch_column(folder):
+    rows = stimulus.read_levels(ROOT / "benches" / "levels" / "mismatch_column.csv")
+    work = write_deck(folder, "part0", (ROOT / "benches" / "column.sp").read_text(),
+                      os.environ["SIGNOFF_HEADER"], rows)
+    text, count = re.subn(r"^(xota\s+)vcmi(\s)", r"\1vcmi_offset\2", (work / "deck.sp").read_text(), flags=re.M)
+    if count != 1:
+        raise SystemExit("run_decks: the OTA instance of the core not found once")
+    text = text.replace("\nxota", f"\nVota_offset vcmi_offset vcmi {OTA_OFFSET_MV}m\nxota", 1)
+    (work / "deck.sp").write_text(text)
+    cpu = run_all([work])
+    results = column_post.figures(column_post.read_rows(work / "rows.txt"), [(kind, gain) for kind, gain, _, _ in rows])
+    results["ota_offset_mv"] = OTA_OFFSET_MV
+    results["cpu_s"] = cpu
+    return results
 
 
 # ---------------------------------------------------------------- frozen transients
@@ -153,6 +175,8 @@ SETUP_EDGES = (250.0, 350.0)  # strobes that set every driver once the supply is
 SIGNAL_EDGE_NS = 450.0    # RST ends and SIG starts at this rising edge
 SIGNAL_NS = 1000.0
 RAMP_NS = 200.0
+VTHP = 0.97               # VCM plus a quarter of Vref
+VTHN = 0.75
 
 
 # Break and make strobes as nov gives them at tt (nov_timing), in ns after the
@@ -182,7 +206,7 @@ def level_source(name, node, first, changes, high="{vdd}"):
     return f"V{name} {node}_source 0 PWL({' '.join(points)})\nR{name} {node}_source {node} {ENABLE_OHMS}"
 
 
-def powered_sources(vthp=0.965, vthn=0.755):
+def powered_sources(vthp=VTHP, vthn=VTHN):
     """Supply, references and bias ramped from zero, as in a row from power-up.
     The operating point at zero has one solution, where the drivers' latches
     at full supply have two and the time steps after it can stall. VTOP is a
@@ -192,13 +216,13 @@ def powered_sources(vthp=0.965, vthn=0.755):
     vtop = float(os.environ["SIGNOFF_VDD"])
     lines = [f"Vsupply vdd 0 PWL(0 0 {ramp} {{vdd}})", f"Iref vdd iref PWL(0 0 {ramp} 10u)",
              f"Vvtop vtop_source 0 PWL(0 0 {ramp} {vtop})"]
-    for name, value in (("vrp", 1.28), ("vcm", 0.86), ("vrn", 0.44), ("vthp", vthp), ("vthn", vthn),
+    for name, value in (("vrp", 1.30), ("vcm", 0.86), ("vrn", 0.42), ("vthp", vthp), ("vthn", vthn),
                         ("vcmi", 0.46)):
         lines.append(f"V{name} {name}_source 0 PWL(0 0 {ramp} {value})")
     return lines
 
 
-def frozen_deck(body, on, moves, edges, strobe=None, sources=(), thresholds=(0.965, 0.755)):
+def frozen_deck(body, on, moves, edges, strobe=None, sources=(), thresholds=(VTHP, VTHN)):
     """The frozen column of body with the switches in on held closed, the
     switches of moves ({switch: [(ns, state)]}) on their drivers with strobes
     at the rising edges in edges, a comparator strobe (start, end) in ns, and
@@ -289,10 +313,10 @@ def switch_table():
 # after each edge as in a row.
 SETTLE_CASES = (
     # name            S1 level  VTHP   VTHN   decision
-    ("up",           0.975,    0.965, 0.755, +1),
-    ("up_far",       0.875,    0.865, 0.755, +1),
-    ("down",         0.745,    0.965, 0.755, -1),
-    ("down_far",     0.845,    0.965, 0.855, -1),
+    ("up",           0.980,    0.970, 0.750, +1),
+    ("up_far",       0.880,    0.870, 0.750, +1),
+    ("down",         0.740,    0.970, 0.750, -1),
+    ("down_far",     0.840,    0.970, 0.850, -1),
 )
 SETTLE_SIGNAL_NS = 400.0  # gain 1 settles well within it
 LONG_NS = 300.0           # thirty time constants of the residue
@@ -463,7 +487,7 @@ def printed_figures(log):
 
 # ---------------------------------------------------------------- main
 PLANS = {"column": column, "column_ramp": column_ramp, "range_end": range_end,
-         "threshold_ramp": threshold_ramp, "settle": settle, "pga": pga, "psr": psr}
+         "threshold_ramp": threshold_ramp, "mismatch_column": mismatch_column, "settle": settle, "pga": pga, "psr": psr}
 
 
 def main(argv):

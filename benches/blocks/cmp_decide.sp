@@ -17,15 +17,15 @@ Rstb  stb_s  stb    100
 * Period 0 sets out low, then each common mode runs +1 -1 +100 -1 +1 -100 +1 -1 mV,
 * so that every decision flips out.
 Vp    inp_s  0      pwl(
-+ 0n 0.7600 105n 0.7600 106n 0.7560 205n 0.7560 206n 0.7540 305n 0.7540 306n 0.8550 405n 0.8550
-+ 406n 0.7540 505n 0.7540 506n 0.7560 605n 0.7560 606n 0.6550 705n 0.6550 706n 0.7560
-+ 805n 0.7560 806n 0.7540 905n 0.7540 906n 0.8610 1005n 0.8610 1006n 0.8590 1105n 0.8590
++ 0n 0.7550 105n 0.7550 106n 0.7510 205n 0.7510 206n 0.7490 305n 0.7490 306n 0.8500 405n 0.8500
++ 406n 0.7490 505n 0.7490 506n 0.7510 605n 0.7510 606n 0.6500 705n 0.6500 706n 0.7510
++ 805n 0.7510 806n 0.7490 905n 0.7490 906n 0.8610 1005n 0.8610 1006n 0.8590 1105n 0.8590
 + 1106n 0.9600 1205n 0.9600 1206n 0.8590 1305n 0.8590 1306n 0.8610 1405n 0.8610 1406n 0.7600
-+ 1505n 0.7600 1506n 0.8610 1605n 0.8610 1606n 0.8590 1705n 0.8590 1706n 0.9660 1805n 0.9660
-+ 1806n 0.9640 1905n 0.9640 1906n 1.0650 2005n 1.0650 2006n 0.9640 2105n 0.9640 2106n 0.9660
-+ 2205n 0.9660 2206n 0.8650 2305n 0.8650 2306n 0.9660 2405n 0.9660 2406n 0.9640 )
++ 1505n 0.7600 1506n 0.8610 1605n 0.8610 1606n 0.8590 1705n 0.8590 1706n 0.9710 1805n 0.9710
++ 1806n 0.9690 1905n 0.9690 1906n 1.0700 2005n 1.0700 2006n 0.9690 2105n 0.9690 2106n 0.9710
++ 2205n 0.9710 2206n 0.8700 2305n 0.8700 2306n 0.9710 2405n 0.9710 2406n 0.9690 )
 Rp    inp_s  inp    200
-Vn    inn_s  0      pwl(0n 0.860 105n 0.860 106n 0.755 905n 0.755 906n 0.860 1705n 0.860 1706n 0.965)
+Vn    inn_s  0      pwl(0n 0.860 105n 0.860 106n 0.750 905n 0.750 906n 0.860 1705n 0.860 1706n 0.970)
 Rn    inn_s  inn    200
 
 * ---------------------------------------------------------------- device

@@ -7,9 +7,9 @@ cmp preamp gain and operating point
 Vdd   vdd    0      {vdd}
 Ib    ib     0      10u
 Vstb  stb    0      0
-Vthr  thr_s  0      0.965
+Vthr  thr_s  0      0.97
 Rthr  thr_s  thr    200
-Vy    y_s    0      0.965
+Vy    y_s    0      0.97
 Ry    y_s    y      200
 
 * ---------------------------------------------------------------- device
@@ -25,7 +25,7 @@ save v(xdut.pa_p) v(xdut.pa_n) v(xdut.tail) v(ib) v(y)
 
 * gain around each threshold
 set gain_min = 1000
-foreach tag 755 860 965
+foreach tag 750 860 970
   let vt = $tag / 1000
   alter vthr dc = vt
   let lo = vt - 0.002
@@ -51,7 +51,7 @@ echo "gain_min = $gain_min"
 * The input device that Y turns off is not reported at that end, and the loads
 * are diodes or near them.
 set margin_min = 10
-foreach tag 755 965
+foreach tag 750 970
 foreach level 420 1300
   set case = t{$tag}_y{$level}
   let vt = $tag / 1000

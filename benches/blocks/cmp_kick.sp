@@ -16,13 +16,13 @@ Rstb  stb_s  stb    100
 * inp steps 15 ns into each period, six time constants before the strobe, and runs
 * +1 -1 +1 -1 mV at each threshold.
 Vp    inp_s  0      pwl(
-+ 0n 0.8590 115n 0.8590 116n 0.7560 215n 0.7560 216n 0.7540 315n 0.7540 316n 0.7560 415n 0.7560
-+ 416n 0.7540 515n 0.7540 516n 0.8610 615n 0.8610 616n 0.8590 715n 0.8590 716n 0.8610
-+ 815n 0.8610 816n 0.8590 915n 0.8590 916n 0.9660 1015n 0.9660 1016n 0.9640 1115n 0.9640
-+ 1116n 0.9660 1215n 0.9660 1216n 0.9640 )
++ 0n 0.8540 115n 0.8540 116n 0.7510 215n 0.7510 216n 0.7490 315n 0.7490 316n 0.7510 415n 0.7510
++ 416n 0.7490 515n 0.7490 516n 0.8610 615n 0.8610 616n 0.8590 715n 0.8590 716n 0.8610
++ 815n 0.8610 816n 0.8590 915n 0.8590 916n 0.9710 1015n 0.9710 1016n 0.9690 1115n 0.9690
++ 1116n 0.9710 1215n 0.9710 1216n 0.9690 )
 Rp    inp_s  inp    5k
 Cp    inp    0      1p
-Vn    inn_s  0      pwl(0n 0.860 115n 0.860 116n 0.755 515n 0.755 516n 0.860 915n 0.860 916n 0.965)
+Vn    inn_s  0      pwl(0n 0.860 115n 0.860 116n 0.750 515n 0.750 516n 0.860 915n 0.860 916n 0.970)
 Rn    inn_s  inn    200
 
 * ---------------------------------------------------------------- device

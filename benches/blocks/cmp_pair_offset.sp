@@ -16,13 +16,13 @@ Rstb   stb_s  stb    100
 * ---------------------------------------------------------------- thresholds and residues
 * Each comparator has a residue source of its own, so both searches share
 * every transient.
-Vthp   thp_s  0      0.965
+Vthp   thp_s  0      0.97
 Rthp   thp_s  thp    200
-Vthn   thn_s  0      0.755
+Vthn   thn_s  0      0.75
 Rthn   thn_s  thn    200
-Vyhi   yhi_s  0      0.965
+Vyhi   yhi_s  0      0.97
 Ryhi   yhi_s  yhi    200
-Vylo   ylo_s  0      0.755
+Vylo   ylo_s  0      0.75
 Rylo   ylo_s  ylo    200
 
 * ---------------------------------------------------------------- devices
@@ -74,8 +74,8 @@ while step < 12
   let step = step + 1
 end
 
-let offset_hi_mv = (($hi_below + $hi_above) / 2 - 0.965) * 1000
-let offset_lo_mv = (($lo_below + $lo_above) / 2 - 0.755) * 1000
+let offset_hi_mv = (($hi_below + $hi_above) / 2 - 0.97) * 1000
+let offset_lo_mv = (($lo_below + $lo_above) / 2 - 0.75) * 1000
 let missed = 0
 let hi_edge = ($hi_below = 0.837) | ($hi_above = 1.093)
 let lo_edge = ($lo_below = 0.627) | ($lo_above = 0.883)

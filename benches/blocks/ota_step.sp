@@ -17,11 +17,11 @@ Vbreak  brk     0   PWL(0 1.8  9.8n 1.8  10n 0)
 
 .model  tgate   sw  vt=0.9 vh=0 ron=1k roff=1e12
 
-* ---------------------------------------------------------------- amplify, Y from 0.86 up to 1.28
+* ---------------------------------------------------------------- amplify, Y from 0.86 up to 1.30
 Xar     inp_ar  x_ar  y_ar  ib_ar  vdd 0  ota
 Iar     ib_ar   0   10u
 Rar     cmi_s   inp_ar  200
-Vdac_ar dac_ar  0   PWL(0 0.86  10n 0.86  11n 0.44)
+Vdac_ar dac_ar  0   PWL(0 0.86  10n 0.86  11n 0.42)
 Rdac_ar dac_ar  bot_ar  200
 Cs_ar   bot_ar  x_ar    675f
 Cf_ar   y_ar    x_ar    675f
@@ -30,11 +30,11 @@ Cl_ar   y_ar    0       100f
 Ll_ar   y_ar    l_ar    1G
 Vl_ar   l_ar    x_ar    0.4
 
-* ---------------------------------------------------------------- amplify, Y from 0.86 down to 0.44
+* ---------------------------------------------------------------- amplify, Y from 0.86 down to 0.42
 Xaf     inp_af  x_af  y_af  ib_af  vdd 0  ota
 Iaf     ib_af   0   10u
 Raf     cmi_s   inp_af  200
-Vdac_af dac_af  0   PWL(0 0.86  10n 0.86  11n 1.28)
+Vdac_af dac_af  0   PWL(0 0.86  10n 0.86  11n 1.30)
 Rdac_af dac_af  bot_af  200
 Cs_af   bot_af  x_af    675f
 Cf_af   y_af    x_af    675f
@@ -47,7 +47,7 @@ Vl_af   l_af    x_af    0.4
 Xsr     inp_sr  x_sr  y_sr  ib_sr  vdd 0  ota
 Isr     ib_sr   0   10u
 Rsr     cmi_s   inp_sr  200
-Vdac_sr dac_sr  0   0.44
+Vdac_sr dac_sr  0   0.42
 Sdac_sr dac_sr  bot_sr  brk  0  tgate
 Sy_sr   bot_sr  y_sr    make 0  tgate
 Ca_sr   bot_sr  cmi_s   675f
@@ -61,7 +61,7 @@ Vl_sr   l_sr    x_sr    0.78
 Xsf     inp_sf  x_sf  y_sf  ib_sf  vdd 0  ota
 Isf     ib_sf   0   10u
 Rsf     cmi_s   inp_sf  200
-Vdac_sf dac_sf  0   1.28
+Vdac_sf dac_sf  0   1.30
 Sdac_sf dac_sf  bot_sf  brk  0  tgate
 Sy_sf   bot_sf  y_sf    make 0  tgate
 Ca_sf   bot_sf  cmi_s   675f

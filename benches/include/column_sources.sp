@@ -8,11 +8,11 @@ Vsupply   vdd_source  0           PWL(0 0  200n {vdd})
 Rsupply   vdd_source  vdd         1
 
 * ---------------------------------------------------------------- references
-Vvrp      vrp_source  0           PWL(0 0  200n 1.28)
+Vvrp      vrp_source  0           PWL(0 0  200n 1.30)
 Vvcm      vcm_source  0           PWL(0 0  200n 0.86)
-Vvrn      vrn_source  0           PWL(0 0  200n 0.44)
-Vvthp     vthp_source 0           PWL(0 0  200n 0.965)
-Vvthn     vthn_source 0           PWL(0 0  200n 0.755)
+Vvrn      vrn_source  0           PWL(0 0  200n 0.42)
+Vvthp     vthp_source 0           PWL(0 0  200n 0.97)
+Vvthn     vthn_source 0           PWL(0 0  200n 0.75)
 Vvcmi     vcmi_source 0           PWL(0 0  200n 0.46)
 Vvtop     vtop_source 0           PWL(0 0  200n {vdd})
 Rvrp      vrp_source  vrp         200

@@ -130,8 +130,8 @@ the benches they come from bench sources through a real source impedance.
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | core and bottom-plate switch drivers |
 | vin | input | 0.4 to 1.2 V | column line from the pixel source follower |
-| vrp, vcm, vrn | reference | 1.28, 0.86, 0.44 V | ADC span 0.84 V (Vref 0.42 V, LSB 0.820 mV) |
-| vthp, vthn | reference | 0.965, 0.755 V | comparator thresholds at VCM ± Vref/4 |
+| vrp, vcm, vrn | reference | 1.30, 0.86, 0.42 V | ADC span 0.88 V (Vref 0.44 V, LSB 0.859 mV) |
+| vthp, vthn | reference | 0.97, 0.75 V | comparator thresholds at VCM ± Vref/4 |
 | vcmi | reference | 0.46 V | OTA input level and top-plate sampling level |
 | vtop | reference | VDD level, quiet | supply of the top-plate and reset switch drivers, so that no gate on X follows VDD |
 | iref | input | 10 µA | bias reference current, into the bias diode |

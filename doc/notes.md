@@ -304,3 +304,17 @@ CHANGE is low and only the clock buffers move on an idle edge. The conversion we
 143 CPU-seconds and from 17 172 to 13 178 time points, with the same code and Y at the end of SIG
 within 0.1 mV. The strobe edges of `nov_timing` at tt moved by less than 10 ps. Two-thirds of the
 points now sit in the ten cycles, where every rising edge changes an enable.
+
+## 33. The OTA's offset clipped full scale at gain 8
+
+With the kit's mismatch models the OTA's input offset came to 2.5 to 9.8 mV over ten fixed-seed
+samples (`ota_offset`, tt, schematic). The input pair alone is about 2.7 mV sigma at 70 µm² a device,
+and the mirror loads add 1.8 mV. With the worst offset, 9.83 mV, in series with the OTA's VCMI input,
+a gain-8 conversion read 55 at dark and 1023 at full scale (`mismatch_column`, tt, schematic): the
+range had 20 mV at each end, and the offset moves both ends by 2.6 times its value. Three times the
+gate area on X would bring the offset within those margins, at the cost of the noise gain, the
+settling and the X pole. The references were moved out instead: VRP 1.30 V and VRN 0.42 V (Vref
+0.44 V), with the thresholds at 0.97 and 0.75 V. The OTA's gain and swing rows already covered Y from
+0.42 to 1.30 V, and the comparator's preamp was sized for 0.75 to 0.97 V. With the worst offset the
+same conversion now reads 76 and 1006. The LSB grows from 0.820 to 0.859 mV. This departs from the
+plan's 0.84 V span, which left no room for the OTA's offset.
