@@ -64,7 +64,7 @@ proc paired {kind w l source pairs} {
 # devices and stripe tracks north; every track runs west to the channel, where
 # a metal3 spine of its net joins the rows.
 set pitch   0.6
-set margin  1.0
+set margin  0.7
 set row_y   0
 
 # Tracks and spines follow this order, so that quiet nets stand between the
@@ -176,7 +176,7 @@ proc row {name body cells} {
         }
     }
     set extent($name) [list $east $south_ring $north_ring]
-    set row_y [expr {$north_ring + 3.0}]
+    set row_y [expr {$north_ring + 2.2}]
 }
 
 # ---------------------------------------------------------------- rows, south to north
@@ -271,21 +271,30 @@ foreach {row size top bottom} {cascodes 12 out vss  booster 1 boost_n vss  follo
 # Nets met on one track only keep it as their port and get no spine. The NMOS
 # booster's nodes take spines just east of the booster row, because their
 # capacitance slows the booster loop.
-array set local {boost_n 5.0 boost_n_mirror 6.0}
-set channel_x -1.5
+array set local {boost_n 3.3 boost_n_mirror 4.3}
+set spines {}
 foreach net [in_order [array names tracks]] {
-    set ys {}
     if {[llength $tracks($net)] == 1} {
         lassign [lindex $tracks($net) 0] y west east
         rect m2 $west [expr {$y - 0.15}] $east [expr {$y + 0.15}]
         set port($net) [list m2 $west $y]
         continue
     }
+    set ys [lsort -real [lmap item $tracks($net) {lindex $item 0}]]
+    lappend spines [list $net [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 1.0}]]
+}
+
+# Spines whose spans do not meet share a channel column, the lowest first.
+set columns {}
+foreach spine [lsort -real -index 1 $spines] {
+    lassign $spine net low high
     if {[info exists local($net)]} {
         set spine_x $local($net)
     } else {
-        set spine_x $channel_x
-        set channel_x [expr {$channel_x - 1.0}]
+        set column 0
+        while {$column < [llength $columns] && [lindex $columns $column] > $low - 1.0} { incr column }
+        if {$column == [llength $columns]} { lappend columns $high } else { lset columns $column $high }
+        set spine_x [expr {-1.5 - $column * 1.0}]
     }
     foreach item $tracks($net) {
         lassign $item y west east layer
@@ -298,11 +307,8 @@ foreach net [in_order [array names tracks]] {
             rect m4 $west [expr {$y - 0.3}] $east [expr {$y + 0.3}]
             via3 $spine_x $y
         }
-        lappend ys $y
     }
-    set ys [lsort -real $ys]
-    set high [expr {[lindex $ys end] + 1.0}]
-    rect m3 [expr {$spine_x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$spine_x + 0.2}] $high
+    rect m3 [expr {$spine_x - 0.2}] $low [expr {$spine_x + 0.2}] $high
     set port($net) [list m3 $spine_x [expr {$high - 0.3}]]
 }
 
