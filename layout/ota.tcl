@@ -3,14 +3,15 @@
 # ============================================================================
 
 # ---------------------------------------------------------------- drawing helpers
-# Coordinates snap to Magic's 5 nm grid.
-proc grid {value} { expr {round($value * 200) / 200.0} }
+# Coordinates snap to Magic's 5 nm grid. Magic's own grid and snap commands
+# must not be redefined, because the device generators call them.
+proc on_grid {value} { expr {round($value * 200) / 200.0} }
 proc at {x y} {
-    set point [list [format %.3fum [grid $x]] [format %.3fum [grid $y]]]
+    set point [list [format %.3fum [on_grid $x]] [format %.3fum [on_grid $y]]]
     box values {*}$point {*}$point
 }
 proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum [grid $v]}]
+    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum [on_grid $v]}]
     paint $layer
 }
 proc square {layer x y half} {
@@ -20,7 +21,8 @@ proc via1 {x y} { square m1 $x $y 0.18; square m2 $x $y 0.18; square via1 $x $y 
 proc via2 {x y} { square m2 $x $y 0.2;  square m3 $x $y 0.2;  square via2 $x $y 0.14 }
 proc via3 {x y} { square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0.16 }
 
-# A track or strap is {y east}, with west taken from its net's spine.
+# Tracks (metal2) and capacitor straps (metal4) are listed by net and drawn
+# once their spines are placed.
 proc track {net y west east} { lappend ::tracks($net) [list $y $west $east m2] }
 proc strap {net y east}      { lappend ::tracks($net) [list $y $east $east m4] }
 
@@ -61,13 +63,13 @@ proc paired {kind w l source pairs} {
 
 # ---------------------------------------------------------------- rows
 # Each row sits in a tap ring of its own. Gate tracks (metal2) run south of the
-# devices and stripe tracks north; every track runs west to the channel, where
-# a metal3 spine of its net joins the rows.
+# devices and stripe tracks north, and every track runs west to a metal3 spine
+# of its net, which joins the rows.
 set pitch   0.6
 set margin  0.7
 set row_y   0
 
-# Tracks and spines follow this order, so that quiet nets stand between the
+# Tracks follow this order within a row, so that quiet nets stand between the
 # sensitive ones.
 set order {
     inp fold_plus tail vss vdd inn fold_minus bias_n mirror casc_n ib out
