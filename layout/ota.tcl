@@ -81,6 +81,26 @@ proc in_order {nets} {
            [lmap net $nets {expr {$net in $::order ? [continue] : $net}}]
 }
 
+# A PMOS island in an NMOS row: a well and a tap ring round the diffusion from
+# x1 to x2, with the ring on local interconnect only, so that the stripes and
+# gate stubs cross it on metal1. Its north-west corner takes the tie.
+proc island {body x1 y1 x2 y2} {
+    set x1 [expr {$x1 - 0.6}]
+    set x2 [expr {$x2 + 0.6}]
+    rect nwell [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect nsd [expr {$a - 0.235}] [expr {$b - 0.235}] [expr {$c + 0.235}] [expr {$d + 0.235}]
+        rect li  [expr {$a - 0.165}] [expr {$b - 0.165}] [expr {$c + 0.165}] [expr {$d + 0.165}]
+        if {$b == $d} {
+            rect nsc [expr {$a + 0.4}] [expr {$b - 0.085}] [expr {$c - 0.4}] [expr {$d + 0.085}]
+        } else {
+            rect nsc [expr {$a - 0.085}] [expr {$b + 0.4}] [expr {$c + 0.085}] [expr {$d - 0.4}]
+        }
+    }
+    square mcon $x1 $y2 0.085
+    square m1 $x1 $y2 0.15
+}
+
 proc row {name body cells} {
     global row_y pitch margin extent
 
@@ -89,8 +109,8 @@ proc row {name body cells} {
     set nets(north) {}
     set tall 0
     foreach cell $cells {
-        lassign $cell kind w l stripes gates
-        foreach side {south north} members [list $gates $stripes] {
+        lassign $cell kind w l stripes gates island
+        foreach side {south north} members [list $gates [concat $stripes $island]] {
             foreach net $members {
                 if {$net ni $nets($side)} { lappend nets($side) $net }
             }
@@ -120,12 +140,21 @@ proc row {name body cells} {
     set x $margin
     set previous ""
     foreach cell $cells {
-        lassign $cell kind w l stripes gates
+        lassign $cell kind w l stripes gates island
         set nf [llength $gates]
         if {$previous ne "" && $previous ne $kind} { set x [expr {$x + 0.6}] }
         set previous $kind
         set step   [expr {$l + 0.29}]
-        set centre [expr {$x + ($nf * $step + 0.29) / 2}]
+        set width  [expr {$nf * $step + 0.29}]
+        if {$island ne ""} {
+            set x [expr {$x + 0.8}]
+            island $island $x [expr {$pad_y - 0.55}] [expr {$x + $width}] [expr {$base + $w + 0.65}]
+            set corner [expr {$x - 0.6}]
+            rect m1 [expr {$corner - 0.13}] [expr {$base + $w + 0.65}] [expr {$corner + 0.13}] $track_y(north,$island)
+            via1 $corner $track_y(north,$island)
+            lappend reach(north,$island) $corner
+        }
+        set centre [expr {$x + $width / 2}]
         at $centre [expr {$base + $w / 2 - ($gpc + 0.035) / 2}]
         getcell [device $kind $w $l $nf] child 0 0
         set index 0
@@ -144,7 +173,7 @@ proc row {name body cells} {
             lappend reach(south,$net) $gx
             incr index
         }
-        set x [expr {$x + $nf * $step + 0.29 + 0.6}]
+        set x [expr {$x + $width + ($island ne "" ? 1.4 : 0.6)}]
     }
     set east [expr {$x - 0.6 + $margin}]
 
@@ -177,13 +206,14 @@ proc row {name body cells} {
             track $net $track_y($side,$net) [lindex $xs 0] [lindex $xs end]
         }
     }
-    set extent($name) [list $east $south_ring $north_ring]
+    set extent($name) [list $east $south_ring $north_ring $base $tall]
     set row_y [expr {$north_ring + 2.2}]
 }
 
 # ---------------------------------------------------------------- rows, south to north
-# Rows that share sensitive nets are neighbours. The NMOS booster spans the sink,
-# booster and cascode rows, so its two nodes take short spines of their own.
+# Rows that share sensitive nets are neighbours. The NMOS booster sits in the
+# sink row, its PMOS pair on an island well of its own, just south of the
+# cascode that it drives.
 lappend rows supply vdd [list \
     [paired p 4 1 vdd {{tail_top ib} {tail_top ib} {ib ib} {tail_top ib} {bias_n ib} {tail_top ib} {tail_top ib}}] \
     [paired p 5 0.5 tail_top {{tail casc_p} {tail casc_p} {tail casc_p} {tail casc_p} {tail casc_p} {tail casc_p}}] \
@@ -201,15 +231,12 @@ lappend rows pair tail [list [paired pl 5 0.7 tail $pairs]]
 
 lappend rows sinks vss [list \
     {n 0.5 0.5 {boost_n_mirror vss boost_n} {boost_n_mirror boost_n_mirror}} \
+    {p 4 0.5 {boost_n_mirror boost_n_tail boost_n} {fold_plus fold_minus} boost_n_tail} \
     [paired n 5 2 vss {{fold_plus bias_n} {fold_minus bias_n} {fold_minus bias_n} {fold_plus bias_n}}] \
     {n 5 2 {bias_low vss} {bias_n}} \
     {n 5 1 {bias_n bias_low bias_n bias_low} {casc_n casc_n casc_n}} \
     {n 0.9 4 {casc_n vss} {casc_n}} \
 ]
-
-lappend rows booster boost_n_tail {
-    {p 4 0.5 {boost_n_mirror boost_n_tail boost_n} {fold_plus fold_minus}}
-}
 
 lappend rows cascodes vss {
     {n 12 0.5 {out fold_minus} {boost_n}}
@@ -253,12 +280,20 @@ foreach {name body cells} $rows {
 }
 
 # ---------------------------------------------------------------- capacitors
-# Each capacitor stands east of a row. Both plates come out on metal4, the top
-# straight west and the bottom from its strip round the south side.
-foreach {row size top bottom} {cascodes 12 out vss  booster 1 boost_n vss  followers 1 boost_p vdd} {
+# The output capacitor and the PMOS booster's stand east of their rows. The NMOS
+# booster's sits over the sink row beside the island, on a short strap. Both
+# plates come out on metal4, the top straight west and the bottom from its strip
+# round the south side.
+set places {}
+foreach {row size} {cascodes 12  followers 1} {
     lassign $extent($row) east south north
-    set x [expr {max($east, 8) + $size / 2.0 + 2}]
-    set y [expr {($south + $north) / 2 + 0.6}]
+    lappend places [expr {$east + $size / 2.0 + 2}] [expr {($south + $north) / 2 + 0.6}]
+}
+lassign $extent(sinks) east south north base tall
+lappend places 6.8 [expr {$base + $tall / 2}]
+foreach {x y} $places {size top bottom} {12 out vss  1 boost_p vdd  1 boost_n vss} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     at $x $y
     getcell $capacitor($size) child 0 0
     set plate [expr {$x - 0.73}]
@@ -271,9 +306,9 @@ foreach {row size top bottom} {cascodes 12 out vss  booster 1 boost_n vss  follo
 
 # ---------------------------------------------------------------- channel
 # Nets met on one track only keep it as their port and get no spine. The NMOS
-# booster's nodes take spines just east of the booster row, because their
+# booster's nodes take short spines beside its island, because their
 # capacitance slows the booster loop.
-array set local {boost_n 3.3 boost_n_mirror 4.3}
+array set local {boost_n_mirror 3.0 boost_n 3.8}
 set spines {}
 foreach net [in_order [array names tracks]] {
     if {[llength $tracks($net)] == 1} {
@@ -327,7 +362,7 @@ drc style drc(full)
 drc check
 drc catchup
 puts "DRC [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] times: $why" }
+foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] times: $why [lrange $boxes 0 1]" }
 file mkdir build/layout
 gds write build/layout/ota.gds
 quit -noprompt
