@@ -72,7 +72,7 @@ set row_y   0
 # Tracks follow this order within a row, so that quiet nets stand between the
 # sensitive ones.
 set order {
-    inp fold_plus tail vss vdd inn fold_minus bias_n mirror casc_n ib out
+    inp fold_minus tail vss vdd inn fold_plus bias_n mirror casc_n ib out
     load_plus casc_p load_minus tail_top boost_p bias_low boost_p_mirror
     boost_n_tail shift_plus boost_p_tail shift_minus boost_n boost_n_mirror
 }
