@@ -106,8 +106,8 @@ xcmp_hi  y    thr  strobe hi ibhi vdd vss  cmp
 xcmp_lo  vthn y    strobe lo iblo vdd vss  cmp
 
 * ---------------------------------------------------------------- estimated wire loads
-* Removed once the block around them is drawn and extracted. The plate nets
-* take theirs from the extracted array.
+* The routing of X and Y between the blocks is not drawn. The OTA's and the
+* array's own wiring comes from their extracted layouts.
 cw_x    x    vss  15f
 cw_y    y    vss  25f
 
