@@ -18,7 +18,7 @@ PICTURES   := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 CONFIGS    := $(wildcard signoff/*.toml)
 
 # ---------------------------------------------------------------- top targets
-.PHONY: all build netlist layout pictures conversion sweeps check test signoff pending clean
+.PHONY: all build netlist layout pictures conversion sweeps crossings check test signoff pending clean
 all: conversion
 
 build: $(NETLISTS) $(STIMULI) $(CONTROL) $(LAYOUTS)
@@ -37,6 +37,12 @@ conversion: build
 # whole-column sweeps outside CI, about an hour of CPU
 sweeps: build
 	signoff run benches/sweeps.toml
+
+# shortest block benches at the crossing corners, outside CI, two simulations at a time
+crossings: build
+	@status=0; signoff run -j 2 benches/crossings.toml || status=1; \
+	python3 scripts/bench_times.py build/signoff/crossings || status=1; \
+	exit $$status
 
 # The pending list is printed whatever the verdict.
 check: build test

@@ -32,7 +32,10 @@ Rvcmi         vcmi_source  vcmi         200
 Rvtop         vtop_source  vtop         200
 
 * ---------------------------------------------------------------- bias
-Iref          vdd          iref         10u
+* A corner that sets iref overrides this default, since signoff places the
+* corner's parameters after the deck.
+.param iref = 10u
+Iref          vdd          iref         {iref}
 
 * ---------------------------------------------------------------- pixel line
 * The added line current drops VIN by 50 mV at the start of SIG, so Y ends

@@ -37,8 +37,20 @@ def deck_text(body, header, netlist, stimulus_path=None):
     title, rest = lines[0], "\n".join(lines[1:])
     if stimulus_path:
         rest = re.sub(r'\.include "\$ROOT/build/stim/[^"]+"', f'.include "{stimulus_path}"', rest)
-    rest = inline(rest)
+    rest = with_corner_params(inline(rest))
     return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{rest}\n"
+
+
+# The header sets the corner's parameters ahead of the deck, whose own
+# defaults would then win. A corner's reference current is set again after
+# them, as signoff does for its plain decks.
+def with_corner_params(text):
+    value = os.environ.get("SIGNOFF_IREF")
+    if not value:
+        return text
+    ends = [match.start() for match in re.finditer(r"^\.end\s*$", text, re.M)]
+    at = ends[-1] if ends else len(text)
+    return f"{text[:at]}.param iref={value}\n{text[at:]}"
 
 
 def write_deck(folder, name, body, header, rows, thresholds=None):
@@ -190,7 +202,7 @@ def powered_sources(vthp=0.965, vthn=0.755):
     moves VDD."""
     ramp = f"{RAMP_NS:.0f}n"
     vtop = float(os.environ["SIGNOFF_VDD"])
-    lines = [f"Vsupply vdd 0 PWL(0 0 {ramp} {{vdd}})", f"Iref vdd iref PWL(0 0 {ramp} 10u)",
+    lines = [f"Vsupply vdd 0 PWL(0 0 {ramp} {{vdd}})", f"Iref vdd iref PWL(0 0 {ramp} {{iref}})",
              f"Vvtop vtop_source 0 PWL(0 0 {ramp} {vtop})"]
     for name, value in (("vrp", 1.28), ("vcm", 0.86), ("vrn", 0.44), ("vthp", vthp), ("vthn", vthn),
                         ("vcmi", 0.46)):
@@ -237,7 +249,7 @@ def write_frozen(folder, name, text, header=None):
     lines = text.splitlines()
     header, netlist = header or os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (work / "deck.sp").write_text(f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n"
-                                  + "\n".join(lines[1:]) + "\n")
+                                  + with_corner_params("\n".join(lines[1:]) + "\n"))
     return work
 
 

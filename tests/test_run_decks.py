@@ -37,3 +37,31 @@ def test_missing_threshold_source_fails():
     text = "\n".join(line for line in SOURCES.splitlines() if not line.startswith("Vvthn"))
     with pytest.raises(SystemExit):
         run_decks.moved_thresholds(text, (1.065, 0.655))
+
+
+# ---------------------------------------------------------------- corner reference current
+DECK = "* body\nIref vdd iref {iref}\n.control\nop\n.endc\n.end\n"
+
+
+def test_reference_kept_without_corner_value(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_IREF", raising=False)
+    assert run_decks.with_corner_params(DECK) == DECK
+
+
+def test_corner_reference_set_before_end(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_IREF", "9e-06")
+    lines = run_decks.with_corner_params(DECK).splitlines()
+    assert lines[-2:] == [".param iref=9e-06", ".end"]
+    assert lines.count(".endc") == 1
+
+
+def test_powered_reference_reads_the_parameter(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    line = next(line for line in run_decks.powered_sources() if line.startswith("Iref "))
+    assert line.endswith("{iref})")
+
+
+def test_included_defaults_are_nominal():
+    for name in ("column_sources.sp", "frozen_sources.sp"):
+        text = (ROOT / "benches" / "include" / name).read_text()
+        assert ".param iref = 10u" in text.splitlines()

@@ -43,12 +43,14 @@ C {lab_pin.sym} 940 320 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} 980 350 0 1 {name=l19 lab=ncas}
 C {lab_pin.sym} 980 320 0 1 {name=l20 lab=vdd}
 T {mirrors MP1} 1005 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 320 0 0 {name=MN7 L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 320 0 0 {name=MN7 L=4 W=0.7 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 290 0 1 {name=l21 lab=ncas}
 C {lab_pin.sym} 1420 320 0 0 {name=l22 lab=ncas}
 C {lab_pin.sym} 1460 350 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1460 320 0 1 {name=l24 lab=vss}
-T {long narrow diode, ncas 0.25 V above a cascode Vgs} 1485 245 0 0 0.2 0.2 {}
+T {long narrow diode that sets ncas
+0.7 um wide, not 0.5, since the output cascodes
+left saturation at ss, 85 C, 1.71 V with 11 uA} 1485 225 0 0 0.2 0.2 {}
 T {outputs} -20 530 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MN2C L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l25 lab=ibota}

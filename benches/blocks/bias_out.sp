@@ -4,8 +4,11 @@ bias output currents and output resistance
 * ============================================================================
 
 * ---------------------------------------------------------------- sources
+* A corner that sets iref overrides this default, since signoff places the
+* corner's parameters after the deck.
+.param iref = 10u
 Vdd     vdd     0   {vdd}
-Iref    vdd     iref 10u
+Iref    vdd     iref {iref}
 Vota    ota_s   0   0.6
 Vhi     hi_s    0   0.6
 Vlo     lo_s    0   0.6

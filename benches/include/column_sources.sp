@@ -25,7 +25,10 @@ Rvtop     vtop_source vtop        200
 
 * ---------------------------------------------------------------- bias
 * Drawn from the column supply, so the measured power includes it.
-Iref      vdd         iref        PWL(0 0  200n 10u)
+* A corner that sets iref overrides this default, since signoff places the
+* corner's parameters after the deck.
+.param iref = 10u
+Iref      vdd         iref        PWL(0 0  200n {iref})
 
 * ---------------------------------------------------------------- pixel line
 * Follower output resistance onto the loaded column line. The source node

@@ -26,7 +26,10 @@ Rvcmi         vcmi_source  vcmi         200   noisy=0
 Rvtop         vtop_source  vtop         200   noisy=0
 
 * ---------------------------------------------------------------- bias
-Iref          vdd          iref         10u
+* A corner that sets iref overrides this default, since signoff places the
+* corner's parameters after the deck.
+.param iref = 10u
+Iref          vdd          iref         {iref}
 
 * ---------------------------------------------------------------- pixel line
 Vpixel        pixel        0            0.9
