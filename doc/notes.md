@@ -318,3 +318,20 @@ settling and the X pole. The references were moved out instead: VRP 1.30 V and V
 0.42 to 1.30 V, and the comparator's preamp was sized for 0.75 to 0.97 V. With the worst offset the
 same conversion now reads 76 and 1006. The LSB grows from 0.820 to 0.859 mV. This departs from the
 plan's 0.84 V span, which left no room for the OTA's offset.
+
+## 34. The drawn OTA's booster nets cost phase margin
+
+The first drawing of the OTA gave 46 to 49 degrees in unity feedback with 0.3 pF (`ota_loop` on the
+extracted OTA). The NMOS booster's output `boost_n` carried 36 fF of wiring against its own 2.6 fF
+capacitor, which slowed the booster loop. The booster was moved next to M6 with short spines of its
+own, and its pair onto an island well in the sink row, which gave 56.1 degrees at ff_hot against
+60.0 on the schematic (`signoff run signoff/ota.toml`). The drawing script first named a helper
+`snap`, which replaced Magic's own command of that name and broke every generated device, so the
+helper is now `on_grid`.
+
+## 35. The bias cascodes left saturation at 11 µA
+
+At ss, 85 °C and 1.71 V with a reference of 11 µA, the cascode-gate diode MN7 of `bias` set the
+cascode gates so high that the output cascodes lost saturation (`bias_out`, margin −25 mV, `make
+crossings`). MN7 was widened from 0.5 to 0.7 µm, which leaves at least 85 mV at every corner from 9
+to 11 µA. The output resistance fell from 106 to 72 MΩ at tt.
