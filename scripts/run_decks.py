@@ -194,7 +194,7 @@ VTHN = 0.75
 # Break and make strobes as nov gives them at tt (nov_timing), in ns after the
 # rising clock edge, sent by the bench only at the edges where a switch moves.
 # The break lines are active low.
-STROBES = (("brk_t_n", 0.4, 3.2, True), ("brk_b_n", 1.6, 4.4, True), ("mk", 5.5, 7.9, False))
+STROBES = (("brk_t_n", 0.4, 3.3, True), ("brk_b_n", 1.8, 4.6, True), ("mk", 5.6, 8.0, False))
 
 
 def pulse_source(name, node, pulses, low=False):

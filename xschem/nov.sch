@@ -42,52 +42,32 @@ C {lab_pin.sym} 220 470 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 180 500 0 0 {name=l18 lab=ck}
 C {lab_pin.sym} 220 530 0 1 {name=l19 lab=s1}
 C {lab_pin.sym} 220 500 0 1 {name=l20 lab=vdd}
-T {long channel sets about 0.6 ns a stage at tt} 245 425 0 0 0.2 0.2 {}
+T {long channel sets about 0.6 ns a stage at tt; the line has seven stages, two of them slow} 245 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MN3 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l21 lab=s1}
 C {lab_pin.sym} 180 700 0 0 {name=l22 lab=ck}
 C {lab_pin.sym} 220 730 0 1 {name=l23 lab=s1_pull}
 C {lab_pin.sym} 220 700 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MP4 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MP4 L=0.7 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 470 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 480 500 0 0 {name=l26 lab=s1}
 C {lab_pin.sym} 520 530 0 1 {name=l27 lab=s2}
 C {lab_pin.sym} 520 500 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MN4 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MN4 L=0.7 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 670 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 480 700 0 0 {name=l30 lab=s1}
 C {lab_pin.sym} 520 730 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 520 700 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MP5 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MP5 L=2.9 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 780 500 0 0 {name=l34 lab=s2}
-C {lab_pin.sym} 820 530 0 1 {name=l35 lab=s3}
+C {lab_pin.sym} 820 530 0 1 {name=l35 lab=s5}
 C {lab_pin.sym} 820 500 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=MN5 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 670 0 1 {name=l37 lab=s3}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=MN5 L=2.9 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 670 0 1 {name=l37 lab=s5}
 C {lab_pin.sym} 780 700 0 0 {name=l38 lab=s2}
 C {lab_pin.sym} 820 730 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 820 700 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 500 0 0 {name=MP6 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 470 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1080 500 0 0 {name=l42 lab=s3}
-C {lab_pin.sym} 1120 530 0 1 {name=l43 lab=s4}
-C {lab_pin.sym} 1120 500 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=MN6 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 670 0 1 {name=l45 lab=s4}
-C {lab_pin.sym} 1080 700 0 0 {name=l46 lab=s3}
-C {lab_pin.sym} 1120 730 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1120 700 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=MP7 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 470 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 1380 500 0 0 {name=l50 lab=s4}
-C {lab_pin.sym} 1420 530 0 1 {name=l51 lab=s5}
-C {lab_pin.sym} 1420 500 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MN7 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 670 0 1 {name=l53 lab=s5}
-C {lab_pin.sym} 1380 700 0 0 {name=l54 lab=s4}
-C {lab_pin.sym} 1420 730 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 1420 700 0 1 {name=l56 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 500 0 0 {name=MP8 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 470 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1680 500 0 0 {name=l58 lab=s5}
@@ -108,66 +88,26 @@ C {lab_pin.sym} 2020 670 0 1 {name=l69 lab=s7}
 C {lab_pin.sym} 1980 700 0 0 {name=l70 lab=s6}
 C {lab_pin.sym} 2020 730 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 2020 700 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 500 0 0 {name=MP10 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 500 0 0 {name=MP10 L=0.45 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 470 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 2280 500 0 0 {name=l74 lab=s7}
 C {lab_pin.sym} 2320 530 0 1 {name=l75 lab=s8}
 C {lab_pin.sym} 2320 500 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 700 0 0 {name=MN10 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 700 0 0 {name=MN10 L=0.45 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 670 0 1 {name=l77 lab=s8}
 C {lab_pin.sym} 2280 700 0 0 {name=l78 lab=s7}
 C {lab_pin.sym} 2320 730 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2320 700 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 500 0 0 {name=MP11 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 500 0 0 {name=MP11 L=5.5 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 470 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 2580 500 0 0 {name=l82 lab=s8}
-C {lab_pin.sym} 2620 530 0 1 {name=l83 lab=s9}
+C {lab_pin.sym} 2620 530 0 1 {name=l83 lab=s13}
 C {lab_pin.sym} 2620 500 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 700 0 0 {name=MN11 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 670 0 1 {name=l85 lab=s9}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 700 0 0 {name=MN11 L=5.5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 670 0 1 {name=l85 lab=s13}
 C {lab_pin.sym} 2580 700 0 0 {name=l86 lab=s8}
 C {lab_pin.sym} 2620 730 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 2620 700 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 500 0 0 {name=MP12 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 470 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 2880 500 0 0 {name=l90 lab=s9}
-C {lab_pin.sym} 2920 530 0 1 {name=l91 lab=s10}
-C {lab_pin.sym} 2920 500 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 700 0 0 {name=MN12 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 670 0 1 {name=l93 lab=s10}
-C {lab_pin.sym} 2880 700 0 0 {name=l94 lab=s9}
-C {lab_pin.sym} 2920 730 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 2920 700 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 500 0 0 {name=MP13 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 470 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 3180 500 0 0 {name=l98 lab=s10}
-C {lab_pin.sym} 3220 530 0 1 {name=l99 lab=s11}
-C {lab_pin.sym} 3220 500 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 700 0 0 {name=MN13 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 670 0 1 {name=l101 lab=s11}
-C {lab_pin.sym} 3180 700 0 0 {name=l102 lab=s10}
-C {lab_pin.sym} 3220 730 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 3220 700 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 500 0 0 {name=MP14 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 470 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 3480 500 0 0 {name=l106 lab=s11}
-C {lab_pin.sym} 3520 530 0 1 {name=l107 lab=s12}
-C {lab_pin.sym} 3520 500 0 1 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 700 0 0 {name=MN14 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 670 0 1 {name=l109 lab=s12}
-C {lab_pin.sym} 3480 700 0 0 {name=l110 lab=s11}
-C {lab_pin.sym} 3520 730 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 3520 700 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 500 0 0 {name=MP15 L=1.0 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 470 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 3780 500 0 0 {name=l114 lab=s12}
-C {lab_pin.sym} 3820 530 0 1 {name=l115 lab=s13}
-C {lab_pin.sym} 3820 500 0 1 {name=l116 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 700 0 0 {name=MN15 L=1.0 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 670 0 1 {name=l117 lab=s13}
-C {lab_pin.sym} 3780 700 0 0 {name=l118 lab=s12}
-C {lab_pin.sym} 3820 730 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 3820 700 0 1 {name=l120 lab=vss}
 T {pulse gates} 200 1000 0 0 0.3 0.3 {}
 T {Each pulse gate has a third input, change, that keeps the strobes idle at edges where no enable changes.} 200 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MP16c L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -388,3 +328,7 @@ C {lab_pin.sym} 4520 1070 0 1 {name=l972 lab=change_d}
 C {lab_pin.sym} 4480 1100 0 0 {name=l973 lab=change_b}
 C {lab_pin.sym} 4520 1130 0 1 {name=l974 lab=vss}
 C {lab_pin.sym} 4520 1100 0 1 {name=l975 lab=vss}
+T {shorter, to carry the slow stage's gate} 545 425 0 0 0.2 0.2 {}
+T {one slow stage for three, ends the top break near 3.3 ns} 845 425 0 0 0.2 0.2 {}
+T {shorter, to carry the slow stage's gate} 2345 425 0 0 0.2 0.2 {}
+T {one slow stage for five, ends the make near 8.0 ns} 2645 425 0 0 0.2 0.2 {}

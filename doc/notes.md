@@ -335,3 +335,16 @@ At ss, 85 °C and 1.71 V with a reference of 11 µA, the cascode-gate diode MN7 
 cascode gates so high that the output cascodes lost saturation (`bias_out`, margin −25 mV, `make
 crossings`). MN7 was widened from 0.5 to 0.7 µm, which leaves at least 85 mV at every corner from 9
 to 11 µA. The output resistance fell from 106 to 72 MΩ at tt.
+
+## 36. Seven delay stages in place of thirteen
+
+Every strobed edge still rippled through all 13 stages of the delay line and back, about seven time
+points a stage. The line now has seven stages: the taps that the pulse gates use (s2, s5, s7, s8
+and s13) stay, the three stages before s5 are one stage of L = 2.9 µm, the five before s13 one of
+L = 5.5 µm, and the stages that drive them are shortened to carry their gates. At tt the strobes
+moved by at most 0.16 ns (top break 0.40 to 3.26 ns, bottom break 1.77 to 4.64 ns, make 5.64 to
+8.00 ns, `nov_timing`), and `edge_order_check` passed at tt and ss_hot. One conversion at gain 8
+went from 73 335 to 68 036 Newton iterations (options of `column.sp`, tt, schematic). The frozen
+decks take the new strobe times. Raising the truncation tolerance was also tried: `xtrtol=40` cut
+the same conversion by 34 % in iterations and the 8-row `column` at tt by 29 % in CPU time with the
+same codes, but moved Y at the end of SIG at gain 8 by up to 0.32 mV, so the column decks keep 7.
