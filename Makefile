@@ -85,8 +85,11 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1
 	@grep -q '^DRC 0$$' $(@D)/$*.log && test -f $@ || { cat $(@D)/$*.log; echo "layout of $* missing or not clean"; exit 1; }
 
+# The array's many tracks need a smaller picture to stay under the script's size limit.
+doc/caparray.png: PICTURE_SIZE := --size 1200
+
 doc/%.png: build/layout/%.gds scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py $< $@
+	$(PYTHON_EXE) scripts/layout_png.py $(PICTURE_SIZE) $< $@
 
 # ---------------------------------------------------------------- bench stimulus
 build/stim/%.sp: benches/levels/%.csv scripts/stimulus.py

@@ -51,6 +51,16 @@ foreach group a b c d e f g
   echo "t$group to ba bb bc bd be bf bg (fF): $&c_a $&c_b $&c_c $&c_d $&c_e $&c_f $&c_g"
   echo "t{$group}_ground_ff = $&ground"
   echo "t{$group}_bottoms_ff = $&bottoms"
+
+  * largest coupling to another group's bottom
+  * The own bottom is cleared only once the ratio has taken it.
+  let c_{$group} = 0
+  let largest = 0
+  foreach port a b c d e f g
+    let size    = abs(c_{$port})
+    let largest = (largest + size + abs(largest - size)) / 2
+  end
+  set largest_{$group} = "$&largest"
 end
 
 * ratios against the mean unit
@@ -64,6 +74,11 @@ let ratio_err_pct = vecmax(error)
 echo "unit_ff = $&unit"
 echo "ratio a b c d e f g: $&ratio"
 echo "ratio_err_pct = $&ratio_err_pct"
+
+* worst top to other bottom coupling, from the extracted netlist
+compose largest values $largest_a $largest_b $largest_c $largest_d $largest_e $largest_f $largest_g
+let coupling_max_ff = vecmax(largest)
+echo "coupling_max_ff = $&coupling_max_ff"
 shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end
