@@ -348,3 +348,18 @@ went from 73 335 to 68 036 Newton iterations (options of `column.sp`, tt, schema
 decks take the new strobe times. Raising the truncation tolerance was also tried: `xtrtol=40` cut
 the same conversion by 34 % in iterations and the 8-row `column` at tt by 29 % in CPU time with the
 same codes, but moved Y at the end of SIG at gain 8 by up to 0.32 mV, so the column decks keep 7.
+
+## 37. Top plates saw other groups' bottom plates
+
+With the drawn array in the column, the S1 step at gain 1 spread by 0.8 mV between dark and full
+scale (`column`, tt, extracted array), and `column_typical` read 1.017 LSB against 1.0
+(`column_ramp`, tt). At gain 1 B's top stays on X while A's bottom moves from the pixel level to Y,
+up to 1.6 V, and the extraction coupled tb to ba by 0.365 fF, 0.8 mV on B's 710 fF. The other
+couplings from a top to another group's bottom reached 0.64 fF. Magic counts fringe to metal on
+another layer several micrometres away, and a grounded line beside a track barely cuts it, so
+widening the shields changed nothing. The bottom tracks were moved to metal2 under grounded metal4,
+every bottom plate is covered by its own top plate, and column pairs are mirrored so that a channel
+holds the contact strips of one pair alone. The largest coupling fell to 0.079 fF (tg to ba) and
+tb to ba to 0.007 fF (`signoff run signoff/caparray.toml`). The array's own row `caparray_coupling`
+holds it at 0.1 fF, and the column's `s1_step_g1` and `s1_step_g8` hold the step's spread at
+0.2 mV.
