@@ -26,8 +26,8 @@ reviewers' estimates by hand, not simulations.
      - blocks column rows at gains 2 to 8
      - break and make strobes at every edge where an enable changes (``nov``, ``swdrv``), tops
        before bottoms, closings after the gap, unchanged switches left on
-     - ``column`` and ``column_ramp`` print ``s1_step_spread_mv_g8`` (Y at the end of S1 less Y at
-       the end of SIG across reset levels and signals at gain 8, within 0.2 mV); ``blocks`` row
+     - ``column`` rows ``s1_step_g8`` and ``s1_step_g1`` (Y at the end of S1 less Y at the end of
+       SIG, spread over dark and full scale, within 0.2 mV at every corner); ``blocks`` row
        ``edge_order`` judges every gate of ``nov`` and nine drivers over eight strobed edges, and
        ``tests/test_edge_order.py`` and the fault ``nov_break_swap`` show a swapped order counted
    * - O2
@@ -56,9 +56,11 @@ reviewers' estimates by hand, not simulations.
    * - L1
      - 0.8 V at gain 1 did not convert to below code 1023
      - blocks a requirement
-     - span 0.84 V, dummies, dark and full scale at every gain with an unclipped ideal
-     - ``column`` dark and full scale at all four gains at every corner; the 4 mV steps from 0.76 to
-       0.80 V at gain 1 are *not built* (``range_end_check``)
+     - span 0.84 V (0.88 V since the OTA's offset was measured), dummies, dark and full scale at
+       every gain with an unclipped ideal
+     - ``column`` dark and full scale at all four gains at every corner; ``make sweeps`` runs the
+       4 mV steps from 0.76 to 0.80 V at gain 1 once at tt (``range_end``, rows ``range_end_top``
+       and ``range_end_error``), recorded in ``doc/sweeps.md``
    * - L2
      - switch charge on X follows VDD and is sampled, which .ac cannot see
      - blocks ``psr_100k`` at gains 4 and 8
@@ -71,8 +73,9 @@ reviewers' estimates by hand, not simulations.
      - sign decision in S10 against VCM, D = (C + 1023) / 2
      - built into ``column_ctrl`` and ``column_core`` and used by every column bench; ``blocks`` row
        ``cmp_offset_redundancy`` holds both comparators, at VTHP and VTHN, within the ±105 mV
-       redundancy with mismatch; the model's code density with offsets and the transistor ramp with
-       moved thresholds are *not built* (``model``, ``threshold_ramp``)
+       redundancy with mismatch; ``make sweeps`` runs the ramp once at tt with VTHP 100 mV high and
+       VTHN 100 mV low (``threshold_ramp``), recorded in ``doc/sweeps.md``; the model's code density
+       with offsets is *not built* (``model``)
    * - L4
      - the transfer pulled X below ground at gains 2 and 4
      - costs about 2 LSB at ff_hot
