@@ -18,7 +18,7 @@ PICTURES   := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 CONFIGS    := $(wildcard signoff/*.toml)
 
 # ---------------------------------------------------------------- top targets
-.PHONY: all build netlist layout pictures conversion sweeps crossings check test signoff pending clean
+.PHONY: all build netlist layout pictures conversion sweeps crossings flow check test signoff pending clean
 all: conversion
 
 build: $(NETLISTS) $(STIMULI) $(CONTROL) $(LAYOUTS)
@@ -43,6 +43,10 @@ crossings: build
 	@status=0; signoff run -j 2 benches/crossings.toml || status=1; \
 	python3 scripts/bench_times.py build/signoff/crossings || status=1; \
 	exit $$status
+
+# stock ORFS flow of the control, which signoff also runs as the bench flow
+flow:
+	bash flow/run.sh
 
 # The pending list is printed whatever the verdict.
 check: build test
