@@ -7,7 +7,7 @@ current_design column_ctrl
 # ---------------------------------------------------------------- clock
 set period           100.0
 set break_earliest   0.4
-set make_latest      7.9
+set make_latest      8.0
 set driver_allowance 2.0
 
 # The uncertainty covers the skew between CLK here and CLK at nov.
@@ -45,7 +45,7 @@ set_input_delay -clock clock -clock_fall -min 0.2  $decision_inputs
 # ---------------------------------------------------------------- switch enables and strobe gate
 # The enables leave at the falling edge and are taken by the switch drivers at
 # the break strobe, at least 0.4 ns after the rising edge at the CLK port. The
-# drivers hold them until the make strobe, at most 7.9 ns after that edge.
+# drivers hold them until the make strobe, at most 8.0 ns after that edge.
 # The 2 ns allowance covers the wire along the column and the driver input.
 # CHANGE gates the rising edge itself in nov, so it gets no credit for the break.
 set_output_delay -clock clock -max [expr {$driver_allowance - $break_earliest}] [get_ports {enable[*]}]
