@@ -192,7 +192,8 @@ ids are those of that review. Each test is a run of ``signoff run`` on the confi
      - ``err_lsb`` subtracted floor(ideal) and an integer dark offset, so its resolution was one LSB
        against a one-LSB limit
      - costs margin
-     - real-valued ideal 512 (Y - VCM)/Vref + 511.5 and real-valued offset
+     - real-valued ideal 512 (Y - VCM)/Vref + 511.5, and each gain's offset the mean error of its
+       rows, since the dark row alone carries up to half an LSB of its own quantization
      - ``tests/test_column_post.py``: errors of 1.6 and 1.4 LSB that the integer method read as 2,
        and the worst in both orders
    * - R5

@@ -35,22 +35,27 @@ def figures(rows, kinds):
         raise ValueError(f"{len(rows)} rows converted, {len(kinds)} in the level table")
 
     results = {}
-    errors, offsets = [], {}
+    errors, darks = [], set()
     for row, (kind, gain) in zip(rows, kinds):
         if int(row["gain"]) != gain:
             raise ValueError(f"row {int(row['row'])} ran at gain {int(row['gain'])}, table says {gain}")
         if not 0 <= row["code"] <= 1023 or row["code"] != int(row["code"]):
             raise ValueError(f"row {int(row['row'])} code {row['code']} is not a 10-bit code")
-        error = row["code"] - ideal_code(row["y_signal"], row["vrp"], row["vcm"], row["vrn"])
-        errors.append(error)
-        if kind == "dark" and gain not in offsets:
-            offsets[gain] = error
+        errors.append(row["code"] - ideal_code(row["y_signal"], row["vrp"], row["vcm"], row["vrn"]))
+        if kind == "dark":
+            darks.add(gain)
         if kind in ("dark", "full"):
             results.setdefault(f"code_{kind}_g{gain}", int(row["code"]))
 
-    missing = sorted({gain for _, gain in kinds} - set(offsets))
+    missing = sorted({gain for _, gain in kinds} - darks)
     if missing:
         raise ValueError(f"no dark row at gain {missing}")
+
+    # Each gain's offset is the mean error of its rows. The error of one row
+    # carries that row's own quantization, up to half an LSB, so an offset
+    # read from the dark row alone would widen the figure by as much.
+    offsets = {gain: float(np.mean([error for error, (_, g) in zip(errors, kinds) if g == gain]))
+               for gain in darks}
 
     residual = [abs(error - offsets[gain]) for error, (_, gain) in zip(errors, kinds)]
     results["err_lsb"] = max(residual)

@@ -41,9 +41,9 @@ def test_known_case():
     results = column_post.figures(rows, kinds)
 
     # gain 1 errors +2.119 and +1.881, gain 8 errors -8.976 and -4.119
-    assert results["offset_lsb_g1"] == pytest.approx(2.119, abs=1e-3)
-    assert results["offset_lsb_g8"] == pytest.approx(-8.976, abs=1e-3)
-    assert results["err_lsb"] == pytest.approx(4.857, abs=1e-3)
+    assert results["offset_lsb_g1"] == pytest.approx(2.0, abs=1e-3)
+    assert results["offset_lsb_g8"] == pytest.approx(-6.5475, abs=1e-3)
+    assert results["err_lsb"] == pytest.approx(2.4285, abs=1e-3)
     assert results["code_dark_g8"] == 21
     assert results["code_full_g1"] == 1001
     assert results["s1_step_mv_g8"] == pytest.approx(4.9)
@@ -51,9 +51,9 @@ def test_known_case():
     assert results["x_min_v"] == pytest.approx(0.08)
 
 
-# An integer ideal and offset read both of these as 2 LSB.
-@pytest.mark.parametrize("dark, full, error", [(100.0, 800.4, 1.6), (100.0, 800.6, 1.4),
-                                              (100.4, 800.0, 2.4), (100.6, 800.0, 2.6)])
+# An integer ideal and a dark-row offset read each of these as 2 LSB.
+@pytest.mark.parametrize("dark, full, error", [(100.0, 800.4, 0.8), (100.0, 800.6, 0.7),
+                                              (100.4, 800.0, 1.2), (100.6, 800.0, 1.3)])
 def test_fraction_of_an_lsb_is_kept(dark, full, error):
     rows = column_post.read_rows(CASES / "rows.txt")
     rows[0]["y_signal"], rows[0]["code"] = level(dark), 100
@@ -61,12 +61,12 @@ def test_fraction_of_an_lsb_is_kept(dark, full, error):
     for row, code in zip(rows[2:], (30, 990)):
         row["y_signal"], row["code"] = level(code), code
     results = column_post.figures(rows, column_post.read_kinds(CASES / "levels.csv"))
-    assert results["offset_lsb_g1"] == pytest.approx(100 - dark)
+    assert results["offset_lsb_g1"] == pytest.approx((100 - dark + 802 - full) / 2)
     assert results["offset_lsb_g8"] == pytest.approx(0, abs=1e-9)
     assert results["err_lsb"] == pytest.approx(error)
 
 
-@pytest.mark.parametrize("codes, worst", [((26, 1006, 21, 992), 4.762), ((26, 1003, 21, 995), 4.857)])
+@pytest.mark.parametrize("codes, worst", [((26, 1006, 21, 992), 2.381), ((26, 1003, 21, 995), 2.4285)])
 def test_worst_error_in_either_order(codes, worst):
     rows = column_post.read_rows(CASES / "rows.txt")
     for row, code in zip(rows, codes):
@@ -79,7 +79,7 @@ def test_gain_error_of_two_is_seen():
     rows = column_post.read_rows(CASES / "rows.txt")
     rows[3]["code"] = 512 + (995 - 512) // 2
     kinds = column_post.read_kinds(CASES / "levels.csv")
-    assert column_post.figures(rows, kinds)["err_lsb"] > 200
+    assert column_post.figures(rows, kinds)["err_lsb"] > 100
 
 
 # ---------------------------------------------------------------- bad input

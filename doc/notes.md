@@ -363,3 +363,14 @@ holds the contact strips of one pair alone. The largest coupling fell to 0.079 f
 tb to ba to 0.007 fF (`signoff run signoff/caparray.toml`). The array's own row `caparray_coupling`
 holds it at 0.1 fF, and the column's `s1_step_g1` and `s1_step_g8` hold the step's spread at
 0.2 mV.
+
+## 38. The dark row's own quantization widened err_lsb
+
+With the S1 step flat, `column_typical` still read 1.016 LSB (`column_ramp`, tt, extracted array
+and OTA). Against Y at the end of S1 the seven gain-1 codes erred by −1.75 to −0.77 LSB, a spread of
+0.98 LSB, which is the quantization of a converter with no other error. Each gain's offset was the
+error of its dark row, which carries that row's own quantization, so the figure could reach 1 LSB
+for a perfect converter, as the integer ideal did before (entry 21). Each gain's offset is now the
+mean error of its rows, a best fit with unit slope. On the same runs `column_typical` reads 0.52 LSB
+and `column_corners` 0.15 LSB at tt. A gain error now shows as half its size at the ends, and the
+PGA gain rows hold the gain within 1 %.
