@@ -370,7 +370,7 @@ With the S1 step flat, `column_typical` still read 1.016 LSB (`column_ramp`, tt,
 and OTA). Against Y at the end of S1 the seven gain-1 codes erred by −1.75 to −0.77 LSB, a spread of
 0.98 LSB, which is the quantization of a converter with no other error. Each gain's offset was the
 error of its dark row, which carries that row's own quantization, so the figure could reach 1 LSB
-for a perfect converter, as the integer ideal did before (entry 21). Each gain's offset is now the
+for a perfect converter, as the integer ideal did before (review finding R3). Each gain's offset is now the
 mean error of its rows, a best fit with unit slope. On the same runs `column_typical` reads 0.52 LSB
 and `column_corners` 0.15 LSB at tt. A gain error now shows as half its size at the ends, and the
 PGA gain rows hold the gain within 1 %.
