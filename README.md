@@ -91,35 +91,44 @@ stands in `signoff/pending`.
 
 ## 3. Use
 
-The two commands are:
+The commands are:
 
 ```
-make          # builds netlists, layouts, stimulus and the control, then converts one level at typical
-make check    # the test command: build, script tests, signoff run on every configuration, pending list
+make              # builds netlists, layouts, stimulus and the control, then converts one level at typical
+make check        # the test command: build, script tests, signoff run on every configuration, pending list
+make sweeps       # whole-column sweeps too long for CI, at typical (doc/sweeps.md)
+make crossings    # each block's shortest bench at the crossing corners (doc/crossings.md)
+make flow         # the OpenROAD flow of the control alone
+make pictures     # the layout pictures in doc/
 ```
 
-The conversion of `make` runs `benches/conversion.toml`, which CI does not run. `.ci/run` installs
-what the checks use (scipy and pytest from PyPI) and runs `make check`. It needs ngspice 45 with
-XSPICE, xschem, Magic, Verilator, Icarus Verilog, Python 3 with numpy, and the SKY130 kit under
-`$PDK_ROOT`. After each configuration, `make check` prints the CPU and wall time of every bench run
-from the runs themselves (`scripts/bench_times.py`); a run that timed out or failed shows no CPU time.
+The conversion of `make` runs `benches/conversion.toml`, and `make sweeps` and `make crossings` run
+`benches/sweeps.toml` and `benches/crossings.toml`, none of which CI runs. `.ci/run` installs what
+the checks use (scipy and pytest from PyPI) and runs `make check`. It needs ngspice 45 with XSPICE,
+xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, and the SKY130 kit under `$PDK_ROOT`.
+After each configuration, `make check` prints the CPU and wall time of every bench run from the runs
+themselves (`scripts/bench_times.py`); a run that timed out or failed shows no CPU time.
 
 ## 4. Sign-off
 
 The project's sign-off is the `signoff` command, a tool that this project needs and does not
-provide. `make check` runs `signoff run` on each configuration in `signoff/`: `column.toml` holds the
-specification's rows (its limits are the locked `signoff/column.limits.toml`), and `blocks.toml` holds
-the project's own rows on the leaf cells. Each drawn block has a configuration of its own, judged on
-its extracted layout: `caparray.toml` holds the DRC, LVS and group-ratio checks of the drawn MIM
-array. Only a last line of SIGNOFF PASS is signed off. Until then a run ends in SIGNOFF OPEN, and
-every row or part not yet met is listed, with its reason, in `signoff/pending`, which CI prints.
+provide. `make check` runs `signoff run` on each configuration in `signoff/`. `column.toml` holds the
+specification's rows (its limits are the locked `signoff/column.limits.toml`) and takes the OTA and
+the array from their extracted layouts. `blocks.toml` holds the project's own rows on the leaf cells.
+Each drawn block has a configuration of its own, judged on its extracted layout: `caparray.toml`
+holds the DRC, LVS, group-ratio and coupling checks of the MIM array, and `ota.toml` the DRC, LVS,
+gain and phase-margin checks of the OTA. Only a last line of SIGNOFF PASS is signed off. Until then
+a run ends in SIGNOFF OPEN, and every row or part not yet met is listed, with its reason, in
+`signoff/pending`, which CI prints.
 
-The whole-column benches (`column`, `column_ramp`) run the core with the control through d_cosim from
-a VDD ramp. The PGA, settling and sampled supply benches (`pga`, `settle`, `psr`) run the frozen
-column of `benches/include/frozen_column.sp` from a supply ramp, with the real driver of every switch
-that moves in the run, its enable from the bench at the falling edge before its strobes, and break
-and make strobes from the bench at the times `nov` gives at tt. The switch states of every phase come
-from the one table in `benches/stab.sp`.
+The whole-column benches (`column`, `column_ramp`, `mismatch_column`) run the core with the control
+through d_cosim from a VDD ramp. The PGA, settling and sampled supply benches (`pga`, `settle`,
+`psr`) run the frozen column of `benches/include/frozen_column.sp` from a supply ramp, with the real
+driver of every switch that moves in the run, its enable from the bench at the falling edge before
+its strobes, and break and make strobes from the bench at the times `nov` gives at tt. The switch
+states of every phase come from the one table in `benches/stab.sp`. The control's flow (`flow`) runs
+OpenROAD-flow-scripts on `column_ctrl` with the slow and fast sky130hd corners and a 5 % derate.
 
 ## 5. Ports
 
@@ -158,15 +167,16 @@ The sources are laid out as follows.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: ota, bias, caparray, nsw, nsw_min, nsw_rst, tg, swdrv, nov, cmp |
-| `layout/` | Magic Tcl scripts of the drawn blocks, built by `make layout` into `build/layout/` |
-| `spice/column_core.spice` | switch matrix, blocks and estimated wire loads |
+| `xschem/` | leaf cells: ota, bias, caparray, nsw, nsw_min, nsw_plain, nsw_rst, tg, swdrv, nov, cmp |
+| `layout/` | Magic Tcl scripts of the drawn OTA and array, built by `make layout` into `build/layout/` |
+| `spice/column_core.spice` | switch matrix, blocks and the estimated routing loads of X and Y |
 | `rtl/` | `column_ctrl` with `column_seq` and `column_digital`, and the d_cosim wrapper |
-| `benches/` | column benches, frozen-configuration benches, `blocks/` for leaf cells, `levels/` for the pixel levels of each bench |
+| `flow/` | OpenROAD-flow-scripts setup, constraints and corner reports of `column_ctrl` |
+| `benches/` | column benches, frozen-configuration benches, `blocks/` for leaf cells, `levels/` for the pixel levels of each bench, and the configurations of the runs outside CI |
 | `scripts/` | stimulus writer, deck driver of the command benches, figure scripts |
-| `tests/` | tests of the figure scripts and a cycle trace of the control in Icarus, with their inputs in `tests/cases/` |
+| `tests/` | tests of the figure scripts, the control's cycle trace and reset test in Icarus, planted faults in `faults/`, and their inputs in `cases/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes and pictures of the drawn blocks (`make pictures`) |
+| `doc/` | design review, design notes, crossings, sweeps and pictures of the drawn blocks (`make pictures`) |
 
 The control runs in ngspice through d_cosim under Verilator, built by ngspice's `vlnggen` script.
 Icarus Verilog was the planned simulator, but under d_cosim it stalled at time zero on this design
