@@ -31,7 +31,7 @@ def table(limits_path, values_path):
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], {})[record["where"]] = (float(record["value"]), record["netlist"])
 
-    lines = ["| row | limit | tt | worst corner | tt met | view |", "|---|---|---|---|---|---|"]
+    lines = ["| row | limit | tt | worst corner | met | view |", "|---|---|---|---|---|---|"]
     for spec in specs:
         name = spec["name"]
         if name not in values or "tt" not in values[name]:
@@ -42,7 +42,7 @@ def table(limits_path, values_path):
         worst_corner, (worst, _) = min(corners.items(), key=lambda item: margin(spec, item[1][0]))
         stretch = " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {limit_text(spec)} | {value:.4g} | {worst:.4g} at {worst_corner} "
-                     f"| {'yes' if meets(spec, value) else 'no'} | {view} |")
+                     f"| {'yes' if meets(spec, worst) else 'no'} | {view} |")
     return "\n".join(lines)
 
 

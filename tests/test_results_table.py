@@ -17,11 +17,16 @@ def row(text, name):
     return next(line for line in text.splitlines() if line.startswith(f"| {name} "))
 
 
+# tt meets the row and ff_hot misses it, so the row is not met.
 def test_tt_figure_and_worst_corner():
     line = row(results_table.table(LIMITS, VALUES), "pga_gain_8")
     assert "| 7.99 |" in line
     assert "8.1 at ff_hot" in line
-    assert "| yes |" in line
+    assert "| no |" in line
+
+
+def test_row_met_at_its_one_corner():
+    assert "| yes |" in row(results_table.table(LIMITS, VALUES), "power")
 
 
 def test_row_without_figure():
