@@ -397,10 +397,10 @@ def read_values(path):
 PGA_FIELDS = ("row", "gain", "y_signal", "vin_reset", "vin_signal")
 
 
-def pga(folder):
+def pga_works(folder, rows):
+    """One deck for each level row (kind, gain, reset, signal)."""
     body = (ROOT / "benches" / "pga.sp").read_text()
     table = switch_table()
-    rows = stimulus.read_levels(ROOT / "benches" / "levels" / "pga.csv")
     stop = SIGNAL_EDGE_NS + SIGNAL_NS
     works = []
     for index, (_, gain, reset, signal) in enumerate(rows):
@@ -411,6 +411,12 @@ def pga(folder):
         for key, value in (("stop_ns", stop), ("reset_ns", SIGNAL_EDGE_NS - 5), ("signal_ns", stop - 5)):
             text = text.replace("{" + key + "}", f"{value}")
         works.append(write_frozen(folder, f"row{index}_g{gain}", text))
+    return works
+
+
+def pga(folder):
+    rows = stimulus.read_levels(ROOT / "benches" / "levels" / "pga.csv")
+    works = pga_works(folder, rows)
     cpu = run_all(works)
 
     lines = [" ".join(PGA_FIELDS)]
