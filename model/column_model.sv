@@ -69,12 +69,22 @@ module column_model
     endcase
   endfunction
 
+  function automatic bit is_number(input string word);
+    if (word.len() == 0) return 1'b0;
+    for (int i = 0; i < word.len(); i++)
+      if (!((word[i] >= "0" && word[i] <= "9") || word[i] == "." || word[i] == "-" || word[i] == "+"
+            || word[i] == "e" || word[i] == "E")) return 1'b0;
+    return 1'b1;
+  endfunction
+
   // One "name value" pair a line. Anything else, a repeat, a missing name or a
   // capacitance that is not positive stops the run, because a model with a
   // default in place of a corner's figure would still give a plausible DNL.
+  // Each field count is asked for on its own, because Verilator's $sscanf
+  // gives -1 where a line holds fewer fields than the format.
   initial begin
-    int     file, status, line_number, index;
-    string  line, name, rest;
+    int     file, line_number, index;
+    string  line, name, word, rest;
     real    number;
 
     file = $fopen(PARAMETER_FILE, "r");
@@ -82,9 +92,10 @@ module column_model
     line_number = 0;
     while ($fgets(line, file) > 0) begin
       line_number++;
-      status = $sscanf(line, "%s %f %s", name, number, rest);
-      if (status <= 0) continue;
-      if (status != 2) $fatal(1, "column_model: %s line %0d: not a name and a value", PARAMETER_FILE, line_number);
+      if ($sscanf(line, "%s", name) != 1) continue;
+      if ($sscanf(line, "%s %s", name, word) != 2 || $sscanf(line, "%s %s %s", name, word, rest) == 3
+          || !is_number(word) || $sscanf(word, "%f", number) != 1)
+        $fatal(1, "column_model: %s line %0d: not a name and a value", PARAMETER_FILE, line_number);
       index = -1;
       for (int i = 0; i < NAMES; i++) if (name == parameter_name(i)) index = i;
       if (index < 0) $fatal(1, "column_model: %s line %0d: unknown name %s", PARAMETER_FILE, line_number, name);
