@@ -38,7 +38,7 @@ module column_model
   real vdd, vrp, vcm, vrn, vthp, vthn, vcmi;
   real ota_gain;                      // V/V
   real offset_high, offset_low;       // comparator trip points against their thresholds
-  real cds_offset;                    // Y against VCMI with the reset switch on
+  real cds_offset;                    // CDS output at equal pixel levels, against VCMI
   real settle_amplify, settle_sample; // error at 90 ns as a fraction of the step
   real capacitance [GROUPS][GROUPS];  // [top][bottom]
   real top_ground  [GROUPS];
@@ -166,12 +166,6 @@ module column_model
     return sum;
   endfunction
 
-  // closed-loop gain with the finite OTA gain, from the driven and feedback
-  // capacitance
-  function automatic real closed_loop(input real driven, input real feedback, input real total);
-    return (driven / feedback) / (1.0 + total / (feedback * ota_gain));
-  endfunction
-
   typedef enum {HOLD, RESET_LOOP, SIGNAL_PHASE, PARK_PHASE, SAMPLE_PHASE, AMPLIFY_PHASE} analog_t;
 
   function automatic analog_t arrangement(input logic [SWITCHES-1:0] on);
@@ -187,18 +181,20 @@ module column_model
     return on[SW_A_VRP] ? vrp : on[SW_A_VRN] ? vrn : vcm;
   endfunction
 
-  // The sums over the array are redone only when the arrangement changes,
-  // because they dominate the run time of a long ramp in Icarus.
+  // Capacitor ratio of the driven bottoms to the feedback, and the closed-loop
+  // factor 1 / (1 + 1 / (A beta)) with beta the feedback over all of X. The
+  // sums are redone only when the arrangement changes, because they dominate
+  // the run time of a long ramp in Icarus.
   logic [SWITCHES-1:0] summed;
-  real                 summed_gain;
+  real                 ratio, loop;
 
-  function automatic real arrangement_gain(input logic [SWITCHES-1:0] on, input int driven_node);
+  task automatic sum_array(input logic [SWITCHES-1:0] on, input int driven_node);
     if (on !== summed) begin
-      summed      = on;
-      summed_gain = closed_loop(on_x(on, driven_node), on_x(on, 2), x_total(on));
+      summed = on;
+      ratio  = on_x(on, driven_node) / on_x(on, 2);
+      loop   = 1.0 / (1.0 + x_total(on) / (on_x(on, 2) * ota_gain));
     end
-    return summed_gain;
-  endfunction
+  endtask
 
   // ---------------------------------------------------------------- residue
   // Each rising edge ends the arrangement that the enables held through the
@@ -207,7 +203,7 @@ module column_model
   real                 reset_level;   // pixel level frozen on the input caps
   real                 a_bottom;      // level on A's bottom before it samples Y
   real                 sampled;       // residue held on A and B
-  real                 step_gain, y;
+  real                 y;
 
   initial begin
     held        = IDLE_PATTERN;
@@ -225,7 +221,8 @@ module column_model
       end
 
       SIGNAL_PHASE: begin
-        residue  = vcmi + cds_offset + arrangement_gain(held, 1) * (reset_level - pixel_signal);
+        sum_array(held, 1);
+        residue  = vcmi + cds_offset + loop * ratio * (reset_level - pixel_signal);
         a_bottom = residue;
       end
 
@@ -242,10 +239,10 @@ module column_model
       // Y' - VCM = (1 + CA/CB) (Y - VCM) - (CA/CB) (Vdac - VCM), short of its
       // final value by the loop-gain error and the settling error.
       AMPLIFY_PHASE: begin
-        step_gain = arrangement_gain(held, 3);
-        y         = vcm + (1.0 + step_gain) * (sampled - vcm) - step_gain * (dac_level(held) - vcm);
-        residue   = y - settle_amplify * (y - sampled);
-        a_bottom  = dac_level(held);
+        sum_array(held, 3);
+        y        = vcm + loop * ((1.0 + ratio) * (sampled - vcm) - ratio * (dac_level(held) - vcm));
+        residue  = y - settle_amplify * (y - sampled);
+        a_bottom = dac_level(held);
       end
 
       default: ;
