@@ -68,6 +68,7 @@ module logic_tb;
   real        row_signal = 0.0;
   logic       expected_valid = 1'b0;
   int         expected_code = 0;
+  int         back_to_back = 0;
 
   always @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -84,6 +85,7 @@ module logic_tb;
       end
 
       if (start && (!busy || count == ROW_CLOCKS - 1)) begin
+        back_to_back <= back_to_back + (busy ? 1 : 0);
         busy     <= 1'b1;
         count    <= 0;
         row_gain <= gain;
@@ -306,7 +308,7 @@ module logic_tb;
     // back-to-back rows, GAIN changed between them
     for (int setting = 0; setting < 4; setting++) begin
       take_start(2'(setting), 100 + 200 * setting);
-      repeat (ROW_CLOCKS - 2) @(posedge clock);
+      repeat (ROW_CLOCKS - 1) @(posedge clock);
       #5 start = 1'b1;
       gain = 2'(3 - setting);
       levels(2'(3 - setting), 900 - 150 * setting);
@@ -351,6 +353,7 @@ module logic_tb;
     rows += 2;
 
     if (checks < 2 * 40 * ROW_CLOCKS) fail($sformatf("only %0d checks ran", checks));
+    if (back_to_back < 5) fail($sformatf("only %0d back-to-back rows", back_to_back));
     $display("rows = %0d", rows);
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);
