@@ -135,11 +135,11 @@ def column_rows(folder, levels, parts, thresholds=None):
 
 
 def column(folder):
-    return column_rows(folder, "column", 1)
+    return column_rows(folder, "column", 2)
 
 
 def column_ramp(folder):
-    return column_rows(folder, "column_ramp", 2)
+    return column_rows(folder, "column_ramp", 3)
 
 
 # Outside CI: the top of the gain-1 range, and the ramp with both comparator

@@ -80,7 +80,7 @@ save y_ar y_af y_sr y_sf
 foreach tag ar af sr sf
   save @m.x{$tag}.xm8.msky130_fd_pr__pfet_01v8[id] @m.x{$tag}.xm6.msky130_fd_pr__nfet_01v8[id]
 end
-tran 0.05n 1010n 0 0.1n
+tran 0.05n 1010n 0 0.25n
 
 let err_max = 0
 let islew_min = 1000

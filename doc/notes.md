@@ -374,3 +374,14 @@ for a perfect converter, as the integer ideal did before (review finding R3). Ea
 mean error of its rows, a best fit with unit slope. On the same runs `column_typical` reads 0.52 LSB
 and `column_corners` 0.15 LSB at tt. A gain error now shows as half its size at the ends, and the
 PGA gain rows hold the gain within 1 %.
+
+## 39. Supply rejection with the drawn OTA and array
+
+With the extracted OTA and array in the column, the sampled term of `psr` after A2 at gain 8 fell to
+36.4 dB at ss_hot (`signoff sim`) and 35.9 dB at ss_cold (`signoff run` of `column.toml`), against
+39.4 and 41.4 dB on the schematic blocks. The S1 term fell by the same 3 dB (42.7 against 45.4 dB at
+ss_hot), so more VDD-following charge is left on X at the end of SIG. The extracted X sees 13 fF to
+the OTA's tail and 5 fF to its folding node, which the schematic did not carry, and the drawn array
+hangs 36 to 44 fF of shield capacitance on each top plate. Which of these follows VDD is not traced
+yet. The row stays in `signoff/pending`. The weighted CDS term is 56.0 dB at ss_hot and the hold
+term 68.8 dB.
