@@ -24,7 +24,7 @@ def meets(spec, value):
     return spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))
 
 
-def table(limits_path, values_path):
+def table(limits_path, values_path, drawn=""):
     specs = tomllib.loads(Path(limits_path).read_text())["spec"]
     values = {}
     with open(values_path, newline="") as handle:
@@ -34,16 +34,32 @@ def table(limits_path, values_path):
     lines = ["| row | limit | tt | worst corner | met | view |", "|---|---|---|---|---|---|"]
     for spec in specs:
         name = spec["name"]
-        if name not in values or "tt" not in values[name]:
+        corners = values.get(name, {})
+        # A row of fixed-seed samples runs at tt alone; its worst sample stands for tt.
+        samples = {where: figure for where, figure in corners.items() if where.startswith("tt sample")}
+        if "tt" not in corners and samples:
+            corners = dict(corners, tt=min(samples.values(), key=lambda figure: margin(spec, figure[0])))
+        if "tt" not in corners:
             lines.append(f"| {name} | {limit_text(spec)} | no figure | | not built | |")
             continue
-        corners = values[name]
         value, view = corners["tt"]
         worst_corner, (worst, _) = min(corners.items(), key=lambda item: margin(spec, item[1][0]))
         stretch = " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {limit_text(spec)} | {value:.4g} | {worst:.4g} at {worst_corner} "
-                     f"| {'yes' if meets(spec, worst) else 'no'} | {view} |")
+                     f"| {'yes' if meets(spec, worst) else 'no'} | {view_of(spec, view, drawn)} |")
     return "\n".join(lines)
+
+
+# signoff names a configuration "schematic" while any block in it is, so the
+# view is read from the row itself.
+def view_of(spec, netlist, drawn):
+    if "(model" in spec.get("about", ""):
+        return "model"
+    if spec["figure"].split(".")[0] in ("logic", "flow"):
+        return "RTL" if spec["figure"].startswith("logic.") else "routed logic"
+    if netlist == "schematic" and drawn:
+        return f"schematic, {drawn} extracted"
+    return netlist
 
 
 def margin(spec, value):
@@ -53,9 +69,11 @@ def margin(spec, value):
 def main(argv):
     limits = ROOT / "signoff" / "column.limits.toml"
     values = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "column" / "spec" / "values.csv"
+    # argv[2] names the drawn blocks, for example "OTA and array"
     if not values.exists():
         raise SystemExit(f"results_table: {values} not found; run signoff first")
-    print(table(limits, values))
+    drawn = argv[2] if len(argv) > 2 else ""
+    print(table(limits, values, drawn))
 
 
 if __name__ == "__main__":

@@ -40,3 +40,15 @@ def test_missing_values_file_fails(tmp_path):
         assert "not found" in str(error)
     else:
         raise AssertionError("a missing values file must fail")
+
+
+def test_worst_sample_stands_for_tt():
+    line = row(results_table.table(LIMITS, VALUES), "dnl_mismatch")
+    assert "| 0.6 |" in line
+    assert "0.6 at tt sample 2" in line
+
+
+def test_view_names_the_model_and_the_drawn_blocks():
+    text = results_table.table(LIMITS, VALUES, "OTA and array")
+    assert row(text, "dnl_mismatch").endswith("| model |")
+    assert row(text, "pga_gain_8").endswith("| schematic, OTA and array extracted |")
