@@ -202,8 +202,9 @@ ids are those of that review. Each test is a run of ``signoff run`` on the confi
      - PGA, settling and the sampled supply term on the frozen column with bench strobes, KLU,
        device bypass and a 5 ns largest step in the whole-column deck, no conversion outside the
        rows, each bench's CPU time printed from its runs
-     - ``make check`` prints ``scripts/bench_times.py`` after each configuration; the budget stands
-       in ``signoff/pending`` (``ci_cpu_budget``) while it is missed
+     - ``make check`` prints ``scripts/bench_times.py`` after each configuration; the clean-clone run
+       of commit a186f6d took 41 minutes and 282 CPU-minutes, so the budget stands in
+       ``signoff/pending`` (``ci_cpu_budget``)
    * - R4
      - the two cascode boosters of the OTA are feedback loops with no stability figure; probed, the
        NMOS booster had 42.3 degrees (ss_cold) and the PMOS booster 49.5 degrees (tt) on the

@@ -31,63 +31,68 @@ CLK RST_N START GAIN[1:0] ─► column_ctrl ─► enables ◄─────�
 
 The table below gives each row of the specification with its limit, its figure at the typical
 corner and at its worst corner. Every figure comes from the CI run of 2026-12-23 (`.ci/run` on a
-clean clone, `signoff run signoff/column.toml`) on the schematic netlists, and the table was written
-from that run's `values.csv` by `scripts/results_table.py`. The drawn array is signed off in its own
-configuration but is not yet in the column, so no figure here comes from an extracted layout. Rows
-without a figure are not built yet and are listed in `signoff/pending`.
+clean clone of commit a186f6d, `signoff run signoff/column.toml`), and the table was written from
+that run's `values.csv` by `scripts/results_table.py`. The transistor rows simulate the OTA and the
+capacitor array from their extracted layouts (capacitance only) and every other block from its
+schematic. The model rows come from the real-number model on parameters that the same run simulated
+at each corner, with the extracted array's capacitances.
 
-| row | limit | tt | worst corner | tt met | view |
+| row | limit | tt | worst corner | met | view |
 |---|---|---|---|---|---|
-| pga_gain_1 | ≥ 0.99 and ≤ 1.01 V/V | 0.9999 | 0.9999 at ff_hot | yes | schematic |
-| pga_gain_2 | ≥ 1.98 and ≤ 2.02 V/V | 2 | 2 at ff_hot | yes | schematic |
-| pga_gain_4 | ≥ 3.96 and ≤ 4.04 V/V | 3.999 | 3.999 at ff_hot | yes | schematic |
-| pga_gain_8 | ≥ 7.92 and ≤ 8.08 V/V | 7.998 | 7.996 at ff_hot | yes | schematic |
-| residue_settling | ≤ 0.5 mV | 0.01 | 0.01 at tt | yes | schematic |
-| pm_reset | ≥ 55 deg | 80.94 | 78.04 at ff_hot | yes | schematic |
-| pm_pga | ≥ 55 deg | 85.32 | 84.58 at ff_hot | yes | schematic |
-| pm_transfer | ≥ 55 deg | 57.41 | 56.41 at ff_hot | yes | schematic |
-| pm_sample | ≥ 55 deg | 78.11 | 75.18 at ff_hot | yes | schematic |
-| pm_amplify | ≥ 55 deg | 76.39 | 74.72 at ff_hot | yes | schematic |
-| noise_gain8 | ≤ 180 uV rms | 124.7 | 154.2 at ff_hot | yes | schematic |
-| psr_100k | ≥ 40 dB | 56.59 | 39.41 at ss_hot | yes | schematic |
-| psr_5m (stretch) | ≥ 40 dB | 24.12 | 24.12 at tt | no | schematic |
-| power | ≤ 0.8 mW | 0.3415 | 0.3415 at tt | yes | schematic |
-| column_typical | ≤ 1 LSB | 0.7045 | 0.7045 at tt | yes | schematic |
-| column_corners | ≤ 1.5 LSB | 0.2296 | 1.021 at ss_hot | yes | schematic |
-| dnl | ≤ 0.9 LSB | no figure | | not built | |
-| missing_codes | ≤ 0 codes | no figure | | not built | |
-| dnl_mismatch | ≤ 0.9 LSB | no figure | | not built | |
-| missing_codes_mismatch | ≤ 0 codes | no figure | | not built | |
-| dnl_stretch | ≤ 0.5 LSB | no figure | | not built | |
-| model_agreement | ≤ 0.5 % | no figure | | not built | |
-| logic_bench | ≤ 0 failures | no figure | | not built | |
-| logic_reset | ≤ 0 outputs | no figure | | not built | |
-| flow_setup_slow | ≥ 0 ns | no figure | | not built | |
-| flow_hold_slow | ≥ 0 ns | no figure | | not built | |
-| flow_setup_fast | ≥ 0 ns | no figure | | not built | |
-| flow_hold_fast | ≥ 0 ns | no figure | | not built | |
-| flow_route_drc | ≤ 0 violations | no figure | | not built | |
-| flow_antenna | ≤ 0 violations | no figure | | not built | |
+| pga_gain_1 | ≥ 0.99 and ≤ 1.01 V/V | 1 | 1 at ff_hot | yes | schematic, OTA and array extracted |
+| pga_gain_2 | ≥ 1.98 and ≤ 2.02 V/V | 2 | 1.999 at ff_hot | yes | schematic, OTA and array extracted |
+| pga_gain_4 | ≥ 3.96 and ≤ 4.04 V/V | 3.999 | 3.999 at ff_hot | yes | schematic, OTA and array extracted |
+| pga_gain_8 | ≥ 7.92 and ≤ 8.08 V/V | 7.997 | 7.995 at ff_hot | yes | schematic, OTA and array extracted |
+| residue_settling | ≤ 0.5 mV | 0.011 | 0.061 at ss_hot | yes | schematic, OTA and array extracted |
+| pm_reset | ≥ 55 deg | 79.58 | 76.77 at ff_hot | yes | schematic, OTA and array extracted |
+| pm_pga | ≥ 55 deg | 84.94 | 84.39 at ff_hot | yes | schematic, OTA and array extracted |
+| pm_transfer | ≥ 55 deg | 59.99 | 58.88 at ss_hot | yes | schematic, OTA and array extracted |
+| pm_sample | ≥ 55 deg | 76.68 | 74.32 at ff_hot | yes | schematic, OTA and array extracted |
+| pm_amplify | ≥ 55 deg | 75.48 | 74.46 at ff_hot | yes | schematic, OTA and array extracted |
+| noise_gain8 | ≤ 180 uV rms | 121.7 | 148.4 at ff_hot | yes | schematic, OTA and array extracted |
+| psr_100k | ≥ 40 dB | 57.48 | 35.86 at ss_cold | no | schematic, OTA and array extracted |
+| psr_5m (stretch) | ≥ 40 dB | 24.2 | 22.87 at ss_hot | no | schematic, OTA and array extracted |
+| power | ≤ 0.8 mW | 0.3402 | 0.3402 at tt | yes | schematic, OTA and array extracted |
+| column_typical | ≤ 1 LSB | 0.5202 | 0.5202 at tt | yes | schematic, OTA and array extracted |
+| column_corners | ≤ 1.5 LSB | 0.1513 | 0.3841 at ff_hot | yes | schematic, OTA and array extracted |
+| dnl | ≤ 0.9 LSB | 0.05014 | 0.1004 at ss_hot | yes | model |
+| missing_codes | ≤ 0 codes | 0 | 0 at tt | yes | model |
+| dnl_mismatch | ≤ 0.9 LSB | 0.1006 | 0.1006 at tt sample 5 | yes | model |
+| missing_codes_mismatch | ≤ 0 codes | 0 | 0 at tt sample 1 | yes | model |
+| dnl_stretch (stretch) | ≤ 0.5 LSB | 0.05014 | 0.1004 at ss_hot | yes | model |
+| model_agreement | ≤ 0.5 % | 0.02213 | 0.09452 at ss_hot | yes | schematic, OTA and array extracted |
+| logic_bench | ≤ 0 failures | 0 | 0 at tt | yes | RTL |
+| logic_reset | ≤ 0 outputs | 0 | 0 at tt | yes | RTL |
+| flow_setup_slow | ≥ 0 ns | 24.84 | 24.84 at tt | yes | routed logic |
+| flow_hold_slow | ≥ 0 ns | 0.6284 | 0.6284 at tt | yes | routed logic |
+| flow_setup_fast | ≥ 0 ns | 28.07 | 28.07 at tt | yes | routed logic |
+| flow_hold_fast | ≥ 0 ns | 0.1821 | 0.1821 at tt | yes | routed logic |
+| flow_route_drc | ≤ 0 violations | 0 | 0 at tt | yes | routed logic |
+| flow_antenna | ≤ 0 violations | 0 | 0 at tt | yes | routed logic |
 
 The same run gave the whole-column figures below at tt, from `column` (dark and full scale at each
-gain, each gain's offset taken at dark against the real-valued ideal conversion).
+gain, each gain's offset the mean error of its rows against the real-valued ideal conversion).
 
 | gain | dark code | full-scale code | offset (LSB) |
 |---|---|---|---|
-| 1 | 22 | 997 | −1.78 |
-| 2 | 23 | 998 | −0.82 |
-| 4 | 23 | 998 | −0.76 |
-| 8 | 24 | 999 | 0.47 |
+| 1 | 44 | 975 | −1.84 |
+| 2 | 45 | 976 | −0.89 |
+| 4 | 45 | 976 | −0.79 |
+| 8 | 46 | 977 | 0.48 |
 
-psr_100k is missed at ss_hot by 0.6 dB in the sampled term (held change with VDD after A2 at gain
-8) and stands in `signoff/pending`. Its weighted CDS term is 54.2 dB or more at every corner, and at
-tt a 100 mV VDD step between the samples moved Y by 57.6 dB against 55.0 dB predicted by the
-weighted .ac. The stretch row psr_5m is missed at about 24 dB, set by the OTA's own supply gain in
-SIG at 5 MHz. The settling figure is 0.01 mV at every corner with a resolution of 0.039 mV. The step
-of Y from the end of SIG to the end of S1 varied by up to 0.35 mV across the gain-8 levels (tt), and
-the lowest X in S1 was 0.25 V. The run took 37 minutes on 8 cores and 250 CPU-minutes of user time,
-more than the 200 that a 2-core machine could finish within the 120-minute limit, so the budget
-stands in `signoff/pending`.
+psr_100k is missed at ss_cold and ss_hot in the sampled term (the held change with VDD after A2 at
+gain 8, 35.9 dB at ss_cold), which fell by about 3 dB when the drawn OTA and array replaced their
+schematics, and stands in `signoff/pending`. Its weighted CDS term is 56 dB or more at every corner,
+and at tt a 100 mV VDD step between the samples moved Y by 59.3 dB against 57.1 dB predicted by the
+weighted .ac. The stretch row psr_5m is missed at about 23 dB, set by the OTA's own supply gain in
+SIG at 5 MHz. The settling figure is 0.061 mV at worst with a resolution of 0.039 mV. With the worst
+sampled OTA offset (9.83 mV) in series with its VCMI input, gain 8 converts dark to 76 and full scale
+to 1007 (`mismatch_column`). The step of Y from the end of SIG to the end of S1 spreads by 0.08 mV
+or less over the levels of each gain at tt, and by 0.26 mV at gain 8 at ff_hot, which the project's
+own row `s1_step_g8` holds to 0.2 mV and `signoff/pending` lists. The run took 41 minutes on 8 cores
+and 282 CPU-minutes of user time, against the 30 minutes and 200 CPU-minutes aimed at, so the budget
+stands in `signoff/pending`. Runs outside CI are recorded in `doc/sweeps.md` (the top of the gain-1
+range and the moved thresholds) and `doc/crossings.md` (the crossing corners).
 
 ## 3. Use
 

@@ -385,3 +385,17 @@ the OTA's tail and 5 fF to its folding node, which the schematic did not carry, 
 hangs 36 to 44 fF of shield capacitance on each top plate. Which of these follows VDD is not traced
 yet. The row stays in `signoff/pending`. The weighted CDS term is 56.0 dB at ss_hot and the hold
 term 68.8 dB.
+
+## 40. CI time with the drawn blocks, the model and the flow
+
+The clean-clone CI run of commit a186f6d passed in 41 minutes on 8 cores with 282 CPU-minutes of
+user time, against 30 minutes and 200 CPU-minutes. The whole-column benches took 168 CPU-minutes
+(`column` 28 a corner, `column_ramp` 43, `mismatch_column` 6), the model 28 over its four corners and
+ten samples, `psr` 23 and the leaf blocks 12. The same 8-row `column` at tt took 21 CPU-minutes with
+about five simulators on the machine and 29 with 8 to 14, so contention alone adds about 40 %. One
+deck a corner for `column` (one simulator a core) was tried in a whole run: it gave the same CPU time
+(24 CPU-minutes a corner) and a 27-minute critical path, so the column went back to two decks. The
+attempts on the budget are entries 32 (delay line parked, −24 % Newton iterations), 36 (seven stages,
+−7 %, and a larger truncation tolerance, not kept) and this one. A 2-core machine would run two
+simulators at a time, which the runs above suggest costs about 20 CPU-minutes a corner of `column`;
+no run on 2 cores has been made.
