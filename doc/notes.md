@@ -389,8 +389,8 @@ term 68.8 dB.
 ## 40. CI time with the drawn blocks, the model and the flow
 
 The clean-clone CI run of commit a186f6d passed in 41 minutes on 8 cores with 282 CPU-minutes of
-user time, against 30 minutes and 200 CPU-minutes. The whole-column benches took 168 CPU-minutes
-(`column` 28 a corner, `column_ramp` 43, `mismatch_column` 6), the model 28 over its four corners and
+user time, against 30 minutes and 200 CPU-minutes. The whole-column benches took 164 CPU-minutes
+(`column` 28 a corner, `column_ramp` 43, `mismatch_column` 6), the model 37 over its four corners and
 ten samples, `psr` 23 and the leaf blocks 12. The same 8-row `column` at tt took 21 CPU-minutes with
 about five simulators on the machine and 29 with 8 to 14, so contention alone adds about 40 %. One
 deck a corner for `column` (one simulator a core) was tried in a whole run: it gave the same CPU time
