@@ -107,6 +107,9 @@ make flow         # the OpenROAD flow of the control alone
 make pictures     # the layout pictures in doc/
 ```
 
+The curves of `doc/datasheet.md` are drawn from a run of `signoff/column.toml` by
+`python3 scripts/datasheet_plots.py build/signoff/column`, which needs matplotlib.
+
 The conversion of `make` runs `benches/conversion.toml`, and `make sweeps` and `make crossings` run
 `benches/sweeps.toml` and `benches/crossings.toml`, none of which CI runs. `.ci/run` installs what
 the checks use (scipy and pytest from PyPI) and runs `make check`. It needs ngspice 45 with XSPICE,
