@@ -3,11 +3,12 @@
 # gain.py  Gain of the column from pixel levels and outputs
 # ============================================================================
 
-import math
 import sys
 
 import numpy as np
 from scipy import stats
+
+import rows_file
 
 BITS = 10
 VREF = 0.44
@@ -17,24 +18,7 @@ FIELDS = ("gain", "reset", "signal", "code", "y_signal")
 
 def read_rows(path):
     """Rows of a model ramp, with the header of FIELDS."""
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines or tuple(lines[0]) != FIELDS:
-        raise ValueError(f"{path}: header is not {' '.join(FIELDS)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(FIELDS):
-            raise ValueError(f"{path}:{number}: {len(words)} fields, not {len(FIELDS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unreadable number")
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: value not finite")
-        rows.append(dict(zip(FIELDS, values)))
-    if not rows:
-        raise ValueError(f"{path}: no rows")
-    return rows
+    return rows_file.read_rows(path, FIELDS)
 
 
 def slope(inputs, outputs):
