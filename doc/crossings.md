@@ -127,3 +127,24 @@ this configuration. The row stays unmet and is listed.
 `make crossings` runs the 80 bench runs two at a time (`signoff run -j 2`). The run of 2026-12-23
 took 4 min 38 s of wall time and 548 CPU-seconds in all (user and system time of make), of which the
 benches took 518 (pga 231, nov_timing 170, nsw_charge 89, the rest 28).
+
+## 8. Second run
+
+`make crossings` was run again on 2026-12-23 after the references moved to Vref = 0.44 V, the delay
+line of `nov` went to seven stages and the array's top plates were shielded. Every row but the
+reset switch resistance passed again, at the worst figures below, and the benches took 582
+CPU-seconds.
+
+| row | worst | corner |
+|---|---|---|
+| ota_headroom | 0.021 V | ff_hot_1v71 |
+| ota_supply | 74.6 dB | ff_passives_high |
+| bias_headroom | 0.089 V | iref_11u |
+| cmp_preamp_gain | 8.73 V/V | ss_passives_low |
+| cmp_headroom | 0.060 V | ss_cold_1v71 |
+| tg_resistance | 2.92 kohm | ss_cold_1v71 |
+| switch_supply_charge | 3.73 mV/V | ff_hot_1v89 |
+| make_gap | 5.35 ns | ss_passives_low |
+| caparray_ratio | 0.0098 % | ff_hot_1v71 |
+| pga_gain_8 | 7.9948 | ff_hot_1v71 |
+| reset_switch_resistance | 1044 ohm (missed) | ss_passives_low |
