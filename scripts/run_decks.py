@@ -53,15 +53,13 @@ def with_corner_params(text):
     return f"{text[:at]}.param iref={value}\n{text[at:]}"
 
 
-def write_deck(folder, name, body, header, rows, thresholds=None):
+def write_deck(folder, name, body, header, rows, edit=None):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     stimulus_path = work / "stimulus.sp"
     stimulus_path.write_text(stimulus.stimulus(rows))
     text = deck_text(body, header, os.environ["SIGNOFF_NETLIST"], stimulus_path)
-    if thresholds:
-        text = moved_thresholds(text, thresholds)
-    (work / "deck.sp").write_text(text)
+    (work / "deck.sp").write_text(edit(text) if edit else text)
     return work
 
 
@@ -111,12 +109,12 @@ def corner_header(folder, vdd):
 # ---------------------------------------------------------------- column and column_ramp
 # The rows of a level table are shared out over decks that run side by side,
 # each from power-up. Power is the row-weighted mean of the decks' figures.
-def column_rows(folder, levels, parts, thresholds=None):
+def column_rows(folder, levels, parts, edit=None):
     rows = stimulus.read_levels(ROOT / "benches" / "levels" / f"{levels}.csv")
     body = (ROOT / "benches" / "column.sp").read_text()
     header = os.environ["SIGNOFF_HEADER"]
     shares = [rows[index::parts] for index in range(parts)]
-    works = [write_deck(folder, f"part{index}", body, header, share, thresholds)
+    works = [write_deck(folder, f"part{index}", body, header, share, edit)
              for index, share in enumerate(shares)]
     cpu = run_all(works, at_once=parts)
 
@@ -149,7 +147,7 @@ def range_end(folder):
 
 
 def threshold_ramp(folder):
-    return column_rows(folder, "column_ramp", 3, thresholds=(VTHP + 0.1, VTHN - 0.1))
+    return column_rows(folder, "column_ramp", 3, edit=lambda text: moved_thresholds(text, (VTHP + 0.1, VTHN - 0.1)))
 
 
 # Dark and full scale at gain 8 with the largest OTA input offset of the
@@ -158,19 +156,16 @@ def threshold_ramp(folder):
 OTA_OFFSET_MV = 9.83
 
 
-def mismatch_column(folder):
-    rows = stimulus.read_levels(ROOT / "benches" / "levels" / "mismatch_column.csv")
-    work = write_deck(folder, "part0", (ROOT / "benches" / "column.sp").read_text(),
-                      os.environ["SIGNOFF_HEADER"], rows)
-    text, count = re.subn(r"^(xota\s+)vcmi(\s)", r"\1vcmi_offset\2", (work / "deck.sp").read_text(), flags=re.M)
+def offset_at_ota(text):
+    text, count = re.subn(r"^(xota\s+)vcmi(\s)", r"\1vcmi_offset\2", text, flags=re.M)
     if count != 1:
         raise SystemExit("run_decks: the OTA instance of the core not found once")
-    text = text.replace("\nxota", f"\nVota_offset vcmi_offset vcmi {OTA_OFFSET_MV}m\nxota", 1)
-    (work / "deck.sp").write_text(text)
-    cpu = run_all([work])
-    results = column_post.figures(column_post.read_rows(work / "rows.txt"), [(kind, gain) for kind, gain, _, _ in rows])
+    return text.replace("\nxota", f"\nVota_offset vcmi_offset vcmi {OTA_OFFSET_MV}m\nxota", 1)
+
+
+def mismatch_column(folder):
+    results = column_rows(folder, "mismatch_column", 1, edit=offset_at_ota)
     results["ota_offset_mv"] = OTA_OFFSET_MV
-    results["cpu_s"] = cpu
     return results
 
 

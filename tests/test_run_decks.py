@@ -65,3 +65,18 @@ def test_included_defaults_are_nominal():
     for name in ("column_sources.sp", "frozen_sources.sp"):
         text = (ROOT / "benches" / "include" / name).read_text()
         assert ".param iref = 10u" in text.splitlines()
+
+
+# ---------------------------------------------------------------- OTA offset
+DUT = run_decks.inline((ROOT / "benches" / "include" / "column_dut.sp").read_text())
+
+
+def test_offset_sits_at_the_ota_input():
+    lines = run_decks.offset_at_ota(DUT).splitlines()
+    assert f"Vota_offset vcmi_offset vcmi {run_decks.OTA_OFFSET_MV}m" in lines
+    assert any(line.split()[:2] == ["xota", "vcmi_offset"] for line in lines)
+
+
+def test_missing_ota_instance_fails():
+    with pytest.raises(SystemExit):
+        run_decks.offset_at_ota(DUT.replace("xota", "xamp"))
