@@ -18,7 +18,7 @@ PICTURES   := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 CONFIGS    := $(wildcard signoff/*.toml)
 
 # ---------------------------------------------------------------- top targets
-.PHONY: all build netlist layout pictures conversion sweeps crossings flow check test signoff pending clean
+.PHONY: all build netlist layout pictures conversion sweeps psr_tone crossings flow check test signoff pending clean
 all: conversion
 
 build: $(NETLISTS) $(STIMULI) $(CONTROL) $(LAYOUTS)
@@ -37,6 +37,13 @@ conversion: build
 # whole-column sweeps outside CI, about an hour of CPU
 sweeps: build
 	signoff run benches/sweeps.toml
+
+# VDD tone over 16 rows in the code spectrum, outside CI, one corner at a time
+# with its four decks side by side
+psr_tone: build
+	@status=0; signoff run -j 1 benches/tone.toml || status=1; \
+	python3 scripts/bench_times.py build/signoff/tone || status=1; \
+	exit $$status
 
 # shortest block benches at the crossing corners, outside CI, two simulations at a time
 crossings: build

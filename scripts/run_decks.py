@@ -16,6 +16,7 @@ import column_post  # noqa: E402
 import pga_post  # noqa: E402
 import rows_file  # noqa: E402
 import stimulus  # noqa: E402
+import tone_spectrum  # noqa: E402
 
 VDD_STEP = 0.01
 PRINTED_VOLTS = 1e-6      # resolution of the levels that the decks echo
@@ -107,25 +108,34 @@ def corner_header(folder, vdd):
 
 
 # ---------------------------------------------------------------- column and column_ramp
-# The rows of a level table are shared out over decks that run side by side,
-# each from power-up. Power is the row-weighted mean of the decks' figures.
-def column_rows(folder, levels, parts, edit=None):
-    rows = stimulus.read_levels(ROOT / "benches" / "levels" / f"{levels}.csv")
+# Each share of level rows is one deck from power-up, and the decks run side
+# by side. The rows come back in the order of the shares. Power is the
+# row-weighted mean of the decks' figures.
+def run_shares(folder, shares, edits, header=None):
     body = (ROOT / "benches" / "column.sp").read_text()
-    header = os.environ["SIGNOFF_HEADER"]
-    shares = [rows[index::parts] for index in range(parts)]
+    header = header or os.environ["SIGNOFF_HEADER"]
     works = [write_deck(folder, f"part{index}", body, header, share, edit)
-             for index, share in enumerate(shares)]
-    cpu = run_all(works, at_once=parts)
+             for index, (share, edit) in enumerate(zip(shares, edits))]
+    cpu = run_all(works, at_once=len(works))
 
-    merged, kinds, power = [], [], 0.0
+    merged, power, total = [], 0.0, sum(len(share) for share in shares)
     for work, share in zip(works, shares):
-        merged += column_post.read_rows(work / "rows.txt")
-        kinds += [(kind, gain) for kind, gain, _, _ in share]
+        rows = column_post.read_rows(work / "rows.txt")
+        if len(rows) != len(share):
+            raise SystemExit(f"run_decks: {work.name} converted {len(rows)} rows of {len(share)}")
+        merged += rows
         figures = printed_figures(work / "deck.log")
         if "p_mw" not in figures:
             raise SystemExit(f"run_decks: p_mw missing from {work.name}")
-        power += figures["p_mw"] * len(share) / len(rows)
+        power += figures["p_mw"] * len(share) / total
+    return merged, power, cpu
+
+
+def column_rows(folder, levels, parts, edit=None):
+    rows = stimulus.read_levels(ROOT / "benches" / "levels" / f"{levels}.csv")
+    shares = [rows[index::parts] for index in range(parts)]
+    merged, power, cpu = run_shares(folder, shares, [edit] * parts)
+    kinds = [(kind, gain) for share in shares for kind, gain, _, _ in share]
     results = column_post.figures(merged, kinds)
     results["p_mw"] = power
     results["cpu_s"] = cpu
@@ -166,6 +176,80 @@ def offset_at_ota(text):
 def mismatch_column(folder):
     results = column_rows(folder, "mismatch_column", 1, edit=offset_at_ota)
     results["ota_offset_mv"] = OTA_OFFSET_MV
+    return results
+
+
+# ---------------------------------------------------------------- psr_tone
+# Outside CI: gain-8 rows at mid-scale with a dither of a quarter LSB a row,
+# repeating every four rows, and a VDD tone of 7 cycles over the 16 rows, so
+# that the tone falls on bin 7 and the dither on bins 4 and 8. The supply is
+# centred inside 1.71 to 1.89 V, and VTOP, the clock and the logic levels sit
+# at that centre.
+TONE_V = 0.04
+TONE_CYCLES = 7
+TONE_PARTS = 4
+SUPPLY_RANGE = (1.71, 1.89)
+SUPPLY_LINE = re.compile(r"^Vsupply\s+vdd_source\s+0\s+PWL\(0 0\s+200n \{vdd\}\)[ \t]*$", re.M)
+
+
+def supply_tone(text, amplitude, frequency, phase):
+    """The deck with a tone in series with its supply from the end of the
+    ramp, at phase (degrees) there."""
+    held = amplitude * math.sin(math.radians(phase))
+    lines = [
+        "* ---------------------------------------------------------------- supply tone",
+        "* This deck converts a run of consecutive rows, and its tone has the phase",
+        "* that one continuous tone would have at the first of them. Every row starts",
+        "* from a full reset of the column, so a row's code depends only on the supply",
+        "* during that row, and the decks together give the codes of one long run.",
+        "* The tone source holds its starting value until its delay, so the ramp",
+        "* starts from minus that value and VDD still rises from zero.",
+        f"Vsupply   vdd_ramp    0           PWL(0 {-held:.6f}  {RAMP_NS:.0f}n {{vdd}})",
+        f"Vtone     vdd_source  vdd_ramp    SIN(0 {amplitude} {frequency:.9g} {RAMP_NS:.0f}n 0 {phase:.6f})",
+    ]
+    text, count = SUPPLY_LINE.subn(lambda _: "\n".join(lines), text)
+    if count != 1:
+        raise SystemExit("run_decks: the supply source not found once in the deck")
+    return text
+
+
+def tone_phase(frequency, first_row):
+    """Phase in degrees at the end of the ramp of a deck whose first row is
+    first_row, for a tone that starts at zero phase with row 0."""
+    seconds = (RAMP_NS + first_row * stimulus.ROW_NS - stimulus.FIRST_NS) * 1e-9
+    return 360 * ((frequency * seconds) % 1.0)
+
+
+def psr_tone(folder):
+    levels = stimulus.read_levels(ROOT / "benches" / "levels" / "psr_tone.csv")
+    if len(levels) % TONE_PARTS:
+        raise SystemExit(f"run_decks: {len(levels)} rows do not share out over {TONE_PARTS} decks")
+    size = len(levels) // TONE_PARTS
+    firsts = range(0, len(levels), size)
+    frequency = TONE_CYCLES / (len(levels) * stimulus.ROW_NS * 1e-9)
+
+    # supply centre
+    low, high = SUPPLY_RANGE
+    centre = min(max(float(os.environ["SIGNOFF_VDD"]), low + TONE_V), high - TONE_V)
+    header = corner_header(folder, centre)
+
+    def edit(first):
+        return lambda text: supply_tone(text, TONE_V, frequency, tone_phase(frequency, first))
+
+    shares = [levels[first:first + size] for first in firsts]
+    merged, power, cpu = run_shares(folder, shares, [edit(first) for first in firsts], header)
+
+    # merged rows, numbered as one run
+    lines = [" ".join(column_post.FIELDS)]
+    for number, row in enumerate(merged):
+        row["row"] = number
+        lines.append(" ".join(f"{row[field]:.9g}" for field in column_post.FIELDS))
+    (folder / "rows.txt").write_text("\n".join(lines) + "\n")
+
+    results = {"supply_dc_v": centre, "tone_mv_peak": 1e3 * TONE_V, "tone_hz": frequency}
+    results.update(tone_spectrum.figures(merged, levels, frequency, TONE_V))
+    results["p_mw"] = power
+    results["cpu_s"] = cpu
     return results
 
 
@@ -500,7 +584,8 @@ def printed_figures(log):
 
 # ---------------------------------------------------------------- main
 PLANS = {"column": column, "column_ramp": column_ramp, "range_end": range_end,
-         "threshold_ramp": threshold_ramp, "mismatch_column": mismatch_column, "settle": settle, "pga": pga, "psr": psr}
+         "threshold_ramp": threshold_ramp, "mismatch_column": mismatch_column, "settle": settle, "pga": pga, "psr": psr,
+         "psr_tone": psr_tone}
 
 
 def main(argv):

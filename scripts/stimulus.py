@@ -39,8 +39,10 @@ def read_levels(path):
     return rows
 
 
+# Levels go to the microvolt, so that a dither of a fraction of an LSB at
+# gain 8 (0.107 mV at the input) survives.
 def pwl(points):
-    text = " ".join(f"{time:.1f}n {value:.4f}" for time, value in points)
+    text = " ".join(f"{time:.1f}n {value:.6f}" for time, value in points)
     return f"PWL({text})"
 
 
