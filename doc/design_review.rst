@@ -66,7 +66,8 @@ reviewers' estimates by hand, not simulations.
      - blocks ``psr_100k`` at gains 4 and 8
      - dummies, and ``psr`` as the worse of the .ac and the held change with VDD
      - ``psr`` runs the column at VDD and VDD + 10 mV and prints the held change after S1 and A2 at
-       each gain; the 100 kHz tone over several rows is *not built* (``psr_tone``)
+       each gain; ``make psr_tone`` reads a 101.7 kHz tone over 16 rows in the code spectrum at tt
+       and ss_cold, recorded in ``doc/psr_tone.md``
    * - L3
      - the last 1.5-bit decision lets comparator offsets reach the code edges
      - costs margin on ``dnl``
@@ -133,8 +134,8 @@ The cases below came from a second reading of the plan and the specification.
        .ac of RST and SIG at each gain weighted by 2 sin(π f T) with T = 1 µs (``psr_cds_*``) and
        the sampled change with VDD, at every corner, and at tt runs ``benches/psr_step.sp``, a
        100 mV VDD step between the samples at gain 8, against its prediction (57.6 dB against
-       55.0 dB, ``signoff sim`` at tt, schematic); the 100 kHz tone read in the code spectrum is
-       *not built* (``psr_tone``)
+       55.0 dB, ``signoff sim`` at tt, schematic); the 101.7 kHz tone read in the code spectrum is
+       ``make psr_tone``, recorded in ``doc/psr_tone.md``
    * - R2
      - enables launched at the same edge as the break strobe arrive after it, so a top switch opens
        only at the make
