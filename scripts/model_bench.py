@@ -142,12 +142,14 @@ def run_model(folder, parameter_file, rows):
     levels = work / "levels.txt"
     levels.write_text("".join(f"{reset} {signal}\n" for _, _, reset, signal in rows))
     conversions = round((RAMP_TO - RAMP_FROM) / gain.LSB * HITS_PER_CODE)
-    image = work / "model_ramp.vvp"
     output = work / "rows.txt"
+    # Verilator builds and runs the ramp in about 16 CPU-seconds against about a
+    # minute in Icarus, with the same rows. The logic bench keeps the model
+    # under Icarus.
     commands = [
-        ["iverilog", "-g2012", f"-DPARAMETER_FILE=\"{parameter_file}\"", "-o", str(image),
-         *(str(ROOT / source) for source in SOURCES)],
-        ["vvp", "-n", str(image), f"+rows={output}", f"+levels={levels}", f"+from={RAMP_FROM}",
+        ["verilator", "--binary", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "model_ramp",
+         f"-DPARAMETER_FILE=\"{parameter_file}\"", *(str(ROOT / source) for source in SOURCES)],
+        [str(work / "obj_dir" / "Vmodel_ramp"), f"+rows={output}", f"+levels={levels}", f"+from={RAMP_FROM}",
          f"+to={RAMP_TO}", f"+conversions={conversions}", f"+reset={RAMP_RESET}"],
     ]
     with open(work / "model.log", "w") as log:

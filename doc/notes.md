@@ -399,3 +399,38 @@ attempts on the budget are entries 32 (delay line parked, −24 % Newton iterati
 −7 %, and a larger truncation tolerance, not kept) and this one. A 2-core machine would run two
 simulators at a time, which the runs above suggest costs about 20 CPU-minutes a corner of `column`;
 no run on 2 cores has been made.
+
+## 41. The charge tolerance of the column decks
+
+The whole-column decks ran at ngspice's default charge tolerance of 1e-14 C. The 8-row `column` at
+tt was run again from the decks of the clean-clone CI run of commit 5d580eb, once with chgtol at
+1e-13 C and once at 1e-15 C, each in its two decks side by side (schematic, OTA and array
+extracted). Against the run at 1e-15 C, Y at the end of SIG and of S1 differed by at most 0.084 mV
+at 1e-13 C and by at most 0.23 mV in the CI run at 1e-14 C, and the codes at 1e-13 C equalled those
+at 1e-15 C, where the CI run read one code lower in both gain-1 rows. The S1 step's spread at gain 8
+read 0.090, 0.078 and 0.063 mV at 1e-13, 1e-14 and 1e-15 C. Below 1e-13 C the charge tolerance no
+longer sets what Y resolves, and the scatter of about 0.1 to 0.2 mV comes from where the steps fall.
+A two-row deck at gain 8 took 224 CPU-seconds at 1e-13 C against 366 at 1e-14 C and 595 at
+1e-15 C, run side by side. `column.sp` now sets chgtol=1e-13. Its largest step, relative tolerance
+and truncation tolerance are unchanged.
+
+The model's ramp of 21 644 conversions took about a minute of Icarus in each of the model's 14 runs.
+Verilator builds and runs it in about 16 CPU-seconds with the same rows, byte for byte (tt
+parameters of the same CI run), so `model` now runs the ramp in Verilator. The logic bench keeps the
+model under Icarus.
+
+
+## 42. The S1 step at gain 8 at the hot corners
+
+`s1_step_g8` read 0.258 mV at ff_hot against 0.2 (clean-clone CI run of commit 5d580eb). Two gain-8
+rows were run at ff_hot with Y traced through S1, dark (reset and signal 1.2 V) and full scale
+(0.6 and 0.5 V), from scratch copies of that run's decks (OTA and array extracted). The spread forms
+within 30 ns of the edge that opens S1, where the input tops leave X, and stands at 0.26 mV at the
+end of the park clock (0.20 mV at tt). The transfer onto Y at the next clock brings it down to
+0.09 mV at tt but not at ff_hot (0.245 mV). The step follows the pixel level on the input bottoms
+when they break, not Y. It read 1.81, 1.74, 1.57 and 1.57 mV for levels of 1.2, 1.1, 0.6 and 0.5 V,
+with Y at 0.46, 1.26, 0.46 and 1.26 V. With A and B left off VCM through the park, the spread read
+0.28 mV, so the park's move does not cause it. With every VIN switch doubled (a second `tg` beside
+those of A, B, C, D and G, sharing their gates), it read 0.257 mV, so neither the switches'
+resistance nor their own charge sets it. The cause is not found, and the row stays in
+`signoff/pending` with this one attempt.
