@@ -66,7 +66,8 @@ alter vsupply ac = 1
 
 * ---------------------------------------------------------------- sweeps
 * Every configuration but RST runs at three residue levels, set from X at the
-* first operating point. The 50 points fall on 100 kHz and 5 MHz.
+* first operating point. The 50 points fall on 100 kHz and 5 MHz. A second
+* sweep of ten points a decade from 1 kHz to 10 MHz gives the curves.
 let rst_100k = unitvec(4) * 0
 let rst_5m = unitvec(4) * 0
 let cds_100k = unitvec(4) * 0
@@ -94,6 +95,7 @@ foreach cfg $configs
     destroy $oplot
   end
 
+  let curve = 0
   foreach level 044 086 128
     setplot $work
     let wanted = 1
@@ -112,6 +114,14 @@ foreach cfg $configs
       let gain_100k = response[0]
       let gain_5m = response[49]
       destroy $aplot
+
+      ac dec 10 1k 10meg
+      set cplot = $curplot
+      setplot $work
+      let sweep = abs({$cplot}.v(y))
+      let curve_frequency = real({$cplot}.frequency)
+      destroy $cplot
+      let curve = (curve + sweep + abs(curve - sweep)) / 2
 
       if k = 0
         let rejection_100k = -db(gain_100k)
@@ -146,6 +156,7 @@ foreach cfg $configs
       end
     end
   end
+  let curve_{$cfg} = curve
   let k = k + 1
 end
 
@@ -170,6 +181,35 @@ let rejection_100k = -db(vecmax(total_100k))
 let rejection_5m = -db(vecmax(total_5m))
 echo "psr_cds_100k_db = $&rejection_100k"
 echo "psr_cds_5m_db = $&rejection_5m"
+
+* ---------------------------------------------------------------- curves
+* The CDS weight of the curves is 2 |sin(pi f T)| up to 500 kHz, where it
+* reaches 2, and the bound 2 above, as the 5 MHz figure takes it. Each point
+* takes the worst of the three residue levels, and the worst gain is picked
+* point by point.
+let points = length(curve_frequency)
+let weight_curve = 2 * abs(sin(pi * curve_frequency * 1e-6))
+let i = 0
+while i < points
+  if curve_frequency[i] ge 500e3
+    let weight_curve[i] = 2
+  end
+  let i = i + 1
+end
+let cds_worst_curve = 0 * curve_frequency
+foreach gain 1 2 4 8
+  let cds_curve = weight_curve * curve_sig_g$gain + curve_rst_g$gain
+  let cds_worst_curve = (cds_worst_curve + cds_curve + abs(cds_worst_curve - cds_curve)) / 2
+end
+
+let frequency_hz = curve_frequency
+let hold_db = -db(curve_hold)
+let cds_worst_db = -db(cds_worst_curve)
+let cds_g8_db = -db(cds_curve)
+setscale frequency_hz
+set wr_singlescale
+set wr_vecnames
+wrdata psr_curve.txt hold_db cds_worst_db cds_g8_db
 shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end
