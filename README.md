@@ -92,7 +92,8 @@ or less over the levels of each gain at tt, and by 0.26 mV at gain 8 at ff_hot, 
 own row `s1_step_g8` holds to 0.2 mV and `signoff/pending` lists. The run took 41 minutes on 8 cores
 and 282 CPU-minutes of user time, against the 30 minutes and 200 CPU-minutes aimed at, so the budget
 stands in `signoff/pending`. Runs outside CI are recorded in `doc/sweeps.md` (the top of the gain-1
-range and the moved thresholds) and `doc/crossings.md` (the crossing corners).
+range and the moved thresholds), `doc/crossings.md` (the crossing corners) and `doc/psr_tone.md`
+(the supply tone in the code spectrum).
 
 ## 3. Use
 
@@ -103,6 +104,7 @@ make              # builds netlists, layouts, stimulus and the control, then con
 make check        # the test command: build, script tests, signoff run on every configuration, pending list
 make sweeps       # whole-column sweeps too long for CI, at typical (doc/sweeps.md)
 make crossings    # each block's shortest bench at the crossing corners (doc/crossings.md)
+make psr_tone     # a VDD tone over 16 gain-8 rows, read in the code spectrum (doc/psr_tone.md)
 make flow         # the OpenROAD flow of the control alone
 make pictures     # the layout pictures in doc/
 ```
@@ -110,8 +112,9 @@ make pictures     # the layout pictures in doc/
 The curves of `doc/datasheet.md` are drawn from a run of `signoff/column.toml` by
 `python3 scripts/datasheet_plots.py build/signoff/column`, which needs matplotlib.
 
-The conversion of `make` runs `benches/conversion.toml`, and `make sweeps` and `make crossings` run
-`benches/sweeps.toml` and `benches/crossings.toml`, none of which CI runs. `.ci/run` installs what
+The conversion of `make` runs `benches/conversion.toml`, and `make sweeps`, `make crossings` and
+`make psr_tone` run `benches/sweeps.toml`, `benches/crossings.toml` and `benches/tone.toml`, none of
+which CI runs. `.ci/run` installs what
 the checks use (scipy and pytest from PyPI) and runs `make check`. It needs ngspice 45 with XSPICE,
 xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, and the SKY130 kit under `$PDK_ROOT`.
