@@ -60,7 +60,7 @@ check: build test
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 test:
-	python3 -m pytest -q tests
+	python3 -m pytest -q -rxX tests
 
 # Each configuration's bench wall times follow its verdict.
 signoff: build

@@ -76,7 +76,9 @@ reviewers' estimates by hand, not simulations.
        ``cmp_offset_redundancy`` holds both comparators, at VTHP and VTHN, within the ±105 mV
        redundancy with mismatch; ``make sweeps`` runs the ramp once at tt with VTHP 100 mV high and
        VTHN 100 mV low (``threshold_ramp``), recorded in ``doc/sweeps.md``; the model's code density
-       with offsets is *not built* (``model``)
+       with offsets of (+100, 0), (0, −100) and (+35, −35) mV reads under 0.1 LSB, and both
+       thresholds moved 100 mV read 0.19 LSB, a listed miss (``tests/test_model_offsets.py``,
+       ``model_offset_pairs``)
    * - L4
      - the transfer pulled X below ground at gains 2 and 4
      - costs about 2 LSB at ff_hot
@@ -143,8 +145,8 @@ The cases below came from a second reading of the plan and the specification.
      - the control launches every switch enable at the falling edge, half a clock ahead, and the
        drivers act only at the strobes; the DAC enables follow the latched decisions, which settle
        a few ns after the falling edge
-     - every column bench runs the control this way; arrival of the DAC enables before the earliest
-       make after routing is *not built* (``flow``)
+     - every column bench runs the control this way; the flow prints the enable margin at its slow
+       and fast corners (``flow``)
    * - R3
      - with one level at gains 2 and 4, removing the mean offset leaves zero error by definition
      - hides gain errors at gains 2 and 4
