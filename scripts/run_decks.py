@@ -428,6 +428,10 @@ def pga(folder):
 # Each gain runs RST, SIG, the park and transfer clocks of S1 and A2 from the
 # switch table, at VDD and VDD + 10 mV. The levels put Y near VCM at the end of
 # S1, so A2 takes the middle DAC level of the amplify state.
+# RST lasts 1.25 us after the supply ramp, as the first row of a column does.
+# With the break at 450 ns, X and Y were still settling from power-up when the
+# reset was sampled, and the rest of that settling moved with VDD.
+PSR_SIGNAL_EDGE_NS = 1450.0
 
 
 def psr(folder):
@@ -435,18 +439,19 @@ def psr(folder):
     rows = stimulus.read_levels(ROOT / "benches" / "levels" / "psr.csv")
     body = (ROOT / "benches" / "psr_sampled.sp").read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    park = SIGNAL_EDGE_NS + SIGNAL_NS
+    park = PSR_SIGNAL_EDGE_NS + SIGNAL_NS
     stop = park + 400
+    transfer = PSR_SIGNAL_EDGE_NS + stimulus.TRANSFER_DELAY_NS
     works = []
     for level in (vdd, vdd + VDD_STEP):
         header = corner_header(folder, level)
         for index, (_, gain, reset, signal) in enumerate(rows):
-            phases = [(0, f"rst_g{gain}"), (SIGNAL_EDGE_NS, f"sig_g{gain}"), (park, f"park_g{gain}"),
+            phases = [(0, f"rst_g{gain}"), (PSR_SIGNAL_EDGE_NS, f"sig_g{gain}"), (park, f"park_g{gain}"),
                       (park + 100, f"transfer_g{gain}"), (park + 300, "amplify")]
             on, moves, strobes = phase_moves([(edge, table[state]) for edge, state in phases],
                                              regular_edges(50, stop))
             text = frozen_deck(body, on, moves, strobes,
-                               sources=[f"Vpixel pixel 0 {pixel_source(reset, signal)}"])
+                               sources=[f"Vpixel pixel 0 {pixel_source(reset, signal, transfer)}"])
             for key, value in (("stop_ns", stop), ("s1_ns", park + 295), ("a2_ns", park + 395)):
                 text = text.replace("{" + key + "}", f"{value}")
             works.append(write_frozen(folder, f"g{gain}_{level:.3f}", text, header))
