@@ -434,3 +434,25 @@ with Y at 0.46, 1.26, 0.46 and 1.26 V. With A and B left off VCM through the par
 those of A, B, C, D and G, sharing their gates), it read 0.257 mV, so neither the switches'
 resistance nor their own charge sets it. The cause is not found, and the row stays in
 `signoff/pending` with this one attempt.
+
+## 43. The frozen supply deck sampled its reset before the column settled
+
+The sampled term of `psr` read 35.9 dB at ss_cold, while the whole column read 51.4 dB at the end of
+S1 for a DC step of VDD from 1.75 to 1.79 V (two rows of `column.sp` at gain 8, reset 0.9 V and
+signal 0.85 V, ss_cold, scratch decks), and `make psr_tone` put no tone above its floor (50.2 dB or
+more, doc/psr_tone.md). The frozen decks broke the reset switch at 450 ns, 250 ns after the supply
+ramp, while X and Y were still settling from power-up, and the rest of that settling moved with
+VDD. Gain 8 carried it to Y at the end of SIG, where nearly all of the change already stood (−209 µV
+for 40 mV of VDD). With the break at 1450 ns the frozen deck's X at the end of RST equals the whole
+column's within 1 µV at both supplies. Holding the enable and strobe levels quiet, a smaller step
+and reltol 1e-5 each changed the figure by less than 1 dB. `psr` now gives RST 1.25 µs after the
+ramp, as the first row of a column has. At ss_cold the sampled term after A2 at gain 8 rose to
+52.8 dB and at tt to 70.5 dB (`signoff sim` of `psr`).
+
+The frozen deck now reads better than the whole column at the end of S1: −19 µV against −108 µV for
+the same step at ss_cold. The whole column moves Y by a further −42 µV in the park clock and −52 µV
+in the transfer, where the frozen deck moves it by −14 and −1 µV. The frozen deck takes the strobe
+times of tt at every corner and supply, while at ss_cold the real strobes fall up to 0.9 ns later
+and move by 0.1 to 0.5 ns with VDD. That is the next suspect, not yet tried. Until the frozen deck
+agrees with the whole column, `psr_100k` stays in `signoff/pending`.
+
