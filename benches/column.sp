@@ -13,9 +13,9 @@ alevin-column whole-column conversions at each gain
 * At the default relative tolerance of 1e-3, Y at gain 8 moved by up to 0.9 mV
 * between runs that differed only in their saved nodes. KLU, device bypass and
 * a 5 ns largest step save a third of the run time with the same codes.
-* A charge tolerance of 1e-13 C in place of 1e-14 C cuts the run time by about
-* 40 %, and Y stays as close to a run at 1e-15 C as it was (doc/notes.md, 41).
-.options method=gear xtrtol=7 reltol=1e-4 chgtol=1e-13 klu bypass=1
+* A charge tolerance of 1e-13 C cut the run time by 40 % at tt with the same
+* codes, but converted wrong codes at ff_hot (doc/notes.md, 41).
+.options method=gear xtrtol=7 reltol=1e-4 klu bypass=1
 
 * ---------------------------------------------------------------- measures
 * Each row goes to rows.txt for scripts/column_post.py: Y at the end of SIG

@@ -402,17 +402,13 @@ no run on 2 cores has been made.
 
 ## 41. The charge tolerance of the column decks
 
-The whole-column decks ran at ngspice's default charge tolerance of 1e-14 C. The 8-row `column` at
-tt was run again from the decks of the clean-clone CI run of commit 5d580eb, once with chgtol at
-1e-13 C and once at 1e-15 C, each in its two decks side by side (schematic, OTA and array
-extracted). Against the run at 1e-15 C, Y at the end of SIG and of S1 differed by at most 0.084 mV
-at 1e-13 C and by at most 0.23 mV in the CI run at 1e-14 C, and the codes at 1e-13 C equalled those
-at 1e-15 C, where the CI run read one code lower in both gain-1 rows. The S1 step's spread at gain 8
-read 0.090, 0.078 and 0.063 mV at 1e-13, 1e-14 and 1e-15 C. Below 1e-13 C the charge tolerance no
-longer sets what Y resolves, and the scatter of about 0.1 to 0.2 mV comes from where the steps fall.
-A two-row deck at gain 8 took 224 CPU-seconds at 1e-13 C against 366 at 1e-14 C and 595 at
-1e-15 C, run side by side. `column.sp` now sets chgtol=1e-13. Its largest step, relative tolerance
-and truncation tolerance are unchanged.
+A charge tolerance of 1e-13 C in place of the default 1e-14 C was tried in `column.sp`. At tt the
+8-row `column` kept its codes and Y stayed within 0.084 mV of a run at 1e-15 C (the default read
+within 0.23 mV), and a two-row deck took 224 CPU-seconds against 366. The clean-clone CI run of
+commit fb4e1f5 then took 29.8 minutes and 197 CPU-minutes, but at ff_hot it converted gain 2 dark
+to 64, gain 4 dark to 128 and gain 8 full scale to 982 (45, 45 and 977 expected), so
+`column_corners` read 40.8 LSB. The looser tolerance breaks decisions at the fast corner, and
+`column.sp` is back at the default. This is the fourth attempt on the CI budget.
 
 The model's ramp of 21 644 conversions took about a minute of Icarus in each of the model's 14 runs.
 Verilator builds and runs it in about 16 CPU-seconds with the same rows, byte for byte (tt
