@@ -136,6 +136,11 @@ def write_parameters(path, parameters):
 
 
 # ---------------------------------------------------------------- model ramp
+def ramp_build(parameter_file):
+    return ["verilator", "--binary", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "model_ramp",
+            f"-DPARAMETER_FILE=\"{parameter_file}\"", *(str(ROOT / source) for source in SOURCES)]
+
+
 def run_model(folder, parameter_file, rows):
     work = folder / "model"
     work.mkdir(parents=True, exist_ok=True)
@@ -147,8 +152,7 @@ def run_model(folder, parameter_file, rows):
     # minute in Icarus, with the same rows. The logic bench keeps the model
     # under Icarus.
     commands = [
-        ["verilator", "--binary", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "model_ramp",
-         f"-DPARAMETER_FILE=\"{parameter_file}\"", *(str(ROOT / source) for source in SOURCES)],
+        ramp_build(parameter_file),
         [str(work / "obj_dir" / "Vmodel_ramp"), f"+rows={output}", f"+levels={levels}", f"+from={RAMP_FROM}",
          f"+to={RAMP_TO}", f"+conversions={conversions}", f"+reset={RAMP_RESET}"],
     ]

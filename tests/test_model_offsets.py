@@ -13,12 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import dnl  # noqa: E402
 import gain  # noqa: E402
+import model_bench  # noqa: E402
 
-SOURCES = ["rtl/column_pkg.sv", "rtl/column_seq.sv", "rtl/column_digital.sv", "rtl/column_ctrl.sv",
-           "model/column_model.sv", "benches/model_ramp.sv"]
 IDEAL = ROOT / "tests" / "cases" / "model" / "ideal.par"
-RAMP_FROM = -0.06
-RAMP_TO = 0.87
 HITS_PER_CODE = 16
 
 
@@ -31,10 +28,7 @@ def model(tmp_path_factory):
         pytest.fail("verilator not found")
     folder = tmp_path_factory.mktemp("model")
     parameters = folder / "column_model.par"
-    build = subprocess.run(["verilator", "--binary", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                            "--top-module", "model_ramp", f"-DPARAMETER_FILE=\"{parameters}\"",
-                            *(str(ROOT / source) for source in SOURCES)],
-                           cwd=folder, capture_output=True, text=True)
+    build = subprocess.run(model_bench.ramp_build(parameters), cwd=folder, capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     return folder, parameters
 
@@ -49,9 +43,9 @@ def code_density(model, high_mv, low_mv):
     levels = folder / "levels.txt"
     levels.write_text("0.9 0.8875\n")
     rows = folder / "rows.txt"
-    conversions = round((RAMP_TO - RAMP_FROM) / gain.LSB * HITS_PER_CODE)
+    conversions = round((model_bench.RAMP_TO - model_bench.RAMP_FROM) / gain.LSB * HITS_PER_CODE)
     run = subprocess.run([str(folder / "obj_dir" / "Vmodel_ramp"), f"+rows={rows}", f"+levels={levels}",
-                          f"+from={RAMP_FROM}", f"+to={RAMP_TO}", f"+conversions={conversions}", "+reset=1.2"],
+                          f"+from={model_bench.RAMP_FROM}", f"+to={model_bench.RAMP_TO}", f"+conversions={conversions}", "+reset=1.2"],
                          cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     codes = [int(row["code"]) for row in gain.read_rows(rows) if int(row["gain"]) == 1]

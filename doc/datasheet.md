@@ -140,9 +140,11 @@ The drawn blocks are shown below, the OTA first.
 
 ![Capacitor array layout](caparray.png)
 
-Two curves are not produced yet and stand in `signoff/pending`: the input-referred noise against
-gain, since `noise` estimates gain 8 alone, and the supply rejection against frequency, since `psr`
-gives 100 kHz and 5 MHz alone.
+The input-referred noise against gain (`noise`) and the supply rejection against frequency
+(`psr_ac/psr_curve.txt` of `psr`) are computed at every corner and drawn by
+`scripts/datasheet_plots.py --plots noise supply`, but no CI run has drawn them for this datasheet
+yet. At tt, by `signoff sim` on the schematic with the OTA and array extracted, the noise read 358,
+209, 150 and 122 µV rms at gains 1, 2, 4 and 8.
 
 ## 7. Model
 
