@@ -30,13 +30,18 @@ Rq        charge    0         1T        noisy=0
 
 * ---------------------------------------------------------------- unit capacitor
 * A spare array under AC sets the unit at the corner, for referring charge.
-xunit     unit_t    0  0 0  0 0  0 0  0 0  0 0  0 0  0  caparray
-Vunit     unit_t    0         dc 0  ac 0
+* The charge that the input moves onto the island crosses from A's bottom plate
+* to its top, so the unit is the current into the held top with the bottom
+* driven. The top plate's own current also carries its wiring to ground and to
+* the other tops, and the bottom plate's carries the bottom wiring.
+xunit     unit_t    unit_b  0 0  0 0  0 0  0 0  0 0  0 0  0  caparray
+Vunit_top     unit_t    0     dc 0  ac 0
+Vunit_bottom  unit_b    0     dc 0  ac 0
 
 .control
 set num_threads=1
 * A save list stops .noise, so each noise run clears it first.
-save y x i(vprobe) i(vunit)
+save y x i(vprobe) i(vunit_top) i(vunit_bottom)
 
 setplot new
 set work = $curplot
@@ -92,16 +97,26 @@ compose opens_tv_a  values  0 0 0 0     0 0 0 0     1 1 1 1     1   0
 compose opens_tv_b  values  0 0 0 0     0 0 0 0     0 1 1 1     0   0
 
 * ---------------------------------------------------------------- unit capacitor
-alter vunit ac = 1
+alter vunit_top ac = 1
 ac lin 1 1meg 1meg
-set uplot = $curplot
-alter vunit ac = 0
+set top_plot = $curplot
+alter vunit_top ac = 0
+alter vunit_bottom ac = 1
+ac lin 1 1meg 1meg
+set bottom_plot = $curplot
+alter vunit_bottom ac = 0
 setplot $work
-let unit_current = {$uplot}.i(vunit)
-let unit = abs(unit_current) / (2 * pi * 1e6 * 9)
-destroy $uplot
-let unit_ff = unit * 1e15
-echo "unit capacitor $&unit_ff fF"
+let top_current    = {$top_plot}.i(vunit_top)
+let bottom_current = {$bottom_plot}.i(vunit_bottom)
+let plate_current  = {$bottom_plot}.i(vunit_top)
+destroy $top_plot $bottom_plot
+let unit_top_ff    = abs(top_current) / (2 * pi * 1e6 * 9) * 1e15
+let unit_bottom_ff = abs(bottom_current) / (2 * pi * 1e6 * 9) * 1e15
+let unit_ff        = abs(plate_current) / (2 * pi * 1e6 * 9) * 1e15
+let unit           = unit_ff * 1e-15
+echo "unit_top_ff = $&unit_top_ff"
+echo "unit_bottom_ff = $&unit_bottom_ff"
+echo "unit_ff = $&unit_ff"
 
 * ---------------------------------------------------------------- referral
 * Charge to input volts. The reset and signal charges meet the feedback caps
@@ -128,6 +143,9 @@ let flicker_by_gain    = unitvec(4) * 0
 let lowfreq_by_gain    = unitvec(4) * 0
 let noise_gain_by_gain = unitvec(4) * 0
 let vin_by_gain        = unitvec(4) * 0
+let line_term_4        = unitvec(2) * 0
+let line_term_8        = unitvec(2) * 0
+let grid_ok = 1
 
 * ---------------------------------------------------------------- phases
 * Gain 8 runs first and all five phases. Sample and amplify have the same
@@ -182,22 +200,31 @@ foreach selected 8 4 2 1
 
     * OTA input noise in SIG. Its excess over the white floor is the flicker,
     * counted once with the CDS weight and taken out of every sample term. The
-    * gain from Vn_inp to Y at 10 kHz, the 21st point, is the noise gain, which
-    * counts the input gates and the parasitics on X.
+    * gain from Vn_inp to Y at the first point from 10 kHz is the noise gain,
+    * which counts the input gates and the parasitics on X.
+    * Every run starts at 1 Hz because the low-frequency term integrates the
+    * flicker without CDS and grows with each decade below 1 kHz. The CDS weight
+    * keeps the flicker term itself within a fraction of a percent of a 1 kHz
+    * start.
     if k = 0
       alter vn_inp ac = 1
       delete all
-      noise v(y) vn_inp dec 20 1k 10G
+      noise v(y) vn_inp dec 20 1 10G
       save y x i(vprobe)
       setplot previous
       set splot = $curplot
       setplot $work
       let freq = real({$splot}.frequency)
       let ota_density = real({$splot}.inoise_spectrum) ^ 2
-      let noise_gain_sig = real({$splot}.onoise_spectrum[20]) / real({$splot}.inoise_spectrum[20])
-      let noise_gain_freq = freq[20]
-      echo "noise gain taken at $&noise_gain_freq Hz"
+      let output_density = real({$splot}.onoise_spectrum) ^ 2
       destroy $splot
+      let i = 0
+      while freq[i] < 9.99e3
+        let i = i + 1
+      end
+      let noise_gain_sig = sqrt(output_density[i] / ota_density[i])
+      let noise_gain_freq = freq[i]
+      echo "noise gain taken at $&noise_gain_freq Hz"
       alter vn_inp ac = 0
       let n = length(freq)
       let floor_index = 0
@@ -268,39 +295,67 @@ foreach selected 8 4 2 1
       let crossover_mhz = crossover / 1e6
     end
 
-    * frozen charge less the OTA flicker that reaches it
-    if rerun = 1
-      alter vn_inp ac = 1
-      delete all
-      noise v(charge) vn_inp dec 20 1k 10G
-      save y x i(vprobe)
-      setplot previous
-      set splot = $curplot
-      setplot $work
-      let density = real({$splot}.onoise_spectrum) ^ 2
-      let ota_gain = density / real({$splot}.inoise_spectrum) ^ 2
-      destroy $splot
-      alter vn_inp ac = 0
-      let kept_density_{$phase} = density
-      let kept_ota_gain_{$phase} = ota_gain
-    else
-      let density = kept_density_{$phase}
-      let ota_gain = kept_ota_gain_{$phase}
+    * ---- frozen charge less the OTA flicker that reaches it
+    * The charge runs start at 1 kHz. Below a few tens of Hz the 1 GH closure
+    * resonates with the capacitance on X and the charge spectra are no longer
+    * the circuit's, while the sampled charge below 1 kHz is under 1 % of the
+    * total. Gain 8 reruns SIG and RST on the heavier column lines.
+    set lines = ( 2 )
+    if (stage = 0) & (k le 1)
+      set lines = ( 2 4 8 )
     end
-    let density = density - excess * ota_gain
-    let i = 0
-    while i < n
-      if density[i] < 0
-        let density[i] = 0
+    foreach line $lines
+      if rerun = 1
+        let line_farad = $line * 1e-12
+        alter cline capacitance = $&line_farad
+        alter vn_inp ac = 1
+        delete all
+        noise v(charge) vn_inp dec 20 1k 10G
+        save y x i(vprobe)
+        setplot previous
+        set splot = $curplot
+        setplot $work
+        let charge_freq = real({$splot}.frequency)
+        let density = real({$splot}.onoise_spectrum) ^ 2
+        let ota_gain = density / real({$splot}.inoise_spectrum) ^ 2
+        destroy $splot
+        alter vn_inp ac = 0
+        if $line = 2
+          let kept_density_{$phase} = density
+          let kept_ota_gain_{$phase} = ota_gain
+        end
+      else
+        let density = kept_density_{$phase}
+        let ota_gain = kept_ota_gain_{$phase}
       end
-      let i = i + 1
+
+      let m = length(charge_freq)
+      let first = n - m
+      if abs(charge_freq[0] / freq[first] - 1) gt 1e-3
+        let grid_ok = 0
+      end
+      let density = density - excess[first, n - 1] * ota_gain
+      let i = 0
+      while i < m
+        if density[i] < 0
+          let density[i] = 0
+        end
+        let i = i + 1
+      end
+      let a = density[0, m - 2]
+      let b = density[1, m - 1]
+      let width = charge_freq[1, m - 1] - charge_freq[0, m - 2]
+      let charge_rms = sqrt(mean((a + b) / 2 * width) * (m - 1)) * 1e-12
+      let charge_fc = charge_rms * 1e15
+      if $line = 2
+        let term[k] = charge_rms * refer[k]
+        echo "$phase frozen charge $&charge_fc fC rms at gain $selected"
+      else
+        let line_term_{$line}[k] = charge_rms * refer[k]
+        echo "$phase frozen charge $&charge_fc fC rms at gain $selected on $line pF"
+      end
     end
-    let a = density[0, n - 2]
-    let b = density[1, n - 1]
-    let charge_rms = sqrt(mean((a + b) / 2 * (hi - lo)) * (n - 1)) * 1e-12
-    let term[k] = charge_rms * refer[k]
-    let charge_fc = charge_rms * 1e15
-    echo "$phase frozen charge $&charge_fc fC rms at gain $selected"
+    alter cline capacitance = 2e-12
     let k = k + 1
   end
 
@@ -321,45 +376,66 @@ foreach selected 8 4 2 1
 end
 
 * ---------------------------------------------------------------- figures
+* A charge run on another grid than SIG's would subtract the flicker at the
+* wrong frequencies, so the bench then prints no figure.
 setplot $work
-let noise_reset_uv    = reset_by_gain[3]
-let noise_signal_uv   = signal_by_gain[3]
-let noise_transfer_uv = transfer_by_gain[3]
-let noise_cycles_uv   = cycles_by_gain[3]
-let noise_quant_uv    = quant_by_gain[3]
-let noise_flicker_uv  = flicker_by_gain[3]
-let noise_gain_sig    = noise_gain_by_gain[3]
-let noise_lowfreq_uv  = lowfreq_by_gain[3]
-let vin_uv            = vin_by_gain[3]
-echo "noise_reset_uv = $&noise_reset_uv"
-echo "noise_signal_uv = $&noise_signal_uv"
-echo "noise_transfer_uv = $&noise_transfer_uv"
-echo "noise_cycles_uv = $&noise_cycles_uv"
-echo "noise_quant_uv = $&noise_quant_uv"
-echo "noise_flicker_uv = $&noise_flicker_uv"
-echo "noise_gain_sig = $&noise_gain_sig"
-echo "noise_lowfreq_uv = $&noise_lowfreq_uv"
-echo "vin_uv = $&vin_uv"
+if grid_ok = 0
+  echo "error: the charge runs do not share the SIG run's frequencies"
+else
+  let noise_reset_uv    = reset_by_gain[3]
+  let noise_signal_uv   = signal_by_gain[3]
+  let noise_transfer_uv = transfer_by_gain[3]
+  let noise_cycles_uv   = cycles_by_gain[3]
+  let noise_quant_uv    = quant_by_gain[3]
+  let noise_flicker_uv  = flicker_by_gain[3]
+  let noise_gain_sig    = noise_gain_by_gain[3]
+  let noise_lowfreq_uv  = lowfreq_by_gain[3]
+  let vin_uv            = vin_by_gain[3]
+  echo "noise_reset_uv = $&noise_reset_uv"
+  echo "noise_signal_uv = $&noise_signal_uv"
+  echo "noise_transfer_uv = $&noise_transfer_uv"
+  echo "noise_cycles_uv = $&noise_cycles_uv"
+  echo "noise_quant_uv = $&noise_quant_uv"
+  echo "noise_flicker_uv = $&noise_flicker_uv"
+  echo "noise_gain_sig = $&noise_gain_sig"
+  echo "noise_lowfreq_uv = $&noise_lowfreq_uv"
+  echo "vin_uv = $&vin_uv"
 
-* The other gains print their total as a figure and their terms as a line.
-let column = 0
-foreach selected 1 2 4
-  let reset_uv    = reset_by_gain[column]
-  let signal_uv   = signal_by_gain[column]
-  let transfer_uv = transfer_by_gain[column]
-  let cycles_uv   = cycles_by_gain[column]
-  let quant_uv    = quant_by_gain[column]
-  let flicker_uv  = flicker_by_gain[column]
-  let lowfreq_uv  = lowfreq_by_gain[column]
-  let noise_gain  = noise_gain_by_gain[column]
-  let total_uv    = vin_by_gain[column]
-  echo "gain $selected terms in uV rms: reset $&reset_uv, signal $&signal_uv, transfer $&transfer_uv, cycles $&cycles_uv, quantization $&quant_uv, flicker $&flicker_uv, low frequency $&lowfreq_uv, noise gain $&noise_gain"
-  echo "vin_uv_g$selected = $&total_uv"
-  let column = column + 1
+  * The other gains print their total as a figure and their terms as a line.
+  let column = 0
+  foreach selected 1 2 4
+    let reset_uv    = reset_by_gain[column]
+    let signal_uv   = signal_by_gain[column]
+    let transfer_uv = transfer_by_gain[column]
+    let cycles_uv   = cycles_by_gain[column]
+    let quant_uv    = quant_by_gain[column]
+    let flicker_uv  = flicker_by_gain[column]
+    let lowfreq_uv  = lowfreq_by_gain[column]
+    let noise_gain  = noise_gain_by_gain[column]
+    let total_uv    = vin_by_gain[column]
+    echo "gain $selected terms in uV rms: reset $&reset_uv, signal $&signal_uv, transfer $&transfer_uv, cycles $&cycles_uv, quantization $&quant_uv, flicker $&flicker_uv, low frequency $&lowfreq_uv, noise gain $&noise_gain"
+    echo "vin_uv_g$selected = $&total_uv"
+    let column = column + 1
+  end
+
+  * gain 8 against the column line
+  let rest = noise_transfer_uv ^ 2 + noise_cycles_uv ^ 2 + noise_quant_uv ^ 2 + noise_flicker_uv ^ 2 + noise_lowfreq_uv ^ 2
+  let noise_line_2p_uv = vin_uv
+  let noise_line_4p_uv = sqrt(rest + (line_term_4[0] * 1e6) ^ 2 + (line_term_4[1] * 1e6) ^ 2)
+  let noise_line_8p_uv = sqrt(rest + (line_term_8[0] * 1e6) ^ 2 + (line_term_8[1] * 1e6) ^ 2)
+  let reset_4p_uv  = line_term_4[1] * 1e6
+  let signal_4p_uv = line_term_4[0] * 1e6
+  let reset_8p_uv  = line_term_8[1] * 1e6
+  let signal_8p_uv = line_term_8[0] * 1e6
+  echo "gain 8 on 4 pF: reset $&reset_4p_uv, signal $&signal_4p_uv uV rms"
+  echo "gain 8 on 8 pF: reset $&reset_8p_uv, signal $&signal_8p_uv uV rms"
+  echo "noise_line_2p_uv = $&noise_line_2p_uv"
+  echo "noise_line_4p_uv = $&noise_line_4p_uv"
+  echo "noise_line_8p_uv = $&noise_line_8p_uv"
+
+  echo "reset loop crossover $&crossover_mhz MHz"
+  echo "noise_reset_check_uv = $&noise_reset_check_uv"
 end
-
-echo "reset loop crossover $&crossover_mhz MHz"
-echo "noise_reset_check_uv = $&noise_reset_check_uv"
 shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end
