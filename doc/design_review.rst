@@ -88,7 +88,9 @@ reviewers' estimates by hand, not simulations.
    * - B1
      - noise missed 180 µV at ff_hot with a real noise factor
      - blocks ``noise_gain8``
-     - 75 fF units, noise factor near 3.5, long sinks
+     - 75 fF units and long sinks. The OTA's white input floor simulates at 22.8 nV/√Hz at tt and
+       19.3 to 27.3 nV/√Hz over the corners (``signoff sim`` of ``noise`` at commit 59de876, OTA
+       and array extracted)
      - ``noise`` prints every sampling term and the reset term against F·kT/C
    * - B2
      - VDD-to-X capacitance not budgeted
@@ -223,9 +225,10 @@ ids are those of that review. Each test is a run of ``signoff run`` on the confi
      - the OTA's flicker was referred to the input with a noise gain of 8, while SIG at gain 8 has
        1 + (32C + Cx)/4C
      - costs margin
-     - noise gain measured by .ac from ``Vn_inp`` to Y in SIG (9.21 to 9.27 over the corners on the
-       schematic, ``signoff sim`` of ``noise``); the CDS difference of the OTA input is referred
-       through the noise gain less one, over the gain
+     - noise gain read from .noise as the gain from ``Vn_inp`` to Y in SIG at 10 kHz (9.77 to 10.0
+       over the corners, 9.87 at tt, ``signoff sim`` of ``noise`` at commit 59de876, OTA and array
+       extracted); the CDS difference of the OTA input is referred through the noise gain less
+       one, over the gain
      - ``column``, row ``noise_gain8``: ``noise`` prints ``noise_gain_sig`` at every corner
    * - R7
      - block decks named by this review ran in no configuration

@@ -32,6 +32,14 @@ def test_noise_at_each_gain():
     assert noise == {1: 358.31, 2: 209.154, 4: 149.573, 8: 121.65}
 
 
+# The column-line and unit figures sit beside the totals and are not read as gains.
+def test_noise_beside_line_figures(tmp_path):
+    log = tmp_path / "run.log"
+    extra = "unit_top_ff = 86.68\nunit_ff = 79.709\nnoise_line_2p_uv = 121.65\nnoise_line_8p_uv = 138.78\n"
+    log.write_text(extra + (CASES / "noise_run.log").read_text())
+    assert curve_files.noise_by_gain(log) == {1: 358.31, 2: 209.154, 4: 149.573, 8: 121.65}
+
+
 def test_curve_rows():
     rows = curve_files.psr_curve(CASES / "psr_curve.txt")
     assert [row["frequency_hz"] for row in rows] == [1e3, 1e5, 1e6]

@@ -454,3 +454,29 @@ times of tt at every corner and supply, while at ss_cold the real strobes fall u
 and move by 0.1 to 0.5 ns with VDD. That is the next suspect, not yet tried. Until the frozen deck
 agrees with the whole column, `psr_100k` stays in `signoff/pending`.
 
+## 44. Noise referred through the top plate's wiring
+
+`noise` referred the frozen charge through a unit taken from the AC current into A's top plate of a
+spare array, with every other node grounded. That current also carries the top plate's extracted
+wiring to ground and to the other tops, so the unit read 86.7 fF at tt and 76.4 fF at ff_hot where
+the capacitance between A's plates gives 79.7 and 69.4 fF, and every figure of the bench read about
+9 % low in voltage. The bench now drives A's bottom plate with the top held and takes the unit from
+the current into the top. It prints that unit (`unit_ff`) beside the top-plate unit (`unit_top_ff`)
+and the bottom-plate unit (`unit_bottom_ff`, 85.6 fF at tt, which carries the bottom's wiring to
+ground and to the bottoms of B and G). noise_gain8 moved from 121.7 to 130.1 µV rms at tt and from
+148.4 to 161.0 µV rms at ff_hot, with the 1 Hz start of entry 45 included (`signoff sim` of `noise`
+at commit 59de876, OTA and array extracted).
+
+## 45. Charge runs from 1 Hz met the DC closure
+
+With every .noise run of `noise` started at 1 Hz in place of 1 kHz, the transfer charge at gain 8
+read 65 fC rms at tt and noise_gain8 read 5693 µV rms. The 1 GH inductor that closes the capacitive
+loop for DC resonates with the capacitance around X near 10 Hz, where the noise gain of SIG reached
+45 against 9.87 at 10 kHz, so the spectra below a few tens of Hz are the closure's. In a hand run of
+the same deck with the closure at 1e15 H, the charge of every phase from 1 Hz came within 0.8 % of
+the 1 kHz start, so the charge runs start at 1 kHz again. The SIG run, whose input-referred density
+sets the flicker and low-frequency terms, starts at 1 Hz. Its density at 1 Hz differed by 1.5 %
+between the two closures, because the closure moves the gain and the input-referred density divides
+it out. From 1 Hz the low-frequency term at gain 8 rose from 12.6 to 14.3 µV at tt, and the CDS
+weight kept the flicker term at 47.39 µV. The noise gain had been read at the 21st point, which is
+10 kHz only for a 1 kHz start, and is now read at the first point from 10 kHz.
