@@ -202,10 +202,11 @@ foreach selected 8 4 2 1
     * counted once with the CDS weight and taken out of every sample term. The
     * gain from Vn_inp to Y at the first point from 10 kHz is the noise gain,
     * which counts the input gates and the parasitics on X.
-    * Every run starts at 1 Hz because the low-frequency term integrates the
+    * This run starts at 1 Hz because the low-frequency term integrates the
     * flicker without CDS and grows with each decade below 1 kHz. The CDS weight
     * keeps the flicker term itself within a fraction of a percent of a 1 kHz
-    * start.
+    * start. The 1 GH closure moves the gain below a few tens of Hz, but this
+    * density is referred to the input, which divides the gain out.
     if k = 0
       alter vn_inp ac = 1
       delete all
@@ -295,7 +296,7 @@ foreach selected 8 4 2 1
       let crossover_mhz = crossover / 1e6
     end
 
-    * ---- frozen charge less the OTA flicker that reaches it
+    * frozen charge less the OTA flicker that reaches it
     * The charge runs start at 1 kHz. Below a few tens of Hz the 1 GH closure
     * resonates with the capacitance on X and the charge spectra are no longer
     * the circuit's, while the sampled charge below 1 kHz is under 1 % of the
