@@ -30,7 +30,7 @@ layout: $(LAYOUTS)
 # the committed pictures of the drawn blocks
 pictures: $(PICTURES)
 
-# one conversion of the whole column at typical, printing its code
+# dark and full scale at gain 8 through the whole column at typical
 conversion: build
 	signoff sim benches/conversion.toml one --corner tt
 

@@ -22,9 +22,13 @@ alevin-column whole-column conversions at each gain
 * and of S1, the lowest X in S1, the references and the code.
 .control
 set num_threads=1
-save xcore.y xcore.x vrp vcm vrn gain1 gain0 valid flag vdd
+save xcore.y xcore.x vrp vcm vrn gain1 gain0 valid flag vdd hi lo
 +    code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vsupply#branch
 +    vvtop#branch vtop_source
++    en_rst en_tx_a en_tx_b en_tx_c en_tx_d en_tx_e en_tx_f en_tx_g
++    en_tv_a en_tv_b en_tv_c en_tv_d en_tv_e en_tv_f en_tv_g
++    en_a_vin en_a_y en_a_vrp en_a_vcm en_a_vrn en_b_vin en_b_y en_b_vcm
++    en_c_vin en_c_y en_d_vin en_d_y en_e_y en_f_y en_g_vin en_thr_p en_thr_v
 tran 1n $&t_stop 0 5n
 
 echo "row gain y_signal y_s1 x_min vrp vcm vrn code flag" > rows.txt
@@ -69,6 +73,58 @@ meas tran top_current avg vvtop#branch from=$&t_first to=$&t_end
 meas tran top_voltage avg v(vtop_source) from=$&t_first to=$&t_end
 let p_mw = -(supply_current * supply_voltage + top_current * top_voltage) * 1e3
 echo "p_mw = $&p_mw"
+
+* ---------------------------------------------------------------- cycle samples
+* Every rising edge of every row, inside its break strobes (1 ns after it) and
+* its make strobe (7 ns), for the enable check, and 5 ns before it and 50 ns
+* after it for the residue of each cycle and the decisions that made it. The
+* edges follow one another at 100 ns for all rows of a deck.
+set tplot = $curplot
+let y_node = v(xcore.y)
+let edges = rows * 43
+set wr_singlescale
+set wr_vecnames
+set enables = ( en_rst en_tx_a en_tx_b en_tx_c en_tx_d en_tx_e en_tx_f en_tx_g en_tv_a en_tv_b en_tv_c en_tv_d en_tv_e en_tv_f en_tv_g en_a_vin en_a_y en_a_vrp en_a_vcm en_a_vrn en_b_vin en_b_y en_b_vcm en_c_vin en_c_y en_d_vin en_d_y en_e_y en_f_y en_g_vin en_thr_p en_thr_v )
+
+setplot new
+let t_break = t_first + vector({$tplot}.edges) * 100e-9 + 1e-9
+setscale t_break
+let vdd = interpolate({$tplot}.vdd)
+foreach name $enables
+  let $name = interpolate({$tplot}.$name)
+end
+wrdata samples_break.txt vdd $enables
+
+setplot new
+let t_make = t_first + vector({$tplot}.edges) * 100e-9 + 7e-9
+setscale t_make
+let vdd = interpolate({$tplot}.vdd)
+foreach name $enables
+  let $name = interpolate({$tplot}.$name)
+end
+wrdata samples_make.txt vdd $enables
+
+setplot new
+let t_end = t_first + vector({$tplot}.edges) * 100e-9 - 5e-9
+setscale t_end
+let y = interpolate({$tplot}.y_node)
+let vrp = interpolate({$tplot}.vrp)
+let vcm = interpolate({$tplot}.vcm)
+let vrn = interpolate({$tplot}.vrn)
+wrdata samples_end.txt y vrp vcm vrn
+
+setplot new
+let t_middle = t_first + vector({$tplot}.edges) * 100e-9 + 50e-9
+setscale t_middle
+let vdd = interpolate({$tplot}.vdd)
+let hi = interpolate({$tplot}.hi)
+let lo = interpolate({$tplot}.lo)
+let en_a_vrp = interpolate({$tplot}.en_a_vrp)
+let en_a_vcm = interpolate({$tplot}.en_a_vcm)
+let en_a_vrn = interpolate({$tplot}.en_a_vrn)
+wrdata samples_middle.txt vdd hi lo en_a_vrp en_a_vcm en_a_vrn
+setplot $tplot
+
 shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import column_post  # noqa: E402
+import cycle_check  # noqa: E402
 import pga_post  # noqa: E402
 import rows_file  # noqa: E402
 import stimulus  # noqa: E402
@@ -110,16 +111,18 @@ def corner_header(folder, vdd):
 # ---------------------------------------------------------------- column and column_ramp
 # Each share of level rows is one deck from power-up, and the decks run side
 # by side. The rows come back in the order of the shares. Power is the
-# row-weighted mean of the decks' figures.
-def run_shares(folder, shares, edits, header=None):
+# row-weighted mean of the figures of the first powered decks, all by default.
+def run_shares(folder, shares, edits, header=None, powered=None):
     body = (ROOT / "benches" / "column.sp").read_text()
     header = header or os.environ["SIGNOFF_HEADER"]
     works = [write_deck(folder, f"part{index}", body, header, share, edit)
              for index, (share, edit) in enumerate(zip(shares, edits))]
     cpu = run_all(works, at_once=len(works))
 
-    merged, power, total = [], 0.0, sum(len(share) for share in shares)
-    for work, share in zip(works, shares):
+    powered = len(shares) if powered is None else powered
+    merged, power, total = [], 0.0, sum(len(share) for share in shares[:powered])
+    cycles = {"illegal_enables": 0, "residue_error_mv": 0.0}
+    for index, (work, share) in enumerate(zip(works, shares)):
         rows = column_post.read_rows(work / "rows.txt")
         if len(rows) != len(share):
             raise SystemExit(f"run_decks: {work.name} converted {len(rows)} rows of {len(share)}")
@@ -127,23 +130,80 @@ def run_shares(folder, shares, edits, header=None):
         figures = printed_figures(work / "deck.log")
         if "p_mw" not in figures:
             raise SystemExit(f"run_decks: p_mw missing from {work.name}")
-        power += figures["p_mw"] * len(share) / total
-    return merged, power, cpu
+        if index < powered:
+            power += figures["p_mw"] * len(share) / total
+        checked = cycle_check.figures(work, len(share))
+        write_cycle_report(work, checked)
+        cycles["illegal_enables"] += checked["illegal_enables"]
+        cycles["residue_error_mv"] = max(cycles["residue_error_mv"], checked["residue_error_mv"])
+    return merged, power, cpu, cycles
 
 
-def column_rows(folder, levels, parts, edit=None):
+def write_cycle_report(work, checked):
+    """Each enable fault and DAC mismatch of a deck, for reading after a run."""
+    lines = [f"{time * 1e9:.1f} ns  {reason}" for time, reason in checked["enable_faults"]]
+    lines += [f"row {row} count {count}  decision {digit:+d}, DAC enables closed: {', '.join(closed) or 'none'}"
+              for row, count, digit, closed in checked["dac_mismatches"]]
+    row, count, error = checked["worst_residue"]
+    lines.append(f"worst residue error {1e3 * error:+.3f} mV in row {row}, amplify at count {count}")
+    (work / "cycles.txt").write_text("\n".join(lines) + "\n")
+
+
+def column_rows(folder, levels, parts, edit=None, extra=()):
+    """Figures of the level rows in parts decks, and of each (name, rows,
+    edit, parts) of extra, all decks side by side. An extra's figures end in
+    its name."""
     rows = stimulus.read_levels(ROOT / "benches" / "levels" / f"{levels}.csv")
-    shares = [rows[index::parts] for index in range(parts)]
-    merged, power, cpu = run_shares(folder, shares, [edit] * parts)
-    kinds = [(kind, gain) for share in shares for kind, gain, _, _ in share]
-    results = column_post.figures(merged, kinds)
+    shares, edits = [rows[index::parts] for index in range(parts)], [edit] * parts
+    for _, extra_rows, extra_edit, extra_parts in extra:
+        size = math.ceil(len(extra_rows) / extra_parts)
+        shares += [extra_rows[first:first + size] for first in range(0, len(extra_rows), size)]
+        edits += [extra_edit] * math.ceil(len(extra_rows) / size)
+    merged, power, cpu, cycles = run_shares(folder, shares, edits, powered=parts)
+
+    count = len(rows)
+    kinds = [(kind, gain) for share in shares[:parts] for kind, gain, _, _ in share]
+    results = column_post.figures(merged[:count], kinds)
     results["p_mw"] = power
+    for name, extra_rows, _, _ in extra:
+        part = merged[count:count + len(extra_rows)]
+        count += len(extra_rows)
+        figures = column_post.figures(part, [(kind, gain) for kind, gain, _, _ in extra_rows])
+        for key in ("err_lsb", *(key for key in figures if key.startswith("code_"))):
+            results[f"{key}_{name}"] = figures[key]
+    results.update(cycles)
     results["cpu_s"] = cpu
     return results
 
 
+# At tt the rows of column run again at 9 and 11 uA of reference current,
+# each in two decks of consecutive rows, so that rows of one gain follow one
+# another as in a frame. Power is that of the 10 uA decks alone.
+IREF_STEPS = (("iref9", "9u"), ("iref11", "11u"))
+IREF_LINE = re.compile(r"^\.param iref = 10u\s*$", re.M)
+
+
+def with_iref(value):
+    def edit(text):
+        text, count = IREF_LINE.subn(f".param iref = {value}", text)
+        if count != 1:
+            raise SystemExit("run_decks: the default reference current not found once in the deck")
+        return text
+    return edit
+
+
 def column(folder):
-    return column_rows(folder, "column", 2)
+    if os.environ.get("SIGNOFF_CORNER") != "tt":
+        return column_rows(folder, "column", 2)
+    if os.environ.get("SIGNOFF_IREF"):
+        raise SystemExit("run_decks: a corner that sets iref leaves no room for the 9 and 11 uA rows")
+    rows = stimulus.read_levels(ROOT / "benches" / "levels" / "column.csv")
+    return column_rows(folder, "column", 2, extra=[(name, rows, with_iref(value), 2) for name, value in IREF_STEPS])
+
+
+# The conversion of make: dark and full scale at gain 8 in one deck.
+def one(folder):
+    return column_rows(folder, "one", 1)
 
 
 def column_ramp(folder):
@@ -237,7 +297,7 @@ def psr_tone(folder):
         return lambda text: supply_tone(text, TONE_V, frequency, tone_phase(frequency, first))
 
     shares = [levels[first:first + size] for first in firsts]
-    merged, power, cpu = run_shares(folder, shares, [edit(first) for first in firsts], header)
+    merged, power, cpu, _ = run_shares(folder, shares, [edit(first) for first in firsts], header)
 
     # merged rows, numbered as one run
     lines = [" ".join(column_post.FIELDS)]
@@ -588,7 +648,7 @@ def printed_figures(log):
 
 
 # ---------------------------------------------------------------- main
-PLANS = {"column": column, "column_ramp": column_ramp, "range_end": range_end,
+PLANS = {"one": one, "column": column, "column_ramp": column_ramp, "range_end": range_end,
          "threshold_ramp": threshold_ramp, "mismatch_column": mismatch_column, "settle": settle, "pga": pga, "psr": psr,
          "psr_tone": psr_tone}
 

@@ -18,7 +18,13 @@ a_control   [d_clk d_rst_n d_start d_gain1 d_gain0 d_hi d_lo]
 +            d_change d_cmp_en d_flag d_valid
 +            d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 +           control
-.model control d_cosim(simulation="$ROOT/build/rtl/column_ctrl.so" delay=10p)
+* d_cosim cannot take back a change that it has handed out. It truncates the
+* time step to place an output that comes later than its delay after the
+* input, and after such a truncation with decisions still queued an enable
+* change was lost (doc/notes.md, 46). A delay of 5 ns, the largest time step
+* of the column decks, leaves it nothing to truncate. The enables still reach
+* the drivers 45 ns before the strobes that act on them.
+.model control d_cosim(simulation="$ROOT/build/rtl/column_ctrl.so" delay=5n)
 
 * ---------------------------------------------------------------- logic outputs
 * Edges of 0.2 ns, as from a standard-cell output stage.

@@ -100,7 +100,7 @@ range and the moved thresholds), `doc/crossings.md` (the crossing corners) and `
 The commands are:
 
 ```
-make              # builds netlists, layouts, stimulus and the control, then converts one level at typical
+make              # builds netlists, layouts, stimulus and the control, then converts dark and full scale at gain 8 at typical
 make check        # the test command: build, script tests, signoff run on every configuration, pending list
 make sweeps       # whole-column sweeps too long for CI, at typical (doc/sweeps.md)
 make crossings    # each block's shortest bench at the crossing corners (doc/crossings.md)

@@ -480,3 +480,37 @@ between the two closures, because the closure moves the gain and the input-refer
 it out. From 1 Hz the low-frequency term at gain 8 rose from 12.6 to 14.3 µV at tt, and the CDS
 weight kept the flicker term at 47.39 µV. The noise gain had been read at the 21st point, which is
 10 kHz only for a 1 kHz start, and is now read at the first point from 10 kHz.
+
+## 46. An enable change lost between the control and the column
+
+Four back-to-back rows (gain 1 dark and full scale, then gain 2 dark and full scale) at tt with 9 µA
+of reference current, at a relative tolerance of 1e-3, closed `en_a_vrp` and `en_a_vrn` together at
+the make strobe of the amplify phase at count 37 of the third row. The residue of that cycle came out
+861 mV from 2 Y − VDAC, yet the row still read 45. The same deck at 10 µA and every deck at 1e-4 were
+clean (scratch decks of `column.sp`, OTA and array extracted). `eprint` of the bridge nodes showed
+the sequence. The clock fell and the control launched VRN, then LO went through the bridges' unknown
+band to 0 while HI went through it to 1, 8 ps apart. The control's VRP rose, but no fall of VRN ever
+reached the event queue.
+
+d_cosim cannot take a change back once the co-simulation has made it. When an output comes later
+than its delay after the input that caused it, it truncates the time step to place the output and
+drops the inputs still queued for that step, to be found again on the step that follows. The
+Verilator shim reports only the outputs that differ from those it last reported. After such a
+truncation with both decisions queued, the fall of VRN was made inside the shim but never handed to
+ngspice, and the shim did not report it again. The decode of the control cannot give both enables.
+
+The control's `delay` in `column_control.sp` went from 10 ps to 5 ns, the largest time step of the
+column decks, so an output never comes later than its delay and d_cosim never truncates. The enables
+still reach the drivers 45 ns before the strobes that act on them. With it the failing deck and the
+same rows at 10 and 11 µA, all at 1e-3, were clean. At tt with the default options of `column.sp`
+the codes stayed the same within a code (gain-1 full scale 975 against 976), and err_lsb went from
+0.52 to 0.14 LSB, since the many truncated steps had added their own error to Y.
+
+Every whole-column bench now samples its enables 1 ns and 7 ns after every rising edge, inside the
+break and the make strobes, and Y, the decisions and the DAC enables of every cycle
+(`scripts/cycle_check.py`). It counts patterns that the control cannot make and the amplify phases
+whose DAC enable differs from the decisions (rows `enables_*`, zero), and the largest error of each
+residue against 2 Y − VDAC from its own decisions (rows `residue_*`). That error read 1.03 to
+1.20 mV at tt, most of it the charge step of the first amplify after S1. The rows of `column` also
+run at 9 and 11 µA at tt (`column_iref9`, `column_iref11`). `make` now converts through the same deck,
+dark and full scale at gain 8.
