@@ -210,6 +210,39 @@ def column_ramp(folder):
     return column_rows(folder, "column_ramp", 3)
 
 
+# ---------------------------------------------------------------- s1_step
+# Dark and full scale of gains 1 and 8 from the rows of column, each a deck
+# that stops after S1, at the tolerance of s1_step.sp.
+S1_GAINS = (1, 8)
+S1_RELTOL = 1e-5
+S1_TOP_LEVEL = 1.26       # highest Y at the end of SIG, volts
+
+
+def s1_step(folder):
+    rows = [row for row in stimulus.read_levels(ROOT / "benches" / "levels" / "column.csv")
+            if row[1] in S1_GAINS and row[0] in ("dark", "full")]
+    body = (ROOT / "benches" / "s1_step.sp").read_text()
+    works = [write_deck(folder, f"{kind}_g{gain}", body, os.environ["SIGNOFF_HEADER"], [row])
+             for row in rows for kind, gain in [row[:2]]]
+    results = {"cpu_s": run_all(works, at_once=len(works))}
+
+    steps, faults = {}, 0
+    names = ["vdd", *cycle_check.ENABLES]
+    for work, (kind, gain, _, _) in zip(works, rows):
+        values = read_values(work / "s1.txt")
+        steps.setdefault(gain, []).append(1e3 * (values["y_s1"] - values["y_signal"]))
+        results[f"s1_step_mv_{kind}_g{gain}"] = steps[gain][-1]
+        for name in ("samples_break.txt", "samples_make.txt"):
+            faults += len(cycle_check.enable_faults(cycle_check.read_samples(work / name, names)))
+    for gain in S1_GAINS:
+        if len(steps.get(gain, [])) < 2:
+            raise SystemExit(f"run_decks: no dark and full rows at gain {gain} in column.csv")
+        results[f"s1_step_spread_mv_g{gain}"] = max(steps[gain]) - min(steps[gain])
+    results["s1_step_resolution_mv"] = 1e3 * S1_RELTOL * S1_TOP_LEVEL
+    results["illegal_enables"] = faults
+    return results
+
+
 # Outside CI: the top of the gain-1 range, and the ramp with both comparator
 # thresholds moved 100 mV outwards, which the redundancy must absorb.
 def range_end(folder):
@@ -648,7 +681,7 @@ def printed_figures(log):
 
 
 # ---------------------------------------------------------------- main
-PLANS = {"one": one, "column": column, "column_ramp": column_ramp, "range_end": range_end,
+PLANS = {"one": one, "column": column, "s1_step": s1_step, "column_ramp": column_ramp, "range_end": range_end,
          "threshold_ramp": threshold_ramp, "mismatch_column": mismatch_column, "settle": settle, "pga": pga, "psr": psr,
          "psr_tone": psr_tone}
 
