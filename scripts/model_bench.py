@@ -186,8 +186,9 @@ def main():
     try:
         blocks = block_works(folder)
         levels = pga_rows()
-        pga = run_decks.pga_works(folder / "pga", levels)
-        cpu = run_decks.run_all(blocks + pga, at_once=2)
+        timing, cpu = run_decks.strobe_times(folder / "pga", "strobes")
+        pga = run_decks.pga_works(folder / "pga", levels, timing)
+        cpu += run_decks.run_all(blocks + pga, at_once=2)
 
         parameters = {"vdd": float(os.environ["SIGNOFF_VDD"]), **dict(REFERENCES)}
         parameters.update(block_parameters(blocks))
@@ -216,6 +217,7 @@ def main():
         figures[name] = parameters[name]
     figures["ratio_ab"] = ((parameters["cap_aa_ff"] + parameters["cap_ba_ff"])
                            / (parameters["cap_ab_ff"] + parameters["cap_bb_ff"]))
+    figures.update(run_decks.strobe_figures(timing))
     figures["cpu_s"] = cpu
     (folder / "cpu.txt").write_text(f"cpu_s = {cpu:.1f}\n")
     rows_file.print_figures(figures)

@@ -270,20 +270,56 @@ VTHP = 0.97               # VCM plus a quarter of Vref
 VTHN = 0.75
 
 
-# Break and make strobes as nov gives them at tt (nov_timing), in ns after the
-# rising clock edge, sent by the bench only at the edges where a switch moves.
-# The break lines are active low.
-STROBES = (("brk_t_n", 0.4, 3.3, True), ("brk_b_n", 1.8, 4.6, True), ("mk", 5.6, 8.0, False))
+# ---------------------------------------------------------------- strobe times
+# Every frozen bench first runs nov on its column loads at its own corner and
+# supply levels, and takes the strobes from there. Lines are (name, active low)
+# and each is read as (start, end, start edge, end edge) in ns: the break and
+# make lines after the rising clock edge, the comparator strobe from the
+# falling edge to after the next rising one.
+STROBE_LINES = (("brk_t_n", True), ("brk_b_n", True), ("mk", False))
+STROBE_PARTS = ("start_ns", "end_ns", "start_edge_ns", "end_edge_ns")
+LONGEST_EDGE_NS = 1.0
+
+
+def strobe_times(folder, name, header=None):
+    """Runs nov_strobes.sp with header and returns {line: (start, end, start
+    edge, end edge)} for the break, make and comparator strobes, and its CPU
+    seconds."""
+    body = (ROOT / "benches" / "nov_strobes.sp").read_text()
+    work = write_frozen(folder, name, inline(body), header)
+    cpu = run_all([work])
+    values = read_values(work / "strobes.txt")
+    timing = {}
+    for line in [line for line, _ in STROBE_LINES] + ["strobe"]:
+        keys = [f"{line}_{part}" for part in STROBE_PARTS]
+        missing = [key for key in keys if key not in values]
+        if missing:
+            raise SystemExit(f"run_decks: {', '.join(missing)} missing from {name}")
+        start, end, start_edge, end_edge = (values[key] for key in keys)
+        # The comparator strobe ends half a clock after it starts.
+        length = end + 50 - start if line == "strobe" else end - start
+        if not (0 < start < 50 and 0 < end < 50 and length > 0 and 0 < start_edge < LONGEST_EDGE_NS
+                and 0 < end_edge < LONGEST_EDGE_NS):
+            raise SystemExit(f"run_decks: {name} read {line} from {start} to {end} ns with edges of "
+                             f"{start_edge} and {end_edge} ns")
+        timing[line] = (start, end, start_edge, end_edge)
+    return timing, cpu
+
+
+def strobe_figures(timing, prefix="nov"):
+    return {f"{prefix}_{line}_{part}": value for line, times in timing.items()
+            for part, value in zip(STROBE_PARTS, times)}
 
 
 def pulse_source(name, node, pulses, low=False):
-    """Logic pulses (start, end) in ns with 0.2 ns edges, through 100 ohm,
-    active high or active low. An active-low line rises with the supply."""
+    """Logic pulses (start, end, start edge, end edge) in ns through 100 ohm,
+    active high or active low, each edge a straight ramp centred on its time.
+    An active-low line rises with the supply."""
     idle, active = ("{vdd}", "0") if low else ("0", "{vdd}")
     points = ["0 0", f"{RAMP_NS:.0f}n {idle}"] if low else ["0 0", "1n 0"]
-    for start, end in pulses:
-        points += [f"{start - 0.1:.2f}n {idle}", f"{start + 0.1:.2f}n {active}", f"{end - 0.1:.2f}n {active}",
-                   f"{end + 0.1:.2f}n {idle}"]
+    for start, end, start_edge, end_edge in pulses:
+        points += [f"{start - start_edge / 2:.4f}n {idle}", f"{start + start_edge / 2:.4f}n {active}",
+                   f"{end - end_edge / 2:.4f}n {active}", f"{end + end_edge / 2:.4f}n {idle}"]
     return f"V{name} {node}_source 0 PWL({' '.join(points)})\nR{name} {node}_source {node} {ENABLE_OHMS}"
 
 
@@ -313,11 +349,12 @@ def powered_sources(vthp=VTHP, vthn=VTHN):
     return lines
 
 
-def frozen_deck(body, on, moves, edges, strobe=None, sources=(), thresholds=(VTHP, VTHN)):
+def frozen_deck(body, on, moves, edges, timing, compare=None, sources=(), thresholds=(VTHP, VTHN)):
     """The frozen column of body with the switches in on held closed, the
-    switches of moves ({switch: [(ns, state)]}) on their drivers with strobes
-    at the rising edges in edges, a comparator strobe (start, end) in ns, and
-    the bench's own sources in place of the frozen ones of the same name."""
+    switches of moves ({switch: [(ns, state)]}) on their drivers with the
+    strobes of timing at the rising edges in edges, a comparator strobe in the
+    low clock that ends at the rising edge compare (ns), and the bench's own
+    sources in place of the frozen ones of the same name."""
     text = inline(body)
     sources = [*sources, *powered_sources(*thresholds)]
     # The inductor that closes the loop for .op and .ac costs a transient
@@ -336,9 +373,13 @@ def frozen_deck(body, on, moves, edges, strobe=None, sources=(), thresholds=(VTH
         lines.append(line)
     drives = ["* ---------------------------------------------------------------- drivers and strobes",
               *sources]
-    for name, start, end, low in STROBES:
-        drives.append(pulse_source(name, name, [(edge + start, edge + end) for edge in edges], low))
-    drives.append(pulse_source("strobe", "strobe", [strobe] if strobe else []))
+    for name, low in STROBE_LINES:
+        start, end, start_edge, end_edge = timing[name]
+        drives.append(pulse_source(name, name, [(edge + start, edge + end, start_edge, end_edge) for edge in edges],
+                                   low))
+    start, end, start_edge, end_edge = timing["strobe"]
+    pulses = [(compare - 50 + start, compare + end, start_edge, end_edge)] if compare else []
+    drives.append(pulse_source("strobe", "strobe", pulses))
     for switch, changes in moves.items():
         breaker, supply = ("brk_t_n", "vtop") if switch in TOP_SWITCHES else ("brk_b_n", "vdd")
         drives.append(f"xd_{switch} en_{switch} {breaker} mk g_{switch} gb_{switch} {supply} 0 swdrv")
@@ -424,20 +465,22 @@ def settle(folder):
     sample = amplify + LONG_NS
     stop = sample + LONG_NS
     clock = regular_edges(50, amplify - 100) + [amplify, sample]
+    timing, strobe_cpu = strobe_times(folder, "strobes")
     works = []
     for name, level, vthp, vthn, decision in SETTLE_CASES:
         dac = "a_vrp" if decision > 0 else "a_vrn"
         phases = [(0, table["rst_g1"]), (SIGNAL_EDGE_NS, table["sig_g1"]), (park, table["park_g1"]),
                   (park + 100, table["transfer_g1"]), (amplify, table["amplify"] - {"a_vcm"} | {dac}),
                   (sample, table["sample"])]
-        on, moves, strobes = phase_moves(phases, clock)
-        text = frozen_deck(body, on, moves, strobes, strobe=(amplify - 49.7, amplify + 0.3),
+        on, moves, edges = phase_moves(phases, clock)
+        text = frozen_deck(body, on, moves, edges, timing, compare=amplify,
                            sources=[f"Vpixel pixel 0 {pixel_source(1.2, 1.2 - (level - 0.46))}"],
                            thresholds=(vthp, vthn))
         for key, value in (("amplify_edge_ns", amplify), ("sample_edge_ns", sample), ("stop_ns", stop)):
             text = text.replace("{" + key + "}", f"{value}")
         works.append(write_frozen(folder, name, text))
-    results = {"cpu_s": run_all(works)}
+    results = {"cpu_s": strobe_cpu + run_all(works)}
+    results.update(strobe_figures(timing))
 
     worst = 0.0
     for work, (name, _, _, _, decision) in zip(works, SETTLE_CASES):
@@ -476,17 +519,16 @@ def read_values(path):
 PGA_FIELDS = ("row", "gain", "y_signal", "vin_reset", "vin_signal")
 
 
-def pga_works(folder, rows):
+def pga_works(folder, rows, timing):
     """One deck for each level row (kind, gain, reset, signal)."""
     body = (ROOT / "benches" / "pga.sp").read_text()
     table = switch_table()
     stop = SIGNAL_EDGE_NS + SIGNAL_NS
     works = []
     for index, (_, gain, reset, signal) in enumerate(rows):
-        on, moves, strobes = phase_moves([(0, table[f"rst_g{gain}"]), (SIGNAL_EDGE_NS, table[f"sig_g{gain}"])],
-                                         regular_edges(50, stop))
-        text = frozen_deck(body, on, moves, strobes,
-                           sources=[f"Vpixel pixel 0 {pixel_source(reset, signal)}"])
+        on, moves, edges = phase_moves([(0, table[f"rst_g{gain}"]), (SIGNAL_EDGE_NS, table[f"sig_g{gain}"])],
+                                       regular_edges(50, stop))
+        text = frozen_deck(body, on, moves, edges, timing, sources=[f"Vpixel pixel 0 {pixel_source(reset, signal)}"])
         for key, value in (("stop_ns", stop), ("reset_ns", SIGNAL_EDGE_NS - 5), ("signal_ns", stop - 5)):
             text = text.replace("{" + key + "}", f"{value}")
         works.append(write_frozen(folder, f"row{index}_g{gain}", text))
@@ -495,8 +537,9 @@ def pga_works(folder, rows):
 
 def pga(folder):
     rows = stimulus.read_levels(ROOT / "benches" / "levels" / "pga.csv")
-    works = pga_works(folder, rows)
-    cpu = run_all(works)
+    timing, strobe_cpu = strobe_times(folder, "strobes")
+    works = pga_works(folder, rows, timing)
+    cpu = strobe_cpu + run_all(works)
 
     lines = [" ".join(PGA_FIELDS)]
     for index, (work, (_, gain, _, _)) in enumerate(zip(works, rows)):
@@ -504,6 +547,7 @@ def pga(folder):
         lines.append(f"{index} {gain} {values['y_signal']} {values['vin_reset']} {values['vin_signal']}")
     (folder / "rows.txt").write_text("\n".join(lines) + "\n")
     results = pga_post.gains(pga_post.read_rows(folder / "rows.txt"))
+    results.update(strobe_figures(timing))
     results["cpu_s"] = cpu
     return results
 
@@ -518,27 +562,49 @@ def pga(folder):
 PSR_SIGNAL_EDGE_NS = 1450.0
 
 
-def psr(folder):
-    table = switch_table()
-    rows = stimulus.read_levels(ROOT / "benches" / "levels" / "psr.csv")
-    body = (ROOT / "benches" / "psr_sampled.sp").read_text()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def psr_deck(table, gain, reset, signal, timing, reltol=None):
+    """The frozen deck of one psr row, at the tolerance of psr_sampled.sp unless
+    reltol is given."""
     park = PSR_SIGNAL_EDGE_NS + SIGNAL_NS
     stop = park + 400
     transfer = PSR_SIGNAL_EDGE_NS + stimulus.TRANSFER_DELAY_NS
-    works = []
-    for level in (vdd, vdd + VDD_STEP):
+    phases = [(0, f"rst_g{gain}"), (PSR_SIGNAL_EDGE_NS, f"sig_g{gain}"), (park, f"park_g{gain}"),
+              (park + 100, f"transfer_g{gain}"), (park + 300, "amplify")]
+    on, moves, edges = phase_moves([(edge, table[state]) for edge, state in phases], regular_edges(50, stop))
+    text = frozen_deck((ROOT / "benches" / "psr_sampled.sp").read_text(), on, moves, edges, timing,
+                       sources=[f"Vpixel pixel 0 {pixel_source(reset, signal, transfer)}"])
+    for key, value in (("stop_ns", stop), ("s1_ns", park + 295), ("a2_ns", park + 395)):
+        text = text.replace("{" + key + "}", f"{value}")
+    return with_reltol(text, reltol) if reltol else text
+
+
+def with_reltol(text, reltol):
+    text, count = re.subn(r"^(\.options .*\breltol=)\S+", rf"\g<1>{reltol:g}", text, flags=re.M)
+    if count != 1:
+        raise SystemExit("run_decks: the deck sets reltol other than once")
+    return text
+
+
+def sampled_db(change, step):
+    """Rejection of a held change for a supply step, and how far it can read
+    high at the resolution of the printed levels."""
+    floor = max(abs(change), PRINTED_VOLTS)
+    return -20 * math.log10(floor / abs(step)), 20 * math.log10((floor + PRINTED_VOLTS) / floor)
+
+
+def psr(folder):
+    table = switch_table()
+    rows = stimulus.read_levels(ROOT / "benches" / "levels" / "psr.csv")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    works, strobe_cpu, results = [], 0.0, {}
+    for level, prefix in ((vdd, "nov"), (vdd + VDD_STEP, "nov_step")):
         header = corner_header(folder, level)
-        for index, (_, gain, reset, signal) in enumerate(rows):
-            phases = [(0, f"rst_g{gain}"), (PSR_SIGNAL_EDGE_NS, f"sig_g{gain}"), (park, f"park_g{gain}"),
-                      (park + 100, f"transfer_g{gain}"), (park + 300, "amplify")]
-            on, moves, strobes = phase_moves([(edge, table[state]) for edge, state in phases],
-                                             regular_edges(50, stop))
-            text = frozen_deck(body, on, moves, strobes,
-                               sources=[f"Vpixel pixel 0 {pixel_source(reset, signal, transfer)}"])
-            for key, value in (("stop_ns", stop), ("s1_ns", park + 295), ("a2_ns", park + 395)):
-                text = text.replace("{" + key + "}", f"{value}")
-            works.append(write_frozen(folder, f"g{gain}_{level:.3f}", text, header))
+        timing, cpu = strobe_times(folder, f"strobes_{level:.3f}", header)
+        strobe_cpu += cpu
+        results.update(strobe_figures(timing, prefix))
+        for _, gain, reset, signal in rows:
+            works.append(write_frozen(folder, f"g{gain}_{level:.3f}", psr_deck(table, gain, reset, signal, timing),
+                                      header))
 
     # The .ac decks, and at tt the step between the samples that checks the
     # weighted .ac of SIG.
@@ -547,16 +613,16 @@ def psr(folder):
         (folder / name).mkdir(exist_ok=True)
         (folder / name / "deck.sp").write_text(deck_text((ROOT / "benches" / f"{name}.sp").read_text(),
                                                          os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    results = {"cpu_s": run_all(works + [folder / name for name in small])}
+    results["cpu_s"] = strobe_cpu + run_all(works + [folder / name for name in small])
 
     sampled = []
     for index, (_, gain, _, _) in enumerate(rows):
         before = read_values(works[index] / "psr.txt")
         after = read_values(works[len(rows) + index] / "psr.txt")
         for point in ("y_s1", "y_a2"):
-            change = abs(after[point] - before[point]) / VDD_STEP
-            rejection = -20 * math.log10(max(change, PRINTED_VOLTS / VDD_STEP))
+            rejection, resolution = sampled_db(after[point] - before[point], VDD_STEP)
             results[f"sampled_{point}_g{gain}_db"] = rejection
+            results[f"sampled_{point}_g{gain}_resolution_db"] = resolution
             sampled.append(rejection)
     results["sampled_worst_db"] = min(sampled)
 
@@ -575,6 +641,75 @@ def psr(folder):
     return results
 
 
+# ---------------------------------------------------------------- psr_column
+# Outside CI: the frozen supply deck of gain 8 against the whole column at the
+# end of S1, each at VDD and with VDD moved towards the middle of its range,
+# on the gain-8 levels of psr (reset 0.9 V, signal 0.85 V). Both run at a
+# relative tolerance of 1e-6, which the whole column needs. At 1e-4 its Y
+# scatters by up to 0.08 mV between runs, about the tolerance times Y, which
+# no supply step inside 1.71 to 1.89 V resolves to 2 dB at 60 dB.
+AGREEMENT_STEP_V = 0.05
+AGREEMENT_RELTOL = 1e-6
+SUPPLY_MIDDLE_V = 1.8
+
+
+def resolved_db(change, step, error):
+    """Rejection of a change for a supply step, and the most that an error of
+    the change moves it either way. An error as large as the change resolves
+    nothing and stops the bench."""
+    if abs(change) <= error:
+        raise SystemExit(f"run_decks: a change of {change * 1e6:.2f} uV is not above its resolution of "
+                         f"{error * 1e6:.2f} uV")
+    low, high = abs(change) - error, abs(change) + error
+    return -20 * math.log10(abs(change / step)), max(20 * math.log10(high / abs(change)),
+                                                     20 * math.log10(abs(change) / low))
+
+
+def psr_column(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    step = AGREEMENT_STEP_V if vdd <= SUPPLY_MIDDLE_V else -AGREEMENT_STEP_V
+    levels = (vdd, vdd + step)
+    gain, reset, signal = next((gain, reset, signal) for _, gain, reset, signal
+                               in stimulus.read_levels(ROOT / "benches" / "levels" / "psr.csv") if gain == 8)
+    table = switch_table()
+    body = (ROOT / "benches" / "column.sp").read_text()
+
+    results, cpu, columns, frozen = {"step_mv": 1e3 * step}, 0.0, [], []
+    headers = [corner_header(folder, level) for level in levels]
+    for level, header, prefix in zip(levels, headers, ("nov", "nov_step")):
+        timing, strobe_cpu = strobe_times(folder, f"strobes_{level:.3f}", header)
+        cpu += strobe_cpu
+        results.update(strobe_figures(timing, prefix))
+        frozen.append(write_frozen(folder, f"frozen_{level:.3f}",
+                                   psr_deck(table, gain, reset, signal, timing, AGREEMENT_RELTOL), header))
+        columns.append(write_deck(folder, f"column_{level:.3f}", body, header, [("level", gain, reset, signal)],
+                                  lambda text: with_reltol(text, AGREEMENT_RELTOL)))
+    cpu += run_all(columns + frozen, at_once=2)
+
+    held = []
+    for work in columns:
+        rows = column_post.read_rows(work / "rows.txt")
+        if len(rows) != 1 or int(rows[0]["gain"]) != gain:
+            raise SystemExit(f"run_decks: {work.name} did not convert one row at gain {gain}")
+        held.append(rows[0]["y_s1"])
+    column_change = held[1] - held[0]
+    frozen_change = (read_values(frozen[1] / "psr.txt")["y_s1"] - read_values(frozen[0] / "psr.txt")["y_s1"])
+
+    # Each reading is good to the tolerance times its level, and to the last
+    # printed digit.
+    for name, change, values in (("column", column_change, held),
+                                 ("frozen", frozen_change, [read_values(work / "psr.txt")["y_s1"] for work in frozen])):
+        error = sum(max(AGREEMENT_RELTOL * abs(value), PRINTED_VOLTS) for value in values)
+        rejection, resolution = resolved_db(change, step, error)
+        results[f"{name}_s1_change_uv"] = 1e6 * change
+        results[f"{name}_s1_db"] = rejection
+        results[f"{name}_s1_resolution_db"] = resolution
+    results["agreement_db"] = abs(results["frozen_s1_db"] - results["column_s1_db"])
+    results["agreement_resolution_db"] = results["frozen_s1_resolution_db"] + results["column_s1_resolution_db"]
+    results["cpu_s"] = cpu
+    return results
+
+
 def printed_figures(log):
     figures = {}
     for line in Path(log).read_text(errors="replace").splitlines():
@@ -590,7 +725,7 @@ def printed_figures(log):
 # ---------------------------------------------------------------- main
 PLANS = {"column": column, "column_ramp": column_ramp, "range_end": range_end,
          "threshold_ramp": threshold_ramp, "mismatch_column": mismatch_column, "settle": settle, "pga": pga, "psr": psr,
-         "psr_tone": psr_tone}
+         "psr_tone": psr_tone, "psr_column": psr_column}
 
 
 def main(argv):
