@@ -18,7 +18,7 @@ PICTURES   := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 CONFIGS    := $(wildcard signoff/*.toml)
 
 # ---------------------------------------------------------------- top targets
-.PHONY: all build netlist layout pictures conversion sweeps psr_tone crossings flow check test signoff pending clean
+.PHONY: all build netlist layout pictures conversion sweeps psr_tone psr_column crossings flow check test signoff pending clean
 all: conversion
 
 build: $(NETLISTS) $(STIMULI) $(CONTROL) $(LAYOUTS)
@@ -43,6 +43,13 @@ sweeps: build
 psr_tone: build
 	@status=0; signoff run -j 1 benches/tone.toml || status=1; \
 	python3 scripts/bench_times.py build/signoff/tone || status=1; \
+	exit $$status
+
+# frozen supply deck against two whole-column rows at S1, outside CI, one corner
+# at a time with its two decks side by side
+psr_column: build
+	@status=0; signoff run -j 1 benches/psr_column.toml || status=1; \
+	python3 scripts/bench_times.py build/signoff/psr_column || status=1; \
 	exit $$status
 
 # shortest block benches at the crossing corners, outside CI, two simulations at a time

@@ -36,8 +36,11 @@ let t_s1 = {s1_ns} * 1e-9
 let t_a2 = {a2_ns} * 1e-9
 meas tran y_s1 find v(y) at=$&t_s1
 meas tran y_a2 find v(y) at=$&t_a2
-echo "y_s1 = $&y_s1" > psr.txt
-echo "y_a2 = $&y_a2" >> psr.txt
+
+* A measure keeps seven digits (0.1 uV at Y), where echo prints six.
+set numdgt=10
+print y_s1 > psr.txt
+print y_a2 >> psr.txt
 shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

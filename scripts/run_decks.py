@@ -20,6 +20,7 @@ import tone_spectrum  # noqa: E402
 
 VDD_STEP = 0.01
 PRINTED_VOLTS = 1e-6      # resolution of the levels that the decks echo
+HELD_VOLTS = 1e-7         # resolution of the levels that psr_sampled.sp prints
 
 
 # ---------------------------------------------------------------- deck assembly
@@ -588,8 +589,8 @@ def with_reltol(text, reltol):
 def sampled_db(change, step):
     """Rejection of a held change for a supply step, and how far it can read
     high at the resolution of the printed levels."""
-    floor = max(abs(change), PRINTED_VOLTS)
-    return -20 * math.log10(floor / abs(step)), 20 * math.log10((floor + PRINTED_VOLTS) / floor)
+    floor = max(abs(change), HELD_VOLTS)
+    return -20 * math.log10(floor / abs(step)), 20 * math.log10((floor + HELD_VOLTS) / floor)
 
 
 def psr(folder):
@@ -643,14 +644,14 @@ def psr(folder):
 
 # ---------------------------------------------------------------- psr_column
 # Outside CI: the frozen supply deck of gain 8 against the whole column at the
-# end of S1, each at VDD and with VDD moved towards the middle of its range,
-# on the gain-8 levels of psr (reset 0.9 V, signal 0.85 V). Both run at a
-# relative tolerance of 1e-6, which the whole column needs. At 1e-4 its Y
-# scatters by up to 0.08 mV between runs, about the tolerance times Y, which
-# no supply step inside 1.71 to 1.89 V resolves to 2 dB at 60 dB.
-AGREEMENT_STEP_V = 0.05
+# end of S1, each at VDD and at VDD moved by 80 mV inside 1.71 to 1.89 V, on
+# the gain-8 levels of psr (reset 0.9 V, signal 0.85 V). Both run at a
+# relative tolerance of 1e-6. At 1e-4 the whole column's Y scatters by up to
+# 0.08 mV between runs, about the tolerance times Y, which no supply step
+# inside the range resolves to 2 dB at 60 dB. The whole column prints Y to
+# 1 uV, so 80 mV resolves 2 dB up to about 70 dB.
+AGREEMENT_STEP_V = 0.08
 AGREEMENT_RELTOL = 1e-6
-SUPPLY_MIDDLE_V = 1.8
 
 
 def resolved_db(change, step, error):
@@ -667,7 +668,7 @@ def resolved_db(change, step, error):
 
 def psr_column(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    step = AGREEMENT_STEP_V if vdd <= SUPPLY_MIDDLE_V else -AGREEMENT_STEP_V
+    step = AGREEMENT_STEP_V if vdd + AGREEMENT_STEP_V <= SUPPLY_RANGE[1] + 1e-9 else -AGREEMENT_STEP_V
     levels = (vdd, vdd + step)
     gain, reset, signal = next((gain, reset, signal) for _, gain, reset, signal
                                in stimulus.read_levels(ROOT / "benches" / "levels" / "psr.csv") if gain == 8)
@@ -697,9 +698,10 @@ def psr_column(folder):
 
     # Each reading is good to the tolerance times its level, and to the last
     # printed digit.
-    for name, change, values in (("column", column_change, held),
-                                 ("frozen", frozen_change, [read_values(work / "psr.txt")["y_s1"] for work in frozen])):
-        error = sum(max(AGREEMENT_RELTOL * abs(value), PRINTED_VOLTS) for value in values)
+    for name, change, values, printed in (
+            ("column", column_change, held, PRINTED_VOLTS),
+            ("frozen", frozen_change, [read_values(work / "psr.txt")["y_s1"] for work in frozen], HELD_VOLTS)):
+        error = sum(max(AGREEMENT_RELTOL * abs(value), printed) for value in values)
         rejection, resolution = resolved_db(change, step, error)
         results[f"{name}_s1_change_uv"] = 1e6 * change
         results[f"{name}_s1_db"] = rejection

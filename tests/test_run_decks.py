@@ -119,12 +119,12 @@ def test_frozen_deck_takes_the_given_strobes(monkeypatch):
 def test_sampled_figure_reads_its_resolution():
     rejection, resolution = run_decks.sampled_db(-10e-6, 0.01)
     assert rejection == pytest.approx(60.0)
-    assert resolution == pytest.approx(0.828, abs=1e-3)
+    assert resolution == pytest.approx(0.0864, abs=1e-4)
 
 
 def test_sampled_floor_is_a_bound():
     rejection, resolution = run_decks.sampled_db(0.0, 0.01)
-    assert rejection == pytest.approx(80.0)
+    assert rejection == pytest.approx(100.0)
     assert resolution == pytest.approx(6.02, abs=0.01)
 
 

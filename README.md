@@ -105,6 +105,7 @@ make check        # the test command: build, script tests, signoff run on every 
 make sweeps       # whole-column sweeps too long for CI, at typical (doc/sweeps.md)
 make crossings    # each block's shortest bench at the crossing corners (doc/crossings.md)
 make psr_tone     # a VDD tone over 16 gain-8 rows, read in the code spectrum (doc/psr_tone.md)
+make psr_column   # the frozen supply deck against two whole-column rows at S1 (doc/psr_column.md)
 make flow         # the OpenROAD flow of the control alone
 make pictures     # the layout pictures in doc/
 ```
@@ -112,9 +113,9 @@ make pictures     # the layout pictures in doc/
 The curves of `doc/datasheet.md` are drawn from a run of `signoff/column.toml` by
 `python3 scripts/datasheet_plots.py build/signoff/column`, which needs matplotlib.
 
-The conversion of `make` runs `benches/conversion.toml`, and `make sweeps`, `make crossings` and
-`make psr_tone` run `benches/sweeps.toml`, `benches/crossings.toml` and `benches/tone.toml`, none of
-which CI runs. `.ci/run` installs what
+The conversion of `make` runs `benches/conversion.toml`, and `make sweeps`, `make crossings`,
+`make psr_tone` and `make psr_column` run `benches/sweeps.toml`, `benches/crossings.toml`,
+`benches/tone.toml` and `benches/psr_column.toml`, none of which CI runs. `.ci/run` installs what
 the checks use (scipy and pytest from PyPI) and runs `make check`. It needs ngspice 45 with XSPICE,
 xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, and the SKY130 kit under `$PDK_ROOT`.
@@ -137,8 +138,12 @@ The whole-column benches (`column`, `column_ramp`, `mismatch_column`) run the co
 through d_cosim from a VDD ramp. The PGA, settling and sampled supply benches (`pga`, `settle`,
 `psr`) run the frozen column of `benches/include/frozen_column.sp` from a supply ramp, with the real
 driver of every switch that moves in the run, its enable from the bench at the falling edge before
-its strobes, and break and make strobes from the bench at the times `nov` gives at tt. The switch
-states of every phase come from the one table in `benches/stab.sp`. The control's flow (`flow`) runs
+its strobes, and break, make and comparator strobes from the bench. Each of these benches first runs
+`nov` on its column loads (`benches/nov_strobes.sp`) at its own corner and at every supply level that
+it uses, and its strobe sources take the measured half-supply times with straight edges of the
+measured 20 to 80 % times. The times are printed with the bench's figures (`nov_*`, and `nov_step_*`
+for the moved supply of `psr`). The switch states of every phase come from the one table in
+`benches/stab.sp`. The control's flow (`flow`) runs
 OpenROAD-flow-scripts on `column_ctrl` with the slow and fast sky130hd corners and a 5 % derate.
 
 ## 5. Ports
