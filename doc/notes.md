@@ -454,3 +454,63 @@ times of tt at every corner and supply, while at ss_cold the real strobes fall u
 and move by 0.1 to 0.5 ns with VDD. That is the next suspect, not yet tried. Until the frozen deck
 agrees with the whole column, `psr_100k` stays in `signoff/pending`.
 
+
+## 44. The frozen benches took the strobe times of tt at every corner
+
+`pga`, `settle` and `psr` drove their switch drivers with break and make strobes at fixed times,
+read from `nov_timing` at tt with 100 fF on each line, at every corner and supply. On its loads in
+the column (15, 17 and 32 driver inputs and the two comparators, no wire) `nov` gives the times
+below, in ns after the rising clock edge at half supply (`benches/nov_strobes.sp`, `signoff sim` of
+`psr`, schematic, working tree of commit 7d3d5cf).
+
+| corner and supply | top break | bottom break | make |
+|---|---|---|---|
+| fixed times before | 0.40 to 3.30 | 1.80 to 4.60 | 5.60 to 8.00 |
+| tt, 1.80 V | 0.32 to 3.15 | 1.68 to 4.54 | 5.53 to 7.92 |
+| tt, 1.81 V | 0.31 to 3.12 | 1.66 to 4.50 | 5.46 to 7.84 |
+| ss_cold, 1.71 V | 0.43 to 3.95 | 2.26 to 5.58 | 6.93 to 9.77 |
+| ss_cold, 1.72 V | 0.43 to 3.89 | 2.22 to 5.49 | 6.82 to 9.64 |
+
+At ss_cold the make ends 1.8 ns later than the fixed time and 0.14 ns earlier for 10 mV more VDD.
+Each of these benches now runs `nov_strobes.sp` first, at its own corner and at every supply level
+that it uses, and builds its strobe sources from the measured half-supply times with straight
+edges of the measured 20 to 80 % times (0.10 to 0.24 ns). The comparator strobe of `settle` is
+taken the same way. The times are printed with each bench's figures, and a missing or implausible
+time stops the bench. A strobe deck costs 10 to 17 CPU-seconds (`pga` took 32.7 CPU-seconds at tt against 22.8 before,
+and 39.1 at ss_cold against 22.4).
+
+The figures moved as follows (`signoff sim` of each bench, OTA and array extracted, before at
+commit 56f017d, after at commits 7d3d5cf and bf7f836). `psr` now prints held levels to 0.1 µV,
+where it printed 1 µV before, so its sampled figures at gain 8 were read to about ±1 dB before.
+
+| figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| pga gain 8 (V/V) | 7.99672 | 7.99676 | 7.99716 | 7.99725 |
+| settling error (mV) | 0.011 | 0.012 | 0.010 | 0.010 |
+| psr sampled, S1, gain 8 (dB) | 80 (floor) | 74.0 | 64.4 | 73.2 |
+| psr sampled, A2, gain 8 (dB) | 70.5 | 61.4 | 54.4 | 60.3 |
+| psr sampled, worst (dB) | 60.0 | 60.0 | 54.4 | 58.5 |
+| psr_100k (dB) | 57.48 | 57.48 | 54.34 | 54.34 |
+
+The frozen decks run at reltol 1e-4, whose scatter is several µV on a 10 mV step (entry 30), so a
+move of a few dB in one sampled figure is not resolved. psr_100k is set by the weighted CDS term at
+both corners and did not move.
+
+## 45. The whole column's held change at S1 was within its own scatter
+
+Entry 43 read −108 µV at the end of S1 for 40 mV of VDD at ss_cold from two whole-column rows at
+reltol 1e-4, where Y at gain 8 scatters by up to 0.08 mV between runs. The same rows at reltol
+1e-6 (`psr_column` at ss_cold, schematic, working tree of commit bf7f836) moved Y at the end of S1
+by −11 µV for 50 mV and by −25 µV for 80 mV (70.1 dB, ±0.7 dB), and the frozen deck at the same
+tolerance, step and strobes of its own supply by −4 µV and −10.2 µV (77.9 dB, ±1.6 dB). Both stand
+far above the 40 dB of psr_100k, but the frozen deck still reads 7.8 dB better than the whole
+column, more than the 2.3 dB that the two resolutions allow.
+
+The frozen deck holds VTOP at the corner's supply level, while the whole-column deck of a moved
+supply raises VTOP with VDD. A scratch copy of the frozen deck at 1.79 V with VTOP at 1.79 V moved
+Y by −16.0 µV (74.0 dB), which halves the difference to 3.9 dB. VTOP is about to become internal to
+the column core, after which both decks move it the same way. The rest of the difference is not
+explained yet. `make psr_column` (`doc/psr_column.md`) holds the agreement to 2 dB outside CI.
+
+Note that ngspice's `echo` of a measure prints six digits (1 µV at Y) while a measure keeps seven,
+so `psr_sampled.sp` now writes its levels with `print` at `numdgt=10`.
