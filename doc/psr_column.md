@@ -17,30 +17,33 @@ reading of Y is taken as good to the tolerance times Y and to its last printed d
 whole column, 0.1 µV for the frozen deck). The resolution printed with each figure is the most
 that these errors move it, and a change no larger than its error stops the bench.
 
-The check is not part of CI. A corner costs about 12 CPU-minutes (two whole-column rows of about
-5 CPU-minutes each at ss_cold, two frozen decks and two strobe decks), against a CI budget of 200
+The check is not part of CI. A corner costs 12 to 15 CPU-minutes (two whole-column rows of 5 to
+6.6 CPU-minutes each, two frozen decks and two strobe decks), against a CI budget of 200
 CPU-minutes that is already exceeded (`signoff/pending`, `ci_cpu_budget`). `make psr_column` runs
 `benches/psr_column.toml` at the four corners of the specification, one corner at a time with two
 decks side by side.
 
 ## 2. Results
 
-The figures below come from `signoff sim benches/psr_column.toml psr_column --corner ss_cold` on
-the working tree of commit bf7f836, with the OTA and the array extracted from their drawn layouts
-(capacitance only) and every other block from its schematic. The row `psr_column_s1` was missed.
+The figures below come from `signoff sim benches/psr_column.toml psr_column --corner C` at ss_cold
+and tt on the working tree of commit bf7f836, with the OTA and the array extracted from their drawn
+layouts (capacitance only) and every other block from its schematic. The row `psr_column_s1` was
+missed at both corners.
 
-| figure | ss_cold |
-|---|---|
-| supply | 1.71 V and 1.79 V |
-| whole column, change of Y at S1 | −25 µV |
-| whole column, rejection at S1 | 70.1 dB ± 0.7 dB |
-| frozen deck, change of Y at S1 | −10.2 µV |
-| frozen deck, rejection at S1 | 77.9 dB ± 1.6 dB |
-| difference | 7.8 dB ± 2.3 dB |
-| CPU time | 737 s |
+| figure | ss_cold | tt |
+|---|---|---|
+| supply | 1.71 V and 1.79 V | 1.80 V and 1.88 V |
+| whole column, change of Y at S1 | −25 µV | −5 µV |
+| whole column, rejection at S1 | 70.1 dB ± 0.7 dB | 84.1 dB ± 4.4 dB |
+| frozen deck, change of Y at S1 | −10.2 µV | +10.5 µV |
+| frozen deck, rejection at S1 | 77.9 dB ± 1.6 dB | 77.6 dB ± 1.6 dB |
+| difference | 7.8 dB ± 2.3 dB | 6.4 dB ± 6.0 dB |
+| CPU time | 737 s | 925 s |
 
-Both figures stand far above the 40 dB of psr_100k, but the frozen deck reads better than the whole
-column by more than the resolution allows. The frozen deck holds VTOP at the corner's supply level,
+Every figure stands far above the 40 dB of psr_100k. At ss_cold the frozen deck reads better than
+the whole column by more than the resolution allows. At tt the whole column's change is barely
+above its error, so the difference is not resolved, and the two changes have opposite signs, which
+the figure in dB does not show. The frozen deck holds VTOP at the corner's supply level,
 while the whole-column deck of a moved supply raises it with VDD. With VTOP raised in a scratch copy
-of the frozen deck the difference fell to 3.9 dB (`doc/notes.md`, entry 45). The corners tt, ss_hot
-and ff_hot have not been run with the 80 mV step.
+of the frozen deck the difference fell to 3.9 dB (`doc/notes.md`, entry 45). The corners ss_hot and
+ff_hot have not been run.
