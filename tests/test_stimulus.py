@@ -67,8 +67,8 @@ def test_enables_after_a_stretched_phase_move_at_its_falling_edge():
 
 
 def test_strobes_follow_their_edges():
-    source = run_decks.pulse_source("mk", "mk", [(755.5, 757.9)])
-    assert "755.40n 0 755.60n {vdd} 757.80n {vdd} 758.00n 0" in source
+    source = run_decks.pulse_source("mk", "mk", [(755.5, 757.9, 0.2, 0.2)])
+    assert "755.4000n 0 755.6000n {vdd} 757.8000n {vdd} 758.0000n 0" in source
     assert "Rmk mk_source mk 100" in source
 
 
