@@ -10,7 +10,7 @@ alevin-column step of Y from SIG to S1 in one row from power-up
 
 * ---------------------------------------------------------------- options
 * The step spreads by about 0.1 mV over the signal range, where Y at reltol
-* 1e-4 moved by as much between tolerances (doc/notes.md, 47), so this deck
+* 1e-4 moved by as much between tolerances (doc/notes.md, 49), so this deck
 * runs at 1e-5 and stops after S1.
 .options method=gear xtrtol=7 reltol=1e-5 klu bypass=1
 
