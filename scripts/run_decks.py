@@ -214,9 +214,10 @@ def column_ramp(folder):
 # ---------------------------------------------------------------- s1_step
 # Dark and full scale of gains 1 and 8 from the rows of column, each a deck
 # that stops after S1, at the tolerance of s1_step.sp.
+# The resolution is the spread's change from reltol 1e-5 to 1e-6 at ff_hot,
+# rounded up (doc/notes.md, 49).
 S1_GAINS = (1, 8)
-S1_RELTOL = 1e-5
-S1_TOP_LEVEL = 1.26       # highest Y at the end of SIG, volts
+S1_RESOLUTION_MV = 0.025
 
 
 def s1_step(folder):
@@ -239,7 +240,7 @@ def s1_step(folder):
         if len(steps.get(gain, [])) < 2:
             raise SystemExit(f"run_decks: no dark and full rows at gain {gain} in column.csv")
         results[f"s1_step_spread_mv_g{gain}"] = max(steps[gain]) - min(steps[gain])
-    results["s1_step_resolution_mv"] = 1e3 * S1_RELTOL * S1_TOP_LEVEL
+    results["s1_step_resolution_mv"] = S1_RESOLUTION_MV
     results["illegal_enables"] = faults
     return results
 

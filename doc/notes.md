@@ -574,3 +574,31 @@ explained yet. `make psr_column` (`doc/psr_column.md`) holds the agreement to 2 
 
 Note that ngspice's `echo` of a measure prints six digits (1 µV at Y) while a measure keeps seven,
 so `psr_sampled.sp` now writes its levels with `print` at `numdgt=10`.
+
+## 49. The S1 step at gain 8 measured at its resolution
+
+`s1_step_g8` had read 0.258, 0.196 and 0.176 mV against 0.2 mV in three runs of one design at
+reltol 1e-4, and with the control's delay of entry 46 it read 0.077 mV at ff_hot. Two rows of gain 8
+at ff_hot (dark, reset and signal 1.2 V, and full scale, 0.6 and 0.5 V), each a deck of its own from
+power-up, gave these steps of Y from the end of SIG to the end of S1 (scratch decks of `column.sp`,
+OTA and array extracted):
+
+| reltol | dark (mV) | full scale (mV) | spread (mV) |
+|---|---|---|---|
+| 1e-4, two rows in one deck | 1.727 | 1.620 | 0.107 |
+| 1e-5, two rows in one deck | 1.765 | 1.530 | 0.235 |
+| 1e-5, a deck each | 1.765 | 1.520 | 0.245 |
+| 1e-6, a deck each | 1.792 | 1.570 | 0.222 |
+
+So reltol 1e-4 cannot resolve the row, and 1e-5 resolves it to about 0.025 mV. The bench `s1_step`
+now runs each dark and full-scale row of gains 1 and 8 as a deck that stops after S1, at reltol
+1e-5, and prints 0.025 mV as its resolution. At ff_hot it reads 0.245 mV at gain 8 and 0.054 mV at
+gain 1 (`signoff sim` of `s1_step`, commit 30d12c3), so the row is missed and stands in
+`signoff/pending`.
+
+The lead that an input top might still conduct when its bottom opens was traced at ff_hot at 1e-5.
+After the rising edge that opens S1 the gate of `tx_a` falls below 0.1 V by 0.47 ns, while the gate
+of `a_vin` starts to fall at 1.45 ns and is below 0.1 V by 1.6 ns, so every input top is off about
+a nanosecond before its bottom opens. With the array's schematic in place of its extraction the
+spread rose to 0.56 mV, so the array's wiring does not cause it either. Together with entry 42 (the
+park and the size of the VIN switches ruled out), that leaves the cause open.
