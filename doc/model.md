@@ -47,7 +47,7 @@ value that is not a number or a group without capacitance stops the run with $fa
 
 The `model` bench of `signoff/column.toml` runs the block decks above and the gain-8 rows of `pga`
 through the corner's header and netlist, with the drawn OTA and array extracted. It writes the
-parameter file, converts a gain-1 ramp of 20 hits per code in Icarus (`benches/model_ramp.sv`) and
+parameter file, converts a gain-1 ramp of 20 hits per code in Verilator (`benches/model_ramp.sv`) and
 prints the figures in the next table. Under a row with samples, the header turns on the kit's
 mismatch, so the block decks and the DNL are those of each sample.
 
