@@ -240,3 +240,102 @@ ids are those of that review. Each test is a run of ``signoff run`` on the confi
      - ``blocks`` rows ``cmp_preamp_gain`` (5 or more), ``cmp_headroom``, ``cmp_offset_systematic``
        and ``booster_headroom`` at every corner, and ``cmp_offset`` (mean ± 3 sigma of 20 mismatch
        samples within ±30 mV) at tt
+
+4. Review of the drawn column
+=============================
+
+The cases below came from a review of the column with the OTA and the array drawn, the model, the
+control's flow and the datasheet. Their ids are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test
+   * - D1
+     - the top-plate and reset drivers ran from the pin VTOP, which every bench held quiet while VDD
+       moved; with VTOP stepping with VDD, a 100 mV step in SIG at gain 8 moved Y at the end of S1
+       by −3.68 mV (28.7 dB)
+     - blocks ``psr_100k``
+     - D1_FIX
+     - D1_TEST
+   * - D2
+     - the frozen decks of ``pga``, ``settle`` and ``psr`` took the strobe times of tt at every
+       corner and supply
+     - costs truth in ``psr``, ``pga`` and ``settle``
+     - each bench first runs ``nov`` on its column loads at its own corner and at every supply that
+       it uses (``benches/nov_strobes.sp``) and builds its strobes from the measured edges
+       (``doc/notes.md``, entry 47)
+     - the strobe times print as figures of each bench; ``make psr_column`` compares the sampled
+       term at the end of S1 with two whole-column gain-8 rows at reltol 1e-6 and misses by 7.8 dB
+       at ss_cold, a listed miss in ``signoff/pending`` (``psr_column_s1``, ``doc/psr_column.md``)
+   * - D3
+     - in four back-to-back rows at 9 µA and reltol 1e-3, ``en_a_vrp`` and ``en_a_vrn`` were high
+       together for a cycle and the residue was 861 mV off, while the code still read right
+     - blocks every whole-column figure
+     - d_cosim dropped an enable change after truncating a time step with both decisions queued; the
+       control's delay is now the decks' largest time step, so it never truncates
+       (``doc/notes.md``, entry 46)
+     - rows ``enables_column``, ``enables_column_ramp``, ``enables_mismatch_column`` and
+       ``enables_s1_step`` (zero patterns at every strobe, every corner), ``residue_column``,
+       ``residue_column_ramp`` and ``residue_mismatch_column`` (each cycle against 2 Y − VDAC), and
+       ``column_iref9`` and ``column_iref11`` at tt; ``tests/test_cycle_check.py`` plants
+       exclusive pairs, unclean levels, a wrong reference and a DAC enable against its decision
+   * - D4
+     - ``s1_step_g8`` read 0.258, 0.196 and 0.176 mV against 0.2 mV in three runs of one design
+     - costs honesty
+     - the bench ``s1_step`` runs one deck a row that stops after S1, at reltol 1e-5, and prints its
+       resolution of 0.025 mV from a comparison at 1e-6 (``doc/notes.md``, entry 49)
+     - ``column`` rows ``s1_step_g8`` and ``s1_step_g1``; ``s1_step_g8`` reads 0.245 mV at ff_hot
+       and stands in ``signoff/pending`` with its cause not found; the break order was traced and
+       is not the cause
+   * - D5
+     - the README's and the datasheet's tables came from an older run than the pending list
+     - costs honesty
+     - both tables are written by ``scripts/results_table.py`` from the ``values.csv`` of one
+       clean-clone CI run, which they name
+     - README section 2 and ``doc/datasheet.md`` section 4
+   * - D6
+     - ``noise`` referred the frozen charge through a unit taken from A's top plate with its wiring,
+       about 9 % low in voltage
+     - costs truth in ``noise_gain8``
+     - the unit from the current between A's plates, the SIG run from 1 Hz (``doc/notes.md``,
+       entries 44 and 45)
+     - ``column`` row ``noise_gain8``; ``noise`` prints the three units and the gain-8 figure on
+       column lines of 2, 4 and 8 pF at every corner
+   * - D7
+     - the model clamps the residue at 0 and VDD rather than at the OTA's measured swing
+     - minor
+     - none: every residue of a conversion inside the input range stays within 0.42 to 1.30 V by the
+       redundancy, where the OTA's gain is measured and used, so the clamp acts only beyond the range
+     - ``model`` rows ``dnl`` and ``missing_codes``; the range end is recorded in
+       ``doc/sweeps.md``
+   * - D8
+     - the model takes its settling from ``ota_step`` rather than from the ``settle`` configuration
+     - minor
+     - none yet: ``ota_step`` steps the OTA alone in the amplify and sample loads of the array,
+       while ``settle`` runs the frozen column with its switches and drivers, so the model may
+       take a smaller settling error than the column has; the column's own figure is held by
+       ``residue_settling``
+     - ``column`` rows ``residue_settling`` and ``model_agreement``
+   * - D9
+     - the array's centroid check in ``layout/caparray.tcl`` allows a whole unit pitch
+     - minor
+     - none: the largest offset is G's, 0.373 pitch, printed on every build; the bound of one pitch
+       is the layout requirement of the array
+     - ``make layout`` prints each group's centroid and stops above one pitch
+   * - D10
+     - the OTA's own capacitance from X to VDD is not printed
+     - minor
+     - *not built*; the extracted OTA is inside every psr term, but no row holds its part under
+       2 fF
+     - ``signoff/pending`` (``ota_layout``)
+   * - D11
+     - ``doc/model.md`` said that the ``model`` bench converts its ramp in Icarus
+     - minor
+     - the document names Verilator, in which the ramp runs
+     - ``doc/model.md`` section 4
