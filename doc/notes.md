@@ -512,7 +512,7 @@ break and the make strobes, and Y, the decisions and the DAC enables of every cy
 whose DAC enable differs from the decisions (rows `enables_*`, zero), and the largest error of each
 residue against 2 Y − VDAC from its own decisions (rows `residue_*`). That error read 1.03 to
 1.20 mV at tt, most of it the charge step of the first amplify after S1. The rows of `column` also
-run at 9 and 11 µA at tt (`column_iref9`, `column_iref11`). `make` now converts through the same deck,
+run at 9 and 11 µA at tt (`column_iref9`, `column_iref11`). In `mismatch_column` the OTA offset of 9.83 mV moved every residue by about twice as much (20.0 mV worst at tt), which its own row allows. `make` now converts through the same deck,
 dark and full scale at gain 8.
 
 ## 47. The frozen benches took the strobe times of tt at every corner
