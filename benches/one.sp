@@ -20,7 +20,6 @@ alevin-column one conversion from power-up
 set num_threads=1
 save xcore.y xcore.x vrp vcm vrn gain1 gain0 valid flag vdd
 +    code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vsupply#branch
-+    vvtop#branch vtop_source
 tran 1n $&t_stop
 
 echo "row gain y_signal y_s1 x_min vrp vcm vrn code flag" > rows.txt
@@ -61,10 +60,7 @@ echo "code = $&code"
 let t_end = t_first + rows * t_row
 meas tran supply_current avg vsupply#branch from=$&t_first to=$&t_end
 meas tran supply_voltage avg v(vdd) from=$&t_first to=$&t_end
-* The top-plate drivers draw from VTOP, which counts in the column's power.
-meas tran top_current avg vvtop#branch from=$&t_first to=$&t_end
-meas tran top_voltage avg v(vtop_source) from=$&t_first to=$&t_end
-let p_mw = -(supply_current * supply_voltage + top_current * top_voltage) * 1e3
+let p_mw = -supply_current * supply_voltage * 1e3
 echo "p_mw = $&p_mw"
 shell python3 $ROOT/scripts/cpu_seconds.py
 .endc

@@ -8,7 +8,8 @@ alevin-column supply rejection from VDD to the held residue
 
 * The 1 GH inductor of the sources closes the capacitive loop for DC only, and
 * Vlevel sets the residue level. Gates held on follow VTOP or VDD, as their
-* drivers do.
+* drivers do. VTOP follows VDD through the regulator, whose held node is
+* refreshed only in the RST configurations, where the reset switch is on.
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ alevin-column supply step between the two CDS samples at gain 8
 * ---------------------------------------------------------------- supply
 * Estep adds 100 mV with a 10 ns edge halfway between the reset sample at
 * 351 ns and the signal sample at 1351 ns. Bottom-plate gates held on follow
-* VDD, and top-plate gates VTOP.
+* VDD, and top-plate gates VTOP, which the regulator holds from the break.
 Vsupply       vdd_dc       0            {vdd}
 Estep         vdd_step     vdd_dc       wave       0   0
 Vwave         wave         0            PWL(0 0  846n 0  856n 0.1)
@@ -22,14 +22,12 @@ Vvrn          vrn_source   0            0.42
 Vvthp         vthp_source  0            0.97
 Vvthn         vthn_source  0            0.75
 Vvcmi         vcmi_source  0            0.46
-Vvtop         vtop_source  0            {vdd}
 Rvrp          vrp_source   vrp          200
 Rvcm          vcm_source   vcm          200
 Rvrn          vrn_source   vrn          200
 Rvthp         vthp_source  vthp         200
 Rvthn         vthn_source  vthn         200
 Rvcmi         vcmi_source  vcmi         200
-Rvtop         vtop_source  vtop         200
 
 * ---------------------------------------------------------------- bias
 * A corner that sets iref overrides this default, since signoff places the
@@ -71,7 +69,7 @@ Rdrive_gb     drive_gb     gb_rst       1T
 
 .control
 set num_threads=1
-save y x g_rst gb_rst i(vvtop)
+save y x g_rst gb_rst vtop
 
 setplot new
 set work = $curplot
@@ -114,15 +112,18 @@ foreach step 0 1
   meas tran g_reset find v(g_rst) at=340n
   meas tran g_signal find v(g_rst) at=1340n
   meas tran gb_signal find v(gb_rst) at=1340n
-  meas tran vtop_charge integ i(vvtop) from=340n to=400n
+  meas tran vtop_reset find v(vtop) at=340n
+  meas tran vtop_signal find v(vtop) at=1340n
   set tplot = $curplot
   setplot $work
   let y_end[index] = {$tplot}.y_sample
-  let vtop_charge_fc = -1e15 * {$tplot}.vtop_charge
   let g_reset = {$tplot}.g_reset
   let g_signal = {$tplot}.g_signal
   let gb_signal = {$tplot}.gb_signal
-  if (g_reset lt 1.5) | (g_signal gt 0.1) | (gb_signal lt 1.5)
+  let vtop_reset = {$tplot}.vtop_reset
+  let vtop_signal = {$tplot}.vtop_signal
+  let vtop_change_mv = 1000 * (vtop_signal - vtop_reset)
+  if (g_reset lt 0.9 * vtop_reset) | (g_signal gt 0.1) | (gb_signal lt 0.9 * vtop_signal)
     let opened = 0
   end
   destroy $tplot
@@ -142,7 +143,7 @@ else
   echo "y_change_mv_g8 = $&change_mv"
   echo "psr_step_db_g8 = $&psr_step_db_g8"
   echo "psr_step_predicted_db_g8 = $&psr_step_predicted_db_g8"
-  echo "vtop_charge_break_fc = $&vtop_charge_fc"
+  echo "vtop_change_mv = $&vtop_change_mv"
 end
 shell python3 $ROOT/scripts/cpu_seconds.py
 .endc

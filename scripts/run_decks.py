@@ -183,8 +183,8 @@ def mismatch_column(folder):
 # Outside CI: gain-8 rows at mid-scale with a dither of a quarter LSB a row,
 # repeating every four rows, and a VDD tone of 7 cycles over the 16 rows, so
 # that the tone falls on bin 7 and the dither on bins 4 and 8. The supply is
-# centred inside 1.71 to 1.89 V, and VTOP, the clock and the logic levels sit
-# at that centre.
+# centred inside 1.71 to 1.89 V, and the clock and the logic levels sit at
+# that centre.
 TONE_V = 0.04
 TONE_CYCLES = 7
 TONE_PARTS = 4
@@ -300,13 +300,11 @@ def level_source(name, node, first, changes, high="{vdd}"):
 def powered_sources(vthp=VTHP, vthn=VTHN):
     """Supply, references and bias ramped from zero, as in a row from power-up.
     The operating point at zero has one solution, where the drivers' latches
-    at full supply have two and the time steps after it can stall. VTOP is a
-    reference at the corner's supply level, so it stays there when a bench
-    moves VDD."""
+    at full supply have two and the time steps after it can stall. The
+    top-plate drivers' supply comes from the column's own regulator, so it
+    moves with VDD as the column makes it do."""
     ramp = f"{RAMP_NS:.0f}n"
-    vtop = float(os.environ["SIGNOFF_VDD"])
-    lines = [f"Vsupply vdd 0 PWL(0 0 {ramp} {{vdd}})", f"Iref vdd iref PWL(0 0 {ramp} {{iref}})",
-             f"Vvtop vtop_source 0 PWL(0 0 {ramp} {vtop})"]
+    lines = [f"Vsupply vdd 0 PWL(0 0 {ramp} {{vdd}})", f"Iref vdd iref PWL(0 0 {ramp} {{iref}})"]
     for name, value in (("vrp", 1.30), ("vcm", 0.86), ("vrn", 0.42), ("vthp", vthp), ("vthn", vthn),
                         ("vcmi", 0.46)):
         lines.append(f"V{name} {name}_source 0 PWL(0 0 {ramp} {value})")
@@ -540,9 +538,9 @@ def psr(folder):
                 text = text.replace("{" + key + "}", f"{value}")
             works.append(write_frozen(folder, f"g{gain}_{level:.3f}", text, header))
 
-    # The .ac decks, and at tt the step between the samples that checks the
-    # weighted .ac of SIG.
-    small = ["psr_ac"] + (["psr_step"] if os.environ.get("SIGNOFF_CORNER") == "tt" else [])
+    # The .ac decks, and the step between the samples that checks the weighted
+    # .ac of SIG.
+    small = ["psr_ac", "psr_step"]
     for name in small:
         (folder / name).mkdir(exist_ok=True)
         (folder / name / "deck.sp").write_text(deck_text((ROOT / "benches" / f"{name}.sp").read_text(),
@@ -562,13 +560,14 @@ def psr(folder):
 
     expected = {"psr_ac": ["psr_ac_100k_db", "psr_ac_5m_db", "psr_cds_100k_db", "psr_cds_5m_db"]
                 + [f"psr_cds_{band}_db_g{gain}" for band in ("100k", "5m") for gain in (1, 2, 4, 8)],
-                "psr_step": ["psr_step_db_g8", "psr_step_predicted_db_g8"]}
+                "psr_step": ["psr_step_db_g8", "psr_step_predicted_db_g8", "vtop_change_mv"]}
     for name in small:
         figures = printed_figures(folder / name / "deck.log")
         for figure in expected[name]:
             if figure not in figures:
                 raise SystemExit(f"run_decks: {figure} missing from {name}")
             results[figure] = figures[figure]
+    results["psr_step_error_db"] = abs(results["psr_step_db_g8"] - results["psr_step_predicted_db_g8"])
     for band in ("100k", "5m"):
         results[f"psr_{band}_db"] = min(results[f"psr_ac_{band}_db"], results[f"psr_cds_{band}_db"],
                                         results["sampled_worst_db"])

@@ -2,7 +2,7 @@
 * column_core.spice  Analog core of one column: array, switches, OTA, sub-ADC
 * ============================================================================
 
-.subckt column_core vin vrp vcm vrn vthp vthn vcmi vtop iref clk
+.subckt column_core vin vrp vcm vrn vthp vthn vcmi iref clk
 + en_rst en_tx_a en_tx_b en_tx_c en_tx_d en_tx_e en_tx_f en_tx_g
 + en_tv_a en_tv_b en_tv_c en_tv_d en_tv_e en_tv_f en_tv_g
 + en_a_vin en_a_y en_a_vrp en_a_vcm en_a_vrn en_b_vin en_b_y en_b_vcm
@@ -22,8 +22,11 @@ xnov   clk cmp_en change brk_t_n brk_b_n mk strobe vdd vss  nov
 * ---------------------------------------------------------------- top-plate switches
 * Tops break on brk_t_n, ahead of the bottoms. C, D and G leave X once a row and
 * have no dummy, because a dummy held on through the cycles couples VDD into X.
-* The top-plate and reset drivers run from VTOP, a quiet copy of the supply
-* level, so no gate on X or on a top plate moves with VDD between the samples.
+* The top-plate and reset drivers run from VTOP, which vtopreg holds at the
+* level VDD had when the reset switch last opened, so the gates on X and on the
+* top plates follow VDD between the samples only through its followers.
+xvtop    vdd      gb_rst  vtop vss  vtopreg
+
 xd_rst   en_rst   brk_t_n mk g_rst   gb_rst   vtop vss  swdrv
 xs_rst   x   y    g_rst   gb_rst   vss  nsw_rst
 

@@ -14,14 +14,12 @@ Vvrn      vrn_source  0           PWL(0 0  200n 0.42)
 Vvthp     vthp_source 0           PWL(0 0  200n 0.97)
 Vvthn     vthn_source 0           PWL(0 0  200n 0.75)
 Vvcmi     vcmi_source 0           PWL(0 0  200n 0.46)
-Vvtop     vtop_source 0           PWL(0 0  200n {vdd})
 Rvrp      vrp_source  vrp         200
 Rvcm      vcm_source  vcm         200
 Rvrn      vrn_source  vrn         200
 Rvthp     vthp_source vthp        200
 Rvthn     vthn_source vthn        200
 Rvcmi     vcmi_source vcmi        200
-Rvtop     vtop_source vtop        200
 
 * ---------------------------------------------------------------- bias
 * Drawn from the column supply, so the measured power includes it.

@@ -11,6 +11,10 @@ Vn_inp    ota_inp   vcmi      dc 0  ac 0
 Vprobe    y         ota_out   dc 0  ac 0
 Iprobe    0         y         dc 0  ac 0
 
+* ---------------------------------------------------------------- top-plate driver supply
+* The reset switch's dummy gate refreshes the held supply, as in the core.
+xvtop     vdd       gb_rst    vtop      0    vtopreg
+
 * ---------------------------------------------------------------- capacitor array
 xarray    t_a b_a t_b b_b t_c b_c t_d b_d t_e b_e t_f b_f t_g b_g  0  caparray
 
@@ -79,9 +83,10 @@ Vstrobe   strobe    0         0
 * ---------------------------------------------------------------- gate drives
 * The control script sets each gain to 1 for on and 0 for off. The dummy or
 * PMOS gate takes the complement, so a gate held on follows its supply as the
-* real drivers make it do: VTOP for the top-plate switches, VDD for the rest.
-* A bench that drives the reset switch from a real driver opens Rg_rst and
-* Rgb_rst.
+* real drivers make it do: the regulated VTOP for the top-plate switches, VDD
+* for the rest. These sources draw nothing from VTOP, so only the drivers that
+* a bench puts in load the regulator. A bench that drives the reset switch
+* from a real driver opens Rg_rst and Rgb_rst.
 Eg_rst     g_rst_set  0          vtop       0     0
 Egb_rst    gb_rst_set vtop       g_rst_set  0    -1
 Rg_rst     g_rst_set  g_rst      1m         noisy=0

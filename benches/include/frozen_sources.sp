@@ -16,14 +16,12 @@ Vvrn          vrn_source   0            0.42
 Vvthp         vthp_source  0            0.97
 Vvthn         vthn_source  0            0.75
 Vvcmi         vcmi_source  0            0.46
-Vvtop         vtop_source  0            {vdd}
 Rvrp          vrp_source   vrp          200   noisy=0
 Rvcm          vcm_source   vcm          200   noisy=0
 Rvrn          vrn_source   vrn          200   noisy=0
 Rvthp         vthp_source  vthp         200   noisy=0
 Rvthn         vthn_source  vthn         200   noisy=0
 Rvcmi         vcmi_source  vcmi         200   noisy=0
-Rvtop         vtop_source  vtop         200   noisy=0
 
 * ---------------------------------------------------------------- bias
 * A corner that sets iref overrides this default, since signoff places the
