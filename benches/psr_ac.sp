@@ -6,6 +6,10 @@ alevin-column supply rejection from VDD to the held residue
 .include "$ROOT/benches/include/frozen_sources.sp"
 .include "$ROOT/benches/include/frozen_column.sp"
 
+* The operating points of transfers near 60 dB need a tighter tolerance than
+* the default.
+.options reltol=1e-5
+
 * The 1 GH inductor of the sources closes the capacitive loop for DC only, and
 * Vlevel sets the residue level. Gates held on follow VTOP or VDD, as their
 * drivers do. VTOP follows VDD through the regulator, whose held node is

@@ -21,8 +21,9 @@ Cmk       mk        0         100f
 
 * ---------------------------------------------------------------- options
 * At the default relative tolerance of 1e-3, Y at gain 8 moved by up to 0.9 mV
-* between runs that differed only in their saved nodes.
-.options method=gear reltol=1e-4
+* between runs that differed only in their saved nodes. With the regulated
+* driver supply, 1e-4 still left 0.15 mV of such scatter at ss_cold.
+.options method=gear reltol=1e-5
 
 .control
 set num_threads=1

@@ -64,8 +64,9 @@ Rdrive_g      drive_g      g_rst        1T
 Rdrive_gb     drive_gb     gb_rst       1T
 
 * ---------------------------------------------------------------- options
-* A 0.1 mV change at the end of SIG needs the tolerance of the column decks.
-.options method=gear reltol=1e-4
+* A 0.1 mV change at the end of SIG needs a tight tolerance, and the operating
+* point of the prediction moved it by 2 dB at ss_cold between 1e-4 and 1e-5.
+.options method=gear reltol=1e-5
 
 .control
 set num_threads=1
