@@ -10,9 +10,12 @@ Vcm1  cm1  0   0.45
 Vlo   lo   0   0
 
 * ---------------------------------------------------------------- switches held on
-Xr1   cm r1 vdd lo 0  nsw
-Xr2   cm r2 vdd lo 0  nsw_min
-Xr3   cm r3 vdd lo 0  nsw_rst
+* The gates sit at the regulated driver supply, refreshed as with the reset
+* switch on.
+Xreg  vdd lo vtop 0  vtopreg
+Xr1   cm r1 vtop lo 0  nsw
+Xr2   cm r2 vtop lo 0  nsw_min
+Xr3   cm r3 vtop lo 0  nsw_rst
 Vr1   r1 cm1 0
 Vr2   r2 cm1 0
 Vr3   r3 cm1 0

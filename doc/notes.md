@@ -454,3 +454,99 @@ times of tt at every corner and supply, while at ss_cold the real strobes fall u
 and move by 0.1 to 0.5 ns with VDD. That is the next suspect, not yet tried. Until the frozen deck
 agrees with the whole column, `psr_100k` stays in `signoff/pending`.
 
+
+## 44. Supply rejection with the drivers' supply moving with VDD
+
+`psr_100k` now moves every supply-level node of the column with VDD, and a level that the column
+filters or regulates itself moves through what the column contains. VTOP, a bench source at the
+corner's supply level, no longer qualifies. In a whole-column gain-8 row at tt (reset 0.9 V, signal
+0.85 V, a 100 mV VDD step halfway through SIG, OTA and array extracted, reltol 1e-4, scratch deck of
+`column.sp`), Y at the end of S1 moved by +0.08 mV with VTOP held (62 dB) and by −3.68 mV with VTOP
+stepped with VDD (28.7 dB), about 32 dB for a 100 kHz tone. The drivers draw 0.41 µA from VTOP over
+a row (`make`, tt). The attempts:
+
+1. A plain RC from VDD, worked by hand and not simulated. With 50 kΩ and 2 pF (τ = 100 ns) a 100 kHz
+   tone passes at 99.8 % and a step 0.5 µs before the signal sample passes whole. A τ of 5 µs on 2 pF
+   needs 2.5 MΩ, which drops 1.0 V at 0.41 µA. Not built.
+2. `vtopreg`: a held gate node, refreshed to VDD through a PMOS while the reset switch is on
+   (gb_rst low), feeding sixteen native NMOS followers with a bleed and 1.4 pF of decoupling. The
+   drivers' supply then follows VDD between the reset sample and the next refresh only through the
+   followers' drains, about −17 to −20 dB (`vtopreg` block bench). `signoff sim` of `psr` on the
+   working tree of 2026-12-23 (OTA and array extracted, supply decks at reltol 1e-5, entry 50) gave
+   psr_100k 52.9 dB at tt, 41.2 dB at ss_cold, 54.5 dB at ss_hot and 49.0 dB at ff_hot. This is the
+   circuit now.
+
+The worst term of psr_100k at each corner and gain, from the same runs, is given below. "CDS" is the
+weighted .ac of the CDS configurations and "A2" the sampled change after A2. The hold .ac read
+59.3, 62.0, 60.2 and 56.7 dB at tt, ss_cold, ss_hot and ff_hot.
+
+| corner | gain 1 | gain 2 | gain 4 | gain 8 |
+|---|---|---|---|---|
+| tt | 59.5 CDS | 59.6 CDS | 57.2 CDS | 52.9 CDS |
+| ss_cold | 61.2 CDS | 58.4 A2 | 54.9 A2 | 41.2 A2 |
+| ss_hot | 59.8 CDS | 60.2 CDS | 58.6 CDS | 54.5 CDS |
+| ff_hot | 57.3 CDS | 56.7 CDS | 53.6 CDS | 49.0 CDS |
+
+The sampled term at ss_cold is close to its limit. In scratch copies of its gain-8 decks at reltol
+1e-5, with the regulator replaced by a stiff source, a level held at 1.456 V read 57.1 dB and a level
+that follows VDD with the same 0.254 V drop read 50.5 dB (+30 µV for 10 mV), where the regulator reads
+41.2 dB (−87 µV). The regulator therefore adds about 0.12 mV that a stiff supply does not. Its dips at
+the park and transfer edges (up to 0.13 V at ss_cold) are the first suspect, not yet tried.
+
+## 45. The native follower passed VDD at the 0.5 µm bins
+
+With its gate refreshed to VDD and its drain on VDD, the follower's drain-source voltage is its own
+Vgs. At 2 µA the 0.5 µm bins of `nfet_03v3_nvt` with W of 1 to 10 µm have Vgs of 0.01 to 0.08 V at
+tt and far less at ff_hot, so the device sits at the edge of saturation and its source followed the
+drain by −0.04 to −4.7 dB at ff_hot (scratch .op and .ac of single followers, 2 pF load, 0.5 to
+5 µA). The 0.6 µm bin at W = 1 µm read −17.8 to −20.5 dB at tt, ss_cold and ff_hot at every
+current, and the 0.8 µm bin (W = 0.42 µm) −20.6 to −25.1 dB with 0.25 to 0.6 V of drop. The regulator takes sixteen 1/0.6 µm devices in
+parallel, so that the drop stays near 0.25 V at ss_cold.
+
+## 46. The drivers did not break on the first regulator at ss_cold
+
+The first `vtopreg` had two followers, a bleed of four 0.42/8 µm NMOS in series (about 1.5 µA) and
+0.95 pF of decoupling. At ss_cold it gave VTOP 1.41 V, an edge of seven drivers dipped it by 0.17 V,
+and a load driver did not break (bench `vtopreg`). With a stiff 1.36 V supply the same drivers broke,
+so the dip caused it. The error 90 ns after an edge was also 15 mV, since the followers' small-signal
+time constant is C·n·Vt/I. With sixteen followers, one 0.42/8 µm bleed (3.7 to 6.5 µA from VDD) and
+three 7/8 µm MOS capacitors (about 1.4 pF), an edge where 6 of 15 drivers switch dips VTOP by 0.13 V
+at worst, the error after 90 ns is 2.6 mV at worst (ss_hot) and the drop is 160 to 254 mV
+(`signoff sim signoff/blocks.toml vtopreg` at the four corners).
+
+## 47. Slow start-up through a small refresh switch
+
+With a 0.42/1 µm hvt refresh PMOS the held node charged at about 3 µA, so VTOP came within 10 mV of
+its level 290 ns after the supply ramp at ss_cold, and `edge_order_check` read six errors at its first
+judged edge, 150 ns after its ramp, where VTOP was still rising (tt). A 1/0.5 µm hvt device brings
+the start-up to 20 to 104 ns over the corners, and `edge_order_check` reads no error at tt.
+
+## 48. The 20 µm bin stopped ngspice at ss_cold
+
+A bleed of one 0.42/20 µm `nfet_01v8` stopped the .ac at ss_cold with "Fatal: Pclm = −0.0043 is not
+positive" from the BSIM4 parameter check of that bin. The bleed uses the 8 µm bin.
+
+## 49. The supply step took a regulated gate for a closed switch that did not open
+
+`psr_step.sp` judged the reset switch open by its gate above 1.5 V before the break and its dummy
+above 1.5 V after it. With the regulated VTOP at 1.45 V at ss_cold that check would fail a switch that
+worked. Both levels are now judged against VTOP at the same moment (90 %).
+
+## 50. Supply decks at reltol 1e-4 with the regulated supply
+
+At ss_cold the sampled term of `psr` after A2 at gain 8 read 36.3 dB at reltol 1e-4, 41.2 dB at
+1e-5 and 42.7 dB at 1e-6 (`signoff sim` of `psr`, and its gain-8 decks rerun by hand with the run's
+start-up file). The .ac prediction of `psr_step` read 61.9 dB at 1e-4 and 59.7 dB at 1e-5, 1e-6 and
+1e-7, because the operating point of SIG had not converged, and `psr_cds_100k_db_g8` moved from 61.0
+to 59.6 dB. `psr_sampled.sp`, `psr_step.sp` and `psr_ac.sp` now run at 1e-5. `psr` at ss_cold took
+252 CPU-seconds against 210. Hand runs without `SPICE_USERINIT_DIR` (entry 29) again read up to
+0.1 mV apart from signoff's.
+
+## 51. The supply step against its prediction at ss_cold
+
+`psr_step` now runs at every corner and prints the difference from its prediction, which the
+project's row `psr_step_agreement` holds to 2 dB. At ss_cold the step moved Y by −0.135 mV
+(57.4 dB) against 59.7 dB predicted, 2.26 dB apart, and the transient read the same at reltol 1e-4
+and 1e-5. At tt, ss_hot and ff_hot the two agree within 0.03, 0.003 and 0.43 dB. The held node of the
+regulator is the suspect, because the .ac sees it as a capacitor and the transient holds the charge
+of the refresh. The row fails at ss_cold.
