@@ -52,7 +52,8 @@ Vlevel        close        x            0
 * The clock rises at 50 ns + k 100 ns. The enable falls at the falling edge at
 * 300 ns, so the break at 350.5 ns opens the reset switch. The break line is
 * active low. The driver reaches
-* the gates through Rdrive_g and Rdrive_gb, which are open for the .ac.
+* the gates through Rdrive_g and Rdrive_gb, and its enable reaches the
+* regulator's refresh through Rdrive_en, all open for the .ac.
 Ven           en_source    0            PWL(0 {vdd}  300n {vdd}  301n 0)
 Vbrk          brk_source   0            PULSE({vdd} 0 50n 1n 1n 1.5n 100n)
 Vmk           mk_source    0            PULSE(0 {vdd} 54n 1n 1n 1.8n 100n)
@@ -62,6 +63,7 @@ Rmk           mk_source    mk           200
 xd_rst        en_rst       brk_n        mk         drive_g   drive_gb  vtop  0  swdrv
 Rdrive_g      drive_g      g_rst        1T
 Rdrive_gb     drive_gb     gb_rst       1T
+Rdrive_en     en_rst       rst_en       1T
 
 * ---------------------------------------------------------------- options
 * A 0.1 mV change at the end of SIG needs a tight tolerance, and the operating
@@ -102,6 +104,8 @@ alter rg_rst = 1e12
 alter rgb_rst = 1e12
 alter rdrive_g = 1e-3
 alter rdrive_gb = 1e-3
+alter rrst_en = 1e12
+alter rdrive_en = 1e-3
 
 let y_end = vector(2)
 let opened = 1

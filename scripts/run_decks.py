@@ -331,6 +331,11 @@ def frozen_deck(body, on, moves, edges, strobe=None, sources=(), thresholds=(VTH
             line = " ".join(words[:-1] + ["1"])
         if words and words[0] in replaced:
             continue
+        # a real reset driver's enable refreshes the regulator
+        if words and words[0] in ("Erst_en", "Rrst_en") and "rst" in moves:
+            if words[0] == "Rrst_en":
+                lines.append("Rrst_en en_rst rst_en 1m")
+            continue
         lines.append(line)
     drives = ["* ---------------------------------------------------------------- drivers and strobes",
               *sources]

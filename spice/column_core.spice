@@ -23,9 +23,11 @@ xnov   clk cmp_en change brk_t_n brk_b_n mk strobe vdd vss  nov
 * Tops break on brk_t_n, ahead of the bottoms. C, D and G leave X once a row and
 * have no dummy, because a dummy held on through the cycles couples VDD into X.
 * The top-plate and reset drivers run from VTOP, which vtopreg holds at the
-* level VDD had when the reset switch last opened, so the gates on X and on the
-* top plates follow VDD between the samples only through its followers.
-xvtop    vdd      gb_rst  vtop vss  vtopreg
+* level VDD had when the reset enable last fell, so the gates on X and on the
+* top plates follow VDD between the samples only through its followers. The
+* refresh takes the enable, not the driver, so it does not rely on the drivers'
+* own supply at power-up.
+xvtop    vdd      en_rst  vtop vss  vtopreg
 
 xd_rst   en_rst   brk_t_n mk g_rst   gb_rst   vtop vss  swdrv
 xs_rst   x   y    g_rst   gb_rst   vss  nsw_rst

@@ -8,7 +8,7 @@ edge order of switch gates through strobed enable changes
 * supply. VTOP, the top-plate driver supply, comes from the regulator, which
 * top a refreshes as the reset switch does in the column.
 Vdd   vdd    0   PWL(0 0 100n {vdd})
-Xvtop vdd gb_top_a vtop 0  vtopreg
+Xvtop vdd en_top_a vtop 0  vtopreg
 Vcmi  cmi_s  0   PWL(0 0 100n 0.46)
 Rcmi  cmi_s  cmi 200
 Vcm   cm_s   0   PWL(0 0 100n 0.86)

@@ -12,7 +12,7 @@ Vlo   lo   0   0
 * ---------------------------------------------------------------- switches held on
 * The gates sit at the regulated driver supply, refreshed as with the reset
 * switch on.
-Xreg  vdd lo vtop 0  vtopreg
+Xreg  vdd vdd vtop 0  vtopreg
 Xr1   cm r1 vtop lo 0  nsw
 Xr2   cm r2 vtop lo 0  nsw_min
 Xr3   cm r3 vtop lo 0  nsw_rst

@@ -18,7 +18,7 @@ Rmk   mks   mk  200
 
 * ---------------------------------------------------------------- enables
 * The reset enable is high from power-up, as in the control's idle pattern,
-* and falls at 1400 ns, so the break at 1450 ns ends the refresh. The load
+* and falls at 1400 ns, which ends the refresh ahead of the break at 1450 ns. The load
 * drivers then make at 1750, 1950 and 2150 ns and break at 1850, 2050 and
 * 2250 ns.
 Vrst  rsts  0   PWL(0 0  200n {vdd}  1400n {vdd}  1400.2n 0)
@@ -27,11 +27,11 @@ Rrst  rsts  en_rst 200
 Rld   lds   en_load 200
 
 * ---------------------------------------------------------------- regulator and drivers
-* The reset driver refreshes the regulator through gb_rst. Fourteen more
+* The reset enable refreshes the regulator. Fourteen more
 * drivers stand for the column's other top-plate drivers, which all take every
 * strobe. Six of them switch together, more than any column edge moves, and
 * four each stay on and off.
-Xreg  vdd gb_rst vtop 0  vtopreg
+Xreg  vdd en_rst vtop 0  vtopreg
 Xd0   en_rst  brk_n mk g_rst gb_rst vtop 0  swdrv
 Xs0   cmi cmi g_rst gb_rst 0  nsw_rst
 Xd1   en_load brk_n mk g1 gb1 vtop 0  swdrv
@@ -68,11 +68,10 @@ Cw0   g_rst  0  5f
 Cwb0  gb_rst 0  5f
 
 * ---------------------------------------------------------------- held copy
-* A second regulator in the hold state, its refresh gate on its own output as
-* gb_rst is once the reset switch is off, carries the .ac and the .noise. Its
-* load is the drivers' mean current over a row.
+* A second regulator in the hold state, its refresh low, carries the .ac and
+* the .noise. Its load is the drivers' mean current over a row.
 Vdd_h  vdd_h  0  dc {vdd}  ac 1
-Xhold  vdd_h  vtop_h  vtop_h  0  vtopreg
+Xhold  vdd_h  0  vtop_h  0  vtopreg
 Iload  vtop_h 0  0.41u
 
 * ---------------------------------------------------------------- measures

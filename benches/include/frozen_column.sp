@@ -12,8 +12,12 @@ Vprobe    y         ota_out   dc 0  ac 0
 Iprobe    0         y         dc 0  ac 0
 
 * ---------------------------------------------------------------- top-plate driver supply
-* The reset switch's dummy gate refreshes the held supply, as in the core.
-xvtop     vdd       gb_rst    vtop      0    vtopreg
+* The reset enable refreshes the held supply, as in the core. Erst_en sets it
+* at VDD while the reset gate is on and near zero while it is off. A bench
+* that drives the reset switch from a real driver takes its enable instead.
+xvtop     vdd       rst_en    vtop      0    vtopreg
+Erst_en   rst_en_set g_rst_set vdd      vtop  1
+Rrst_en   rst_en_set rst_en   1m         noisy=0
 
 * ---------------------------------------------------------------- capacitor array
 xarray    t_a b_a t_b b_b t_c b_c t_d b_d t_e b_e t_f b_f t_g b_g  0  caparray
