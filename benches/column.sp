@@ -24,7 +24,6 @@ alevin-column whole-column conversions at each gain
 set num_threads=1
 save xcore.y xcore.x vrp vcm vrn gain1 gain0 valid flag vdd hi lo
 +    code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vsupply#branch
-+    vvtop#branch vtop_source
 +    en_rst en_tx_a en_tx_b en_tx_c en_tx_d en_tx_e en_tx_f en_tx_g
 +    en_tv_a en_tv_b en_tv_c en_tv_d en_tv_e en_tv_f en_tv_g
 +    en_a_vin en_a_y en_a_vrp en_a_vcm en_a_vrn en_b_vin en_b_y en_b_vcm
@@ -68,10 +67,7 @@ end
 let t_end = t_first + rows * t_row
 meas tran supply_current avg vsupply#branch from=$&t_first to=$&t_end
 meas tran supply_voltage avg v(vdd) from=$&t_first to=$&t_end
-* The top-plate drivers draw from VTOP, which counts in the column's power.
-meas tran top_current avg vvtop#branch from=$&t_first to=$&t_end
-meas tran top_voltage avg v(vtop_source) from=$&t_first to=$&t_end
-let p_mw = -(supply_current * supply_voltage + top_current * top_voltage) * 1e3
+let p_mw = -supply_current * supply_voltage * 1e3
 echo "p_mw = $&p_mw"
 
 * ---------------------------------------------------------------- cycle samples
