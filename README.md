@@ -23,6 +23,7 @@ VRP VCM VRN ───[tg]───┴──────────────�
            X  ─► - ┘ ota ─────────────── Y (residue) ─┬─► cmp hi (VTHP, VCM in S10) ─┐
 IBIAS ─► bias ─► ota, comparators                      └─► cmp lo (VTHN) ─────────────┤
 CLK ─► nov ─► break and make strobes ─► swdrv (one per switch) ─► switch gates       │
+VDD ─► vtopreg (gate held from RST) ─► supply of the top-plate and reset drivers     │
 CLK RST_N START GAIN[1:0] ─► column_ctrl ─► enables ◄───────────── HI LO ────────────┘
                                          └─► D[9:0] VALID
 ```
@@ -134,8 +135,12 @@ gain and phase-margin checks of the OTA. Only a last line of SIGNOFF PASS is sig
 a run ends in SIGNOFF OPEN, and every row or part not yet met is listed, with its reason, in
 `signoff/pending`, which CI prints.
 
-The whole-column benches (`column`, `column_ramp`, `mismatch_column`) run the core with the control
-through d_cosim from a VDD ramp. The PGA, settling and sampled supply benches (`pga`, `settle`,
+The whole-column benches (`column`, `column_ramp`, `mismatch_column`, `s1_step`) run the core with
+the control through d_cosim from a VDD ramp. Each samples every enable at the break and make strobes
+of every edge and counts the patterns that the control cannot make, and checks each cycle's residue
+against 2 Y − VDAC from its own decisions (`scripts/cycle_check.py`). At tt `column` also converts
+its rows at 9 and 11 µA of reference current. `s1_step` runs each dark and full-scale row of gains 1
+and 8 up to the end of S1 at reltol 1e-5. The PGA, settling and sampled supply benches (`pga`, `settle`,
 `psr`) run the frozen column of `benches/include/frozen_column.sp` from a supply ramp, with the real
 driver of every switch that moves in the run, its enable from the bench at the falling edge before
 its strobes, and break, make and comparator strobes from the bench. Each of these benches first runs
@@ -150,15 +155,16 @@ OpenROAD-flow-scripts on `column_ctrl` with the slow and fast sky130hd corners a
 
 The core has the ports below. The supply, references, bias current and clock come from the chip; in
 the benches they come from bench sources through a real source impedance.
+The top-plate and reset switch drivers run from `vtopreg` inside the core, so the core has one
+supply. The pin VTOP of earlier versions, which the benches held quiet while VDD moved, is gone.
 
 | port | direction | value | use |
 |---|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V | core and bottom-plate switch drivers |
+| vdd, vss | supply | 1.71 to 1.89 V | core, switch drivers and, through `vtopreg`, the top-plate drivers |
 | vin | input | 0.4 to 1.2 V | column line from the pixel source follower |
 | vrp, vcm, vrn | reference | 1.30, 0.86, 0.42 V | ADC span 0.88 V (Vref 0.44 V, LSB 0.859 mV) |
 | vthp, vthn | reference | 0.97, 0.75 V | comparator thresholds at VCM ± Vref/4 |
 | vcmi | reference | 0.46 V | OTA input level and top-plate sampling level |
-| vtop | reference | VDD level, quiet | supply of the top-plate and reset switch drivers, so that no gate on X follows VDD |
 | iref | input | 10 µA | bias reference current, into the bias diode |
 | clk | input | 10 MHz | break and make strobes, comparator strobe |
 | en_* | input | 0 or VDD | switch enables from `column_ctrl` |
@@ -183,7 +189,7 @@ The sources are laid out as follows.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: ota, bias, caparray, nsw, nsw_min, nsw_plain, nsw_rst, tg, swdrv, nov, cmp |
+| `xschem/` | leaf cells: ota, bias, caparray, nsw, nsw_min, nsw_plain, nsw_rst, tg, swdrv, nov, cmp, vtopreg |
 | `layout/` | Magic Tcl scripts of the drawn OTA and array, built by `make layout` into `build/layout/` |
 | `spice/column_core.spice` | switch matrix, blocks and the estimated routing loads of X and Y |
 | `rtl/` | `column_ctrl` with `column_seq` and `column_digital`, and the d_cosim wrapper |

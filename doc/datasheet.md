@@ -20,6 +20,7 @@ VRP VCM VRN ───[tg]───┴──────────────�
            X  ─► - ┘ ota ─────────────── Y (residue) ─┬─► cmp hi (VTHP, VCM in S10) ─┐
 IBIAS ─► bias ─► ota, comparators                      └─► cmp lo (VTHN) ─────────────┤
 CLK ─► nov ─► break and make strobes ─► swdrv (one per switch) ─► switch gates       │
+VDD ─► vtopreg (gate held from RST) ─► supply of the top-plate and reset drivers     │
 CLK RST_N START GAIN[1:0] ─► column_ctrl ─► enables ◄───────────── HI LO ────────────┘
                                          └─► D[9:0] VALID FLAG
 ```
@@ -27,16 +28,18 @@ CLK RST_N START GAIN[1:0] ─► column_ctrl ─► enables ◄─────�
 ## 2. Ports
 
 The column has the ports below. The references and the bias current come from the chip, shared by
-every column.
+every column. The top-plate and reset switch drivers take their supply from `vtopreg` inside the
+column, a native-NMOS follower whose gate is held at VDD while the reset switch is on, so the column
+has no second supply pin. The noise figures take VIN from a column line of 5 kΩ onto 2 pF, standing
+for the pixel source follower, whose own noise is not included.
 
 | port | direction | value | use |
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | analog core and bottom-plate switch drivers |
-| VIN | input | 0.4 to 1.2 V | column line from the pixel source follower |
+| VIN | input | 0.4 to 1.2 V | column line from the pixel source follower, 5 kΩ onto 2 pF for the noise row |
 | VRP, VCM, VRN | reference | 1.30, 0.86, 0.42 V | ADC span 0.88 V (Vref 0.44 V) |
 | VTHP, VTHN | reference | 0.97, 0.75 V | comparator thresholds at VCM ± Vref/4 |
 | VCMI | reference | 0.46 V | OTA input level and top-plate sampling level |
-| VTOP | reference | VDD level, quiet | supply of the top-plate and reset switch drivers |
 | IREF | input | 10 µA | bias reference current |
 | CLK | input | 10 MHz | conversion clock |
 | RST_N, START | input | logic | asynchronous reset, start of a row |

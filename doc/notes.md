@@ -698,3 +698,13 @@ project's row `psr_step_agreement` holds to 2 dB. At ss_cold the step moved Y by
 and 1e-5. At tt, ss_hot and ff_hot the two agree within 0.03, 0.003 and 0.43 dB. The held node of the
 regulator is the suspect, because the .ac sees it as a capacitor and the transient holds the charge
 of the refresh. The row fails at ss_cold.
+
+## 58. The 4 µm reset switch on the regulated supply
+
+With the drivers on `vtopreg`, whose level sits 0.16 to 0.25 V below VDD, the 2 µm reset switch read
+2123 Ω at ss_cold against 500 (`signoff sim` of `nsw_ron`). Back at 4 µm it read 930 Ω there, still
+missed, but the clean-clone CI run of commit 97b833a then failed `switch_supply_charge` at ff_hot
+(5.87 mV/V against 5), because the wider switch and its dummy leave more channel charge per volt of
+gate level, and the planted fault `nsw_full_dummy` could no longer be told apart. The switch is back
+at 2 µm, where the charge reads 2.72 mV/V at ss_cold and 3.73 mV/V at ff_hot. The resistance row
+stays in `signoff/pending`.
