@@ -99,10 +99,11 @@ set noise_uv = "$&noise_uv"
 save vdd vtop gb_rst g_rst g1
 tran 0.1n 2450n 0 1n
 
-* start-up and drop, refreshed
+* start-up, and drop in hold
 meas tran vtop_settled find v(vtop) at=1400n
 meas tran vdd_settled find v(vdd) at=1400n
-let drop_mv = 1000 * (vdd_settled - vtop_settled)
+meas tran vtop_held find v(vtop) at=1700n
+let drop_mv = 1000 * (vdd_settled - vtop_held)
 let near = vtop_settled - 0.01
 meas tran t_start when v(vtop)=$&near rise=1
 let startup_ns = 1e9 * t_start - 200
