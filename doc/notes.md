@@ -463,45 +463,53 @@ corner's supply level, no longer qualifies. In a whole-column gain-8 row at tt (
 0.85 V, a 100 mV VDD step halfway through SIG, OTA and array extracted, reltol 1e-4, scratch deck of
 `column.sp`), Y at the end of S1 moved by +0.08 mV with VTOP held (62 dB) and by −3.68 mV with VTOP
 stepped with VDD (28.7 dB), about 32 dB for a 100 kHz tone. The drivers draw 0.41 µA from VTOP over
-a row (`make`, tt). The attempts:
+a row (`make`, tt). Every figure below is from `signoff sim signoff/column.toml psr` on the working
+tree of 2026-12-23, OTA and array extracted, other blocks from their schematics. The attempts:
 
 1. A plain RC from VDD, worked by hand and not simulated. With 50 kΩ and 2 pF (τ = 100 ns) a 100 kHz
    tone passes at 99.8 % and a step 0.5 µs before the signal sample passes whole. A τ of 5 µs on 2 pF
    needs 2.5 MΩ, which drops 1.0 V at 0.41 µA. Not built.
-2. `vtopreg`: a held gate node, refreshed to VDD through a PMOS while the reset switch is on
-   (gb_rst low), feeding sixteen native NMOS followers with a bleed and 1.4 pF of decoupling. The
-   drivers' supply then follows VDD between the reset sample and the next refresh only through the
-   followers' drains, about −17 to −20 dB (`vtopreg` block bench). `signoff sim` of `psr` on the
-   working tree of 2026-12-23 (OTA and array extracted, supply decks at reltol 1e-5, entry 50) gave
-   psr_100k 52.9 dB at tt, 41.2 dB at ss_cold, 54.5 dB at ss_hot and 49.0 dB at ff_hot. This is the
-   circuit now.
+2. `vtopreg` with its held node refreshed through an hvt PMOS gated by the reset switch's dummy gate
+   (gb_rst), sixteen native followers, a bleed and 1.4 pF of decoupling, 2 µm reset switch: 52.9 dB
+   at tt, 41.2 dB at ss_cold (sampled term after A2 at gain 8), 54.5 dB at ss_hot and 49.0 dB at
+   ff_hot, with the supply decks at reltol 1e-5 (entry 50). Its start-up failed (entry 52).
+3. As 2 with the 4 µm reset switch (entry 55): 51.7 dB at tt, 54.0 dB at ss_cold and 53.3 dB at
+   ss_hot. The ff_hot run was stopped when entry 52's failure was found.
+4. The refresh taken from the reset enable through an inverter on VDD (entry 52), 4 µm reset switch:
+   51.7 dB at tt, 49.6 dB at ss_cold and 53.3 dB at ss_hot, ff_hot not run. `residue_settling` then
+   failed at ss_cold (entry 53).
+5. As 4 with the held node lifted by about 4 % of VDD at the end of the refresh (entry 53): 48.7 dB
+   at tt, 52.7 dB at ss_cold, 49.9 dB at ss_hot and 45.9 dB at ff_hot. This is the circuit now.
 
-The worst term of psr_100k at each corner and gain, from the same runs, is given below. "CDS" is the
-weighted .ac of the CDS configurations and "A2" the sampled change after A2. The hold .ac read
-59.3, 62.0, 60.2 and 56.7 dB at tt, ss_cold, ss_hot and ff_hot.
+The worst term of psr_100k at each corner and gain of attempt 5 is given below. "CDS" is the weighted
+.ac of the CDS configurations and "A2" the sampled change after A2. The hold .ac read 55.5, 57.6, 56.3
+and 53.4 dB at tt, ss_cold, ss_hot and ff_hot. The .ac terms are computed at an operating point
+without the lift (entry 54), and the gain-8 step read 1.2 to 2.8 dB below its .ac at every corner.
 
 | corner | gain 1 | gain 2 | gain 4 | gain 8 |
 |---|---|---|---|---|
-| tt | 59.5 CDS | 59.6 CDS | 57.2 CDS | 52.9 CDS |
-| ss_cold | 61.2 CDS | 58.4 A2 | 54.9 A2 | 41.2 A2 |
-| ss_hot | 59.8 CDS | 60.2 CDS | 58.6 CDS | 54.5 CDS |
-| ff_hot | 57.3 CDS | 56.7 CDS | 53.6 CDS | 49.0 CDS |
+| tt | 56.7 CDS | 56.5 CDS | 53.4 CDS | 48.7 CDS |
+| ss_cold | 58.3 CDS | 59.1 CDS | 56.9 CDS | 52.7 CDS |
+| ss_hot | 57.1 CDS | 57.2 CDS | 54.4 CDS | 49.9 CDS |
+| ff_hot | 52.8 A2 | 54.2 CDS | 50.7 CDS | 45.9 CDS |
 
-The sampled term at ss_cold is close to its limit. In scratch copies of its gain-8 decks at reltol
-1e-5, with the regulator replaced by a stiff source, a level held at 1.456 V read 57.1 dB and a level
-that follows VDD with the same 0.254 V drop read 50.5 dB (+30 µV for 10 mV), where the regulator reads
-41.2 dB (−87 µV). The regulator therefore adds about 0.12 mV that a stiff supply does not. Its dips at
-the park and transfer edges (up to 0.13 V at ss_cold) are the first suspect, not yet tried.
+The regulator is a held source, not a reference, so VTOP follows VDD one for one at DC, and the
+sampled term takes the top switches' charge at that level. In scratch copies of the gain-8 sampled
+decks of attempt 2 at ss_cold (reltol 1e-5, the run's start-up file), a stiff source in place of the
+regulator read 57.1 dB held at 1.456 V and 50.5 dB when it followed VDD with the same 0.254 V drop,
+where the regulator read 41.2 dB. The regulator's own dips at the park and transfer edges were the
+suspect. Attempts 3 to 5 raised that term to 53.2 dB at ss_cold without a change aimed at it, and its
+cause was not traced further.
 
 ## 45. The native follower passed VDD at the 0.5 µm bins
 
 With its gate refreshed to VDD and its drain on VDD, the follower's drain-source voltage is its own
 Vgs. At 2 µA the 0.5 µm bins of `nfet_03v3_nvt` with W of 1 to 10 µm have Vgs of 0.01 to 0.08 V at
-tt and far less at ff_hot, so the device sits at the edge of saturation and its source followed the
+tt and less at ff_hot, so the device sits at the edge of saturation, and its source followed the
 drain by −0.04 to −4.7 dB at ff_hot (scratch .op and .ac of single followers, 2 pF load, 0.5 to
 5 µA). The 0.6 µm bin at W = 1 µm read −17.8 to −20.5 dB at tt, ss_cold and ff_hot at every
-current, and the 0.8 µm bin (W = 0.42 µm) −20.6 to −25.1 dB with 0.25 to 0.6 V of drop. The regulator takes sixteen 1/0.6 µm devices in
-parallel, so that the drop stays near 0.25 V at ss_cold.
+current, and the 0.8 µm bin (W = 0.42 µm) −20.6 to −25.1 dB with 0.25 to 0.6 V of drop. The
+regulator takes sixteen 1/0.6 µm devices in parallel.
 
 ## 46. The drivers did not break on the first regulator at ss_cold
 
@@ -509,24 +517,23 @@ The first `vtopreg` had two followers, a bleed of four 0.42/8 µm NMOS in series
 0.95 pF of decoupling. At ss_cold it gave VTOP 1.41 V, an edge of seven drivers dipped it by 0.17 V,
 and a load driver did not break (bench `vtopreg`). With a stiff 1.36 V supply the same drivers broke,
 so the dip caused it. The error 90 ns after an edge was also 15 mV, since the followers' small-signal
-time constant is C·n·Vt/I. With sixteen followers, one 0.42/8 µm bleed (3.7 to 6.5 µA from VDD) and
-three 7/8 µm MOS capacitors (about 1.4 pF), an edge where 6 of 15 drivers switch dips VTOP by 0.13 V
-at worst, the error after 90 ns is 2.6 mV at worst (ss_hot) and the drop is 160 to 254 mV
-(`signoff sim signoff/blocks.toml vtopreg` at the four corners).
+time constant is C·n·Vt/I. Sixteen followers, one 0.42/8 µm bleed (3.7 to 6.5 µA from VDD) and
+three 7/8 µm MOS capacitors (about 1.4 pF) bring the dip of an edge where 6 of 15 drivers switch to
+0.14 V at worst and the error after 90 ns to 1.8 mV at worst (`vtopreg`, four corners).
 
 ## 47. Slow start-up through a small refresh switch
 
 With a 0.42/1 µm hvt refresh PMOS the held node charged at about 3 µA, so VTOP came within 10 mV of
-its level 290 ns after the supply ramp at ss_cold, and `edge_order_check` read six errors at its first
-judged edge, 150 ns after its ramp, where VTOP was still rising (tt). A 1/0.5 µm hvt device brings
-the start-up to 20 to 104 ns over the corners, and `edge_order_check` reads no error at tt.
+its level 290 ns after the supply ramp at ss_cold, and `edge_order_check` read six errors at its
+first judged edge, 150 ns after its ramp, where VTOP was still rising (tt). The refresh PMOS is now
+1/0.5 µm.
 
 ## 48. The 20 µm bin stopped ngspice at ss_cold
 
 A bleed of one 0.42/20 µm `nfet_01v8` stopped the .ac at ss_cold with "Fatal: Pclm = −0.0043 is not
 positive" from the BSIM4 parameter check of that bin. The bleed uses the 8 µm bin.
 
-## 49. The supply step took a regulated gate for a closed switch that did not open
+## 49. The supply step took a regulated gate for a switch that did not open
 
 `psr_step.sp` judged the reset switch open by its gate above 1.5 V before the break and its dummy
 above 1.5 V after it. With the regulated VTOP at 1.45 V at ss_cold that check would fail a switch that
@@ -534,19 +541,61 @@ worked. Both levels are now judged against VTOP at the same moment (90 %).
 
 ## 50. Supply decks at reltol 1e-4 with the regulated supply
 
-At ss_cold the sampled term of `psr` after A2 at gain 8 read 36.3 dB at reltol 1e-4, 41.2 dB at
-1e-5 and 42.7 dB at 1e-6 (`signoff sim` of `psr`, and its gain-8 decks rerun by hand with the run's
-start-up file). The .ac prediction of `psr_step` read 61.9 dB at 1e-4 and 59.7 dB at 1e-5, 1e-6 and
-1e-7, because the operating point of SIG had not converged, and `psr_cds_100k_db_g8` moved from 61.0
-to 59.6 dB. `psr_sampled.sp`, `psr_step.sp` and `psr_ac.sp` now run at 1e-5. `psr` at ss_cold took
-252 CPU-seconds against 210. Hand runs without `SPICE_USERINIT_DIR` (entry 29) again read up to
-0.1 mV apart from signoff's.
+At ss_cold with attempt 2 of entry 44, the sampled term of `psr` after A2 at gain 8 read 36.3 dB at
+reltol 1e-4, 41.2 dB at 1e-5 and 42.7 dB at 1e-6 (`signoff sim` of `psr`, and its gain-8 decks rerun
+by hand with the run's start-up file). The .ac prediction of `psr_step` read 61.9 dB at 1e-4 and
+59.7 dB at 1e-5, 1e-6 and 1e-7, because the operating point of SIG had not converged, and
+`psr_cds_100k_db_g8` moved from 61.0 to 59.6 dB. `psr_sampled.sp`, `psr_step.sp` and `psr_ac.sp` now
+run at 1e-5. `psr` at ss_cold took 252 CPU-seconds against 210. Hand runs without
+`SPICE_USERINIT_DIR` (entry 29) again read up to 0.1 mV apart from signoff's.
 
-## 51. The supply step against its prediction at ss_cold
+## 51. The supply step against its prediction
 
 `psr_step` now runs at every corner and prints the difference from its prediction, which the
-project's row `psr_step_agreement` holds to 2 dB. At ss_cold the step moved Y by −0.135 mV
-(57.4 dB) against 59.7 dB predicted, 2.26 dB apart, and the transient read the same at reltol 1e-4
-and 1e-5. At tt, ss_hot and ff_hot the two agree within 0.03, 0.003 and 0.43 dB. The held node of the
-regulator is the suspect, because the .ac sees it as a capacitor and the transient holds the charge
-of the refresh. The row fails at ss_cold.
+project's row `psr_step_agreement` holds to 2 dB. With attempt 2 of entry 44 the step read 57.4 dB at
+ss_cold against 59.7 dB predicted, 2.26 dB apart, and within 0.43 dB at the other corners. With the
+circuit now it reads 2.79 dB apart at ss_cold (47.4 against 50.2 dB) and 1.27, 1.83 and 1.24 dB at
+tt, ss_hot and ff_hot, the step always below its prediction (entry 54). The row fails at ss_cold.
+
+## 52. The reset driver held the regulator down at power-up
+
+`settle` at ss_cold stopped with "case up decided −1, not 1", and Y sat at VCMI through SIG. The reset
+driver's latch had powered up between its states with VTOP near 0.5 V, so gb_rst stood near 0.6 V,
+and the hvt refresh PMOS, with about 1.1 V of gate drive at ss_cold, charged the held node to VDD
+only after 500 to 800 ns. The break at 450 ns then found the driver unable to switch. A PMOS from VDD
+gated by VTOP itself, tried as a start-up path (hvt 5/0.5 µm and regular 1/0.5 µm), left a copy of
+the regulator that is never refreshed about 1 V below VDD 150 ns after the ramp, because such a path
+stops at one threshold below VDD. The refresh now takes the reset enable, which the control's idle
+pattern holds high from reset and which is a VDD-level signal, through a least-size inverter on
+VDD. The refresh then ends at the falling edge 50 ns ahead of the reset break, and in hold the
+refresh PMOS has its gate at VDD. Start-up takes 18 to 38 ns after the ramp (`vtopreg`), and `settle`
+ran at ss_cold.
+
+## 53. Residue settling at ss_cold with the regulated gate level
+
+With entry 52's fix, `residue_settling` read 8.55 mV at ss_cold against 0.5 mV, in the amplify steps
+that take Y up to 1.06 and 1.26 V. The top-plate switch gates sat at VTOP = 1.456 V. In the
+`down_far` deck with VTOP from a stiff source, drops of 0.10, 0.15, 0.20, 0.225 and 0.254 V below VDD
+gave 0.00, 0.02, 0.36, 0.37 and 9.3 mV at 90 ns. A 3.5 by 3.5 µm MIM from the refresh inverter's
+output to the held node now lifts the node by about 4 % of VDD when the refresh ends. The drop in
+hold is 90 to 169 mV over the corners, against 160 to 254 mV refreshed, and `settle` reads 0.070 mV
+at ss_cold and 0.061 mV at ss_hot. The lift also couples VDD onto the held node, so the regulator's
+rejection of VDD fell from 17.3 to 15.3 dB at ff_hot (`vtopreg`). The reset phase, where the
+refresh is on, runs at the lower level. In `stab` pm_sample reads 60.0 degrees at ss_cold, against at least 74.3
+degrees at every corner in the CI run of a186f6d, and pm_transfer reads 56.5 degrees there. The .ac of `stab` also sits at the unlifted level.
+
+## 54. The .ac decks do not see the lifted level
+
+The operating point of every .ac deck holds the regulator's node at VDD, where the transient holds it
+about 4 % higher, so in SIG and in hold the .ac puts VTOP about 87 mV below the transient at ss_cold.
+That is why the gain-8 step of `psr_step` reads 1.2 to 2.8 dB below its prediction. A test pin on the
+held node, set for DC through a 1 GH inductor to the level the transient reaches, would let the .ac
+decks see it. Not done.
+
+## 55. The reset switch at 4 µm again
+
+The reset switch was halved to 2 µm for supply rejection (entry 11). With its gate on the regulated
+supply, `nsw_ron` (gates from `vtopreg` while refreshed) read 1015, 2123, 1552 and 751 Ω at tt,
+ss_cold, ss_hot and ff_hot for 2 µm, and 478, 930, 705 and 363 Ω for 4 µm with a 2 µm dummy. With
+4 µm, psr_100k stayed met at every corner where it ran (entry 44, attempts 3 to 5), so the switch is
+4 µm again. `reset_switch_resistance` is still missed at ss_cold and ss_hot.
