@@ -52,7 +52,7 @@ C {lab_pin.sym} 420 270 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 380 300 0 0 {name=l24 lab=hold}
 C {lab_pin.sym} 420 330 0 1 {name=l25 lab=vtop}
 C {lab_pin.sym} 420 300 0 1 {name=l26 lab=vss}
-T {sixteen in parallel hold the drop near 0.25 V at ss_cold} 445 225 0 0 0.2 0.2 {}
+T {sixteen in parallel hold the refreshed drop near 0.25 V at ss_cold} 445 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 300 0 0 {name=MF3 L=0.6 W=1 nf=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=l28 lab=hold}
