@@ -599,3 +599,15 @@ supply, `nsw_ron` (gates from `vtopreg` while refreshed) read 1015, 2123, 1552 a
 ss_cold, ss_hot and ff_hot for 2 µm, and 478, 930, 705 and 363 Ω for 4 µm with a 2 µm dummy. With
 4 µm, psr_100k stayed met at every corner where it ran (entry 44, attempts 3 to 5), so the switch is
 4 µm again. `reset_switch_resistance` is still missed at ss_cold and ss_hot.
+
+## 56. The whole column from power-up with the regulated supply
+
+`signoff sim signoff/column.toml column --corner tt` on the working tree of 2026-12-23 (circuit of
+entry 44, attempt 5, OTA and array extracted) converted dark to 45, 45, 45 and 46 and full scale to
+976, 976, 976 and 977 at gains 1, 2, 4 and 8, against 44, 45, 45, 46 and 975, 976, 976, 977 in the
+CI run of a186f6d. Gain 1 moved up by one code at both ends, and its offset from −1.84 to −0.82 LSB.
+The other offsets read −0.78, −0.59 and 0.78 LSB, `column_corners` 0.18 LSB, `s1_step_g8` 0.061 mV
+and `s1_step_g1` 0.065 mV, with no flagged row. Power counts only VDD now and read 0.350 mW against
+0.340 mW, the difference being the regulator's bleed and followers (about 5.5 µA at tt). The two
+decks took 906 CPU-seconds with another worker's simulations on the machine, against 593 for the
+first regulator of attempt 2.
