@@ -261,8 +261,14 @@ control's flow and the datasheet. Their ids are those of that review.
        moved; with VTOP stepping with VDD, a 100 mV step in SIG at gain 8 moved Y at the end of S1
        by −3.68 mV (28.7 dB)
      - blocks ``psr_100k``
-     - D1_FIX
-     - D1_TEST
+     - ``vtopreg`` makes the drivers' supply inside the column: sixteen native NMOS followers whose
+       gate is held on a MOS capacitor, refreshed to VDD while the reset enable is high and lifted
+       by about 4 % of VDD when the refresh ends; VTOP left the ports (``doc/notes.md``, entries 50
+       to 62)
+     - every psr deck moves VDD with nothing else held; ``column`` row ``psr_100k`` at every corner
+       and gain, and the project's row ``psr_step_agreement`` (the step between the samples within
+       2 dB of the weighted .ac at every corner, missed at ss_cold and pending); ``blocks`` rows
+       ``vtopreg_*`` on the drop, start-up, ripple, recovery, rejection and noise of the regulator
    * - D2
      - the frozen decks of ``pga``, ``settle`` and ``psr`` took the strobe times of tt at every
        corner and supply
