@@ -296,9 +296,9 @@ control's flow and the datasheet. Their ids are those of that review.
      - costs honesty
      - the bench ``s1_step`` runs one deck a row that stops after S1, at reltol 1e-5, and prints its
        resolution of 0.025 mV from a comparison at 1e-6 (``doc/notes.md``, entry 49)
-     - ``column`` rows ``s1_step_g8`` and ``s1_step_g1``; ``s1_step_g8`` reads 0.245 mV at ff_hot
-       and stands in ``signoff/pending`` with its cause not found; the break order was traced and
-       is not the cause
+     - ``column`` rows ``s1_step_g8`` and ``s1_step_g1``; ``s1_step_g8`` read 0.245 mV at ff_hot on
+       the bench supply VTOP and 0.093 mV on ``vtopreg`` (CI run of commit 4deb79f); the cause of
+       the former figure was not found, and the break order was traced and is not it
    * - D5
      - the README's and the datasheet's tables came from an older run than the pending list
      - costs honesty

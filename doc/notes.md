@@ -603,6 +603,12 @@ a nanosecond before its bottom opens. With the array's schematic in place of its
 spread rose to 0.56 mV, so the array's wiring does not cause it either. Together with entry 42 (the
 park and the size of the VIN switches ruled out), that leaves the cause open.
 
+With the drivers on `vtopreg` (entries 50 to 62) the same bench read 0.093 mV at ff_hot, 0.075 mV at
+tt, 0.050 mV at ss_cold and 0.033 mV at ss_hot in the clean-clone CI run of commit 4deb79f, so the
+row is met on the final design and has left `signoff/pending`. The top switches' gates now swing to
+the regulated level, 0.09 to 0.25 V below VDD, which leaves less channel charge. The cause of the
+0.245 mV on the former supply was not found.
+
 ## 50. Supply rejection with the drivers' supply moving with VDD
 
 `psr_100k` now moves every supply-level node of the column with VDD, and a level that the column
@@ -769,9 +775,3 @@ wider switch and its dummy leave more channel charge per volt of gate level. The
 ss_cold and 3.73 mV/V at ff_hot, but the resistance read 2123 Ω at ss_cold and 751 Ω at ff_hot, and
 the supply rejection of the final regulator was measured only with the 4 µm switch. The switch stays
 at 4 µm, and both rows and the fault stand in `signoff/pending`.
-
-With the drivers on `vtopreg` (entries 50 to 62) the same bench read 0.093 mV at ff_hot, 0.075 mV at
-tt, 0.050 mV at ss_cold and 0.033 mV at ss_hot in the clean-clone CI run of commit 4deb79f, so the
-row is met on the final design and has left `signoff/pending`. The top switches' gates now swing to
-the regulated level, 0.09 to 0.25 V below VDD, which leaves less channel charge. The cause of the
-0.245 mV on the former supply was not found.
