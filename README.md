@@ -32,11 +32,11 @@ CLK RST_N START GAIN[1:0] ─► column_ctrl ─► enables ◄─────�
 
 The table below gives each row of the specification with its limit, its figure at the typical
 corner and at its worst corner. Every figure comes from the CI run of 2026-12-23 (`.ci/run` on a
-clean clone of commit a186f6d, `signoff run signoff/column.toml`), and the table was written from
-that run's `values.csv` by `scripts/results_table.py`. The transistor rows simulate the OTA and the
-capacitor array from their extracted layouts (capacitance only) and every other block from its
-schematic. The model rows come from the real-number model on parameters that the same run simulated
-at each corner, with the extracted array's capacitances.
+clean clone of commit 4deb79f, `signoff run signoff/column.toml`), whose circuits and benches the
+final commit carries unchanged, and the table was written from that run's `values.csv` by
+`scripts/results_table.py`. The transistor rows simulate the OTA and the capacitor array from their
+extracted layouts and every other block from its schematic. The model rows come from the
+real-number model on parameters that the same run simulated at each corner.
 
 | row | limit | tt | worst corner | met | view |
 |---|---|---|---|---|---|
@@ -44,24 +44,24 @@ at each corner, with the extracted array's capacitances.
 | pga_gain_2 | ≥ 1.98 and ≤ 2.02 V/V | 2 | 1.999 at ff_hot | yes | schematic, OTA and array extracted |
 | pga_gain_4 | ≥ 3.96 and ≤ 4.04 V/V | 3.999 | 3.999 at ff_hot | yes | schematic, OTA and array extracted |
 | pga_gain_8 | ≥ 7.92 and ≤ 8.08 V/V | 7.997 | 7.995 at ff_hot | yes | schematic, OTA and array extracted |
-| residue_settling | ≤ 0.5 mV | 0.011 | 0.061 at ss_hot | yes | schematic, OTA and array extracted |
-| pm_reset | ≥ 55 deg | 79.58 | 76.77 at ff_hot | yes | schematic, OTA and array extracted |
-| pm_pga | ≥ 55 deg | 84.94 | 84.39 at ff_hot | yes | schematic, OTA and array extracted |
-| pm_transfer | ≥ 55 deg | 59.99 | 58.88 at ss_hot | yes | schematic, OTA and array extracted |
-| pm_sample | ≥ 55 deg | 76.68 | 74.32 at ff_hot | yes | schematic, OTA and array extracted |
-| pm_amplify | ≥ 55 deg | 75.48 | 74.46 at ff_hot | yes | schematic, OTA and array extracted |
-| noise_gain8 | ≤ 180 uV rms | 121.7 | 148.4 at ff_hot | yes | schematic, OTA and array extracted |
-| psr_100k | ≥ 40 dB | 57.48 | 35.86 at ss_cold | no | schematic, OTA and array extracted |
-| psr_5m (stretch) | ≥ 40 dB | 24.2 | 22.87 at ss_hot | no | schematic, OTA and array extracted |
-| power | ≤ 0.8 mW | 0.3402 | 0.3402 at tt | yes | schematic, OTA and array extracted |
-| column_typical | ≤ 1 LSB | 0.5202 | 0.5202 at tt | yes | schematic, OTA and array extracted |
-| column_corners | ≤ 1.5 LSB | 0.1513 | 0.3841 at ff_hot | yes | schematic, OTA and array extracted |
+| residue_settling | ≤ 0.5 mV | 0.011 | 0.08 at ss_cold | yes | schematic, OTA and array extracted |
+| pm_reset | ≥ 55 deg | 81.21 | 77.51 at ff_hot | yes | schematic, OTA and array extracted |
+| pm_pga | ≥ 55 deg | 83.93 | 73.77 at ss_cold | yes | schematic, OTA and array extracted |
+| pm_transfer | ≥ 55 deg | 59.47 | 56.48 at ss_cold | yes | schematic, OTA and array extracted |
+| pm_sample | ≥ 55 deg | 76.46 | 60.02 at ss_cold | yes | schematic, OTA and array extracted |
+| pm_amplify | ≥ 55 deg | 74.28 | 64.74 at ss_cold | yes | schematic, OTA and array extracted |
+| noise_gain8 | ≤ 180 uV rms | 128.7 | 160.9 at ff_hot | yes | schematic, OTA and array extracted |
+| psr_100k | ≥ 40 dB | 48.74 | 45.94 at ff_hot | yes | schematic, OTA and array extracted |
+| psr_5m (stretch) | ≥ 40 dB | 23.17 | 21.83 at ff_hot | no | schematic, OTA and array extracted |
+| power | ≤ 0.8 mW | 0.3502 | 0.3502 at tt | yes | schematic, OTA and array extracted |
+| column_typical | ≤ 1 LSB | 0.4051 | 0.4051 at tt | yes | schematic, OTA and array extracted |
+| column_corners | ≤ 1.5 LSB | 0.1665 | 0.3754 at ss_cold | yes | schematic, OTA and array extracted |
 | dnl | ≤ 0.9 LSB | 0.05014 | 0.1004 at ss_hot | yes | model |
 | missing_codes | ≤ 0 codes | 0 | 0 at tt | yes | model |
 | dnl_mismatch | ≤ 0.9 LSB | 0.1006 | 0.1006 at tt sample 5 | yes | model |
 | missing_codes_mismatch | ≤ 0 codes | 0 | 0 at tt sample 1 | yes | model |
 | dnl_stretch (stretch) | ≤ 0.5 LSB | 0.05014 | 0.1004 at ss_hot | yes | model |
-| model_agreement | ≤ 0.5 % | 0.02213 | 0.09452 at ss_hot | yes | schematic, OTA and array extracted |
+| model_agreement | ≤ 0.5 % | 0.02263 | 0.09468 at ss_hot | yes | schematic, OTA and array extracted |
 | logic_bench | ≤ 0 failures | 0 | 0 at tt | yes | RTL |
 | logic_reset | ≤ 0 outputs | 0 | 0 at tt | yes | RTL |
 | flow_setup_slow | ≥ 0 ns | 24.84 | 24.84 at tt | yes | routed logic |
@@ -76,25 +76,19 @@ gain, each gain's offset the mean error of its rows against the real-valued idea
 
 | gain | dark code | full-scale code | offset (LSB) |
 |---|---|---|---|
-| 1 | 44 | 975 | −1.84 |
-| 2 | 45 | 976 | −0.89 |
-| 4 | 45 | 976 | −0.79 |
-| 8 | 46 | 977 | 0.48 |
+| 1 | 45 | 976 | −0.83 |
+| 2 | 45 | 976 | −0.76 |
+| 4 | 45 | 976 | −0.55 |
+| 8 | 46 | 977 | 0.83 |
 
-psr_100k is missed at ss_cold and ss_hot in the sampled term (the held change with VDD after A2 at
-gain 8, 35.9 dB at ss_cold), which fell by about 3 dB when the drawn OTA and array replaced their
-schematics, and stands in `signoff/pending`. Its weighted CDS term is 56 dB or more at every corner,
-and at tt a 100 mV VDD step between the samples moved Y by 59.3 dB against 57.1 dB predicted by the
-weighted .ac. The stretch row psr_5m is missed at about 23 dB, set by the OTA's own supply gain in
-SIG at 5 MHz. The settling figure is 0.061 mV at worst with a resolution of 0.039 mV. With the worst
-sampled OTA offset (9.83 mV) in series with its VCMI input, gain 8 converts dark to 76 and full scale
-to 1007 (`mismatch_column`). The step of Y from the end of SIG to the end of S1 spreads by 0.08 mV
-or less over the levels of each gain at tt, and by 0.26 mV at gain 8 at ff_hot, which the project's
-own row `s1_step_g8` holds to 0.2 mV and `signoff/pending` lists. The run took 41 minutes on 8 cores
-and 282 CPU-minutes of user time, against the 30 minutes and 200 CPU-minutes aimed at, so the budget
-stands in `signoff/pending`. Runs outside CI are recorded in `doc/sweeps.md` (the top of the gain-1
-range and the moved thresholds), `doc/crossings.md` (the crossing corners) and `doc/psr_tone.md`
-(the supply tone in the code spectrum).
+psr_100k is met at every corner with VDD moving every supply-level node, the top-plate drivers'
+supply through `vtopreg` (45.9 dB at worst, ff_hot). The stretch row psr_5m is missed at about
+22 dB. That run ended in SIGNOFF FAIL for `column` only because `signoff/pending` still listed
+`s1_step_g8`, which read 0.093 mV at worst; the row was removed after it. Its other open rows are
+`psr_step_agreement` (2.79 dB at ss_cold against 2) and, in `blocks`, the reset switch's
+resistance, the switch charge row and the fault that depends on it. The run took 51.5 minutes
+on 8 cores and 389 CPU-minutes of user time, against the 30 minutes and 200 CPU-minutes aimed at,
+so the budget stands in `signoff/pending`.
 
 ## 3. Use
 

@@ -63,10 +63,10 @@ The figures of section 4 hold over the conditions below.
 
 The table below gives every row of the specification with its limit, its figure at tt and at its
 worst corner, and where the figure comes from. The figures come from the CI run of 2026-12-23 on a
-clean clone of commit a186f6d. Transistor rows simulate the OTA and the capacitor array from their
-extracted layouts and every other block from its schematic. Model rows run the real-number model on
-parameters that the same run simulated at each corner. Two rows are missed: psr_100k at ss_cold and
-ss_hot, and the stretch row psr_5m.
+clean clone of commit 4deb79f, whose circuits and benches the final commit carries unchanged.
+Transistor rows simulate the OTA and the capacitor array from their extracted layouts and every
+other block from its schematic. Model rows run the real-number model on parameters that the same run
+simulated at each corner. Only the stretch row psr_5m is missed.
 
 | row | limit | tt | worst corner | met | view |
 |---|---|---|---|---|---|
@@ -74,24 +74,24 @@ ss_hot, and the stretch row psr_5m.
 | pga_gain_2 | ≥ 1.98 and ≤ 2.02 V/V | 2 | 1.999 at ff_hot | yes | schematic, OTA and array extracted |
 | pga_gain_4 | ≥ 3.96 and ≤ 4.04 V/V | 3.999 | 3.999 at ff_hot | yes | schematic, OTA and array extracted |
 | pga_gain_8 | ≥ 7.92 and ≤ 8.08 V/V | 7.997 | 7.995 at ff_hot | yes | schematic, OTA and array extracted |
-| residue_settling | ≤ 0.5 mV | 0.011 | 0.061 at ss_hot | yes | schematic, OTA and array extracted |
-| pm_reset | ≥ 55 deg | 79.58 | 76.77 at ff_hot | yes | schematic, OTA and array extracted |
-| pm_pga | ≥ 55 deg | 84.94 | 84.39 at ff_hot | yes | schematic, OTA and array extracted |
-| pm_transfer | ≥ 55 deg | 59.99 | 58.88 at ss_hot | yes | schematic, OTA and array extracted |
-| pm_sample | ≥ 55 deg | 76.68 | 74.32 at ff_hot | yes | schematic, OTA and array extracted |
-| pm_amplify | ≥ 55 deg | 75.48 | 74.46 at ff_hot | yes | schematic, OTA and array extracted |
-| noise_gain8 | ≤ 180 uV rms | 121.7 | 148.4 at ff_hot | yes | schematic, OTA and array extracted |
-| psr_100k | ≥ 40 dB | 57.48 | 35.86 at ss_cold | no | schematic, OTA and array extracted |
-| psr_5m (stretch) | ≥ 40 dB | 24.2 | 22.87 at ss_hot | no | schematic, OTA and array extracted |
-| power | ≤ 0.8 mW | 0.3402 | 0.3402 at tt | yes | schematic, OTA and array extracted |
-| column_typical | ≤ 1 LSB | 0.5202 | 0.5202 at tt | yes | schematic, OTA and array extracted |
-| column_corners | ≤ 1.5 LSB | 0.1513 | 0.3841 at ff_hot | yes | schematic, OTA and array extracted |
+| residue_settling | ≤ 0.5 mV | 0.011 | 0.08 at ss_cold | yes | schematic, OTA and array extracted |
+| pm_reset | ≥ 55 deg | 81.21 | 77.51 at ff_hot | yes | schematic, OTA and array extracted |
+| pm_pga | ≥ 55 deg | 83.93 | 73.77 at ss_cold | yes | schematic, OTA and array extracted |
+| pm_transfer | ≥ 55 deg | 59.47 | 56.48 at ss_cold | yes | schematic, OTA and array extracted |
+| pm_sample | ≥ 55 deg | 76.46 | 60.02 at ss_cold | yes | schematic, OTA and array extracted |
+| pm_amplify | ≥ 55 deg | 74.28 | 64.74 at ss_cold | yes | schematic, OTA and array extracted |
+| noise_gain8 | ≤ 180 uV rms | 128.7 | 160.9 at ff_hot | yes | schematic, OTA and array extracted |
+| psr_100k | ≥ 40 dB | 48.74 | 45.94 at ff_hot | yes | schematic, OTA and array extracted |
+| psr_5m (stretch) | ≥ 40 dB | 23.17 | 21.83 at ff_hot | no | schematic, OTA and array extracted |
+| power | ≤ 0.8 mW | 0.3502 | 0.3502 at tt | yes | schematic, OTA and array extracted |
+| column_typical | ≤ 1 LSB | 0.4051 | 0.4051 at tt | yes | schematic, OTA and array extracted |
+| column_corners | ≤ 1.5 LSB | 0.1665 | 0.3754 at ss_cold | yes | schematic, OTA and array extracted |
 | dnl | ≤ 0.9 LSB | 0.05014 | 0.1004 at ss_hot | yes | model |
 | missing_codes | ≤ 0 codes | 0 | 0 at tt | yes | model |
 | dnl_mismatch | ≤ 0.9 LSB | 0.1006 | 0.1006 at tt sample 5 | yes | model |
 | missing_codes_mismatch | ≤ 0 codes | 0 | 0 at tt sample 1 | yes | model |
 | dnl_stretch (stretch) | ≤ 0.5 LSB | 0.05014 | 0.1004 at ss_hot | yes | model |
-| model_agreement | ≤ 0.5 % | 0.02213 | 0.09452 at ss_hot | yes | schematic, OTA and array extracted |
+| model_agreement | ≤ 0.5 % | 0.02263 | 0.09468 at ss_hot | yes | schematic, OTA and array extracted |
 | logic_bench | ≤ 0 failures | 0 | 0 at tt | yes | RTL |
 | logic_reset | ≤ 0 outputs | 0 | 0 at tt | yes | RTL |
 | flow_setup_slow | ≥ 0 ns | 24.84 | 24.84 at tt | yes | routed logic |
@@ -115,14 +115,15 @@ layout.
 | OTA | 6 784 | drawn, `signoff/ota.toml` |
 | capacitor array with its dummy ring | 7 338 | drawn, `signoff/caparray.toml` |
 | switches, drivers, comparators, bias, delay line | about 9 700 (estimate) | device area of the schematics times 7.2, the ratio of the drawn OTA's area to its own device area |
+| driver supply `vtopreg` | about 390 (estimate) | gate area times 7.2, and its MOS capacitors at 1.3 times their gate area |
 | control `column_ctrl` | 8 977 (4 188 in cells) | `flow`, routed on sky130hd |
-| column | about 32 800 | |
+| column | about 33 200 | |
 
 The power of the column is given below.
 
 | part | power | source |
 |---|---|---|
-| analog core with its bias reference, over a whole row | 0.340 mW at tt | `column` (`p_mw`), transistors |
+| analog core with its bias reference and `vtopreg`, over a whole row | 0.350 mW at tt | `column` (`p_mw`) of the CI run of 4deb79f, transistors |
 | control `column_ctrl` | 112 µW at the slow corner | `flow`, OpenSTA's default switching activity |
 
 ## 6. Curves
@@ -143,11 +144,19 @@ The drawn blocks are shown below, the OTA first.
 
 ![Capacitor array layout](caparray.png)
 
-The input-referred noise against gain (`noise`) and the supply rejection against frequency
-(`psr_ac/psr_curve.txt` of `psr`) are computed at every corner and drawn by
-`scripts/datasheet_plots.py --plots noise supply`, but no CI run has drawn them for this datasheet
-yet. At tt, by `signoff sim` on the schematic with the OTA and array extracted, the noise read 358,
-209, 150 and 122 µV rms at gains 1, 2, 4 and 8.
+The input-referred noise against gain comes from `noise` at every corner, beside the trend that the
+reference paper reports (218 µV at gain 1 falling to 128 µV at gain 8). At tt gain 8 reads 128.7 µV rms
+in the CI run of 4deb79f, and the plot gives the other gains from the same run.
+
+![Input-referred noise against gain](noise.png)
+
+The supply rejection against frequency comes from the weighted .ac of `psr` at every corner, with
+every supply-level node moving with VDD through `vtopreg`.
+
+![Supply rejection against frequency](supply.png)
+
+The transfer plot above is from the CI run of commit a186f6d. `scripts/datasheet_plots.py` stopped on the
+run of 4deb79f, whose tt folder of `column` now also holds the 9 and 11 µA decks, so it was not redrawn.
 
 ## 7. Model
 
