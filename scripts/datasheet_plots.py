@@ -30,15 +30,21 @@ PSR_LIMIT_DB = 40                     # psr_100k and psr_5m
 
 
 # ---------------------------------------------------------------- run results
-# A command bench shares its level table out over its decks, row k to deck
-# k modulo the number of decks, so the rows are put back in table order.
+# A command bench shares its level table out over its first decks, row k to
+# deck k modulo their number, so the rows are put back in table order. Decks
+# after them (the 9 and 11 uA rows of column at tt) are left out.
 def converted_levels(bench_folder, levels):
-    decks = sorted(bench_folder.glob("part*/rows.txt"))
+    decks = sorted(bench_folder.glob("part*/rows.txt"), key=lambda path: int(path.parent.name[4:]))
     if not decks:
         raise SystemExit(f"datasheet_plots: no rows under {bench_folder}")
-    rows = [column_post.read_rows(deck) for deck in decks]
     table = stimulus.read_levels(ROOT / "benches" / "levels" / f"{levels}.csv")
-    if sum(len(deck) for deck in rows) != len(table):
+    rows, count = [], 0
+    for deck in decks:
+        if count >= len(table):
+            break
+        rows.append(column_post.read_rows(deck))
+        count += len(rows[-1])
+    if count != len(table):
         raise SystemExit(f"datasheet_plots: {bench_folder} does not hold the rows of {levels}.csv")
     ordered = [rows[index % len(rows)][index // len(rows)] for index in range(len(table))]
     return [(gain, reset - signal, int(row["code"])) for (_, gain, reset, signal), row in zip(table, ordered)]

@@ -155,8 +155,7 @@ every supply-level node moving with VDD through `vtopreg`.
 
 ![Supply rejection against frequency](supply.png)
 
-The transfer plot above is from the CI run of commit a186f6d. `scripts/datasheet_plots.py` stopped on the
-run of 4deb79f, whose tt folder of `column` now also holds the 9 and 11 µA decks, so it was not redrawn.
+Every plot of this section was drawn by `scripts/datasheet_plots.py` from the CI run of 4deb79f.
 
 ## 7. Model
 
