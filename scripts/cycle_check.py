@@ -104,13 +104,18 @@ def residues(ends, middles, rows):
     return errors, mismatches
 
 
+def strobe_faults(folder):
+    """Enable faults at the break and the make strobes of one deck folder."""
+    faults = []
+    for name in ("samples_break.txt", "samples_make.txt"):
+        faults += enable_faults(read_samples(Path(folder) / name, ["vdd", *ENABLES]))
+    return faults
+
+
 def figures(folder, rows):
     """Figures of one deck folder that holds the four sample files."""
     folder = Path(folder)
-    strobe_names = ["vdd", *ENABLES]
-    faults = []
-    for name in ("samples_break.txt", "samples_make.txt"):
-        faults += enable_faults(read_samples(folder / name, strobe_names))
+    faults = strobe_faults(folder)
     ends = read_samples(folder / "samples_end.txt", ["y", "vrp", "vcm", "vrn"])
     middles = read_samples(folder / "samples_middle.txt", ["vdd", "hi", "lo", "en_a_vrp", "en_a_vcm", "en_a_vrn"])
     errors, mismatches = residues(ends, middles, rows)

@@ -224,18 +224,15 @@ def s1_step(folder):
     rows = [row for row in stimulus.read_levels(ROOT / "benches" / "levels" / "column.csv")
             if row[1] in S1_GAINS and row[0] in ("dark", "full")]
     body = (ROOT / "benches" / "s1_step.sp").read_text()
-    works = [write_deck(folder, f"{kind}_g{gain}", body, os.environ["SIGNOFF_HEADER"], [row])
-             for row in rows for kind, gain in [row[:2]]]
+    works = [write_deck(folder, f"{row[0]}_g{row[1]}", body, os.environ["SIGNOFF_HEADER"], [row]) for row in rows]
     results = {"cpu_s": run_all(works, at_once=len(works))}
 
     steps, faults = {}, 0
-    names = ["vdd", *cycle_check.ENABLES]
     for work, (kind, gain, _, _) in zip(works, rows):
         values = read_values(work / "s1.txt")
         steps.setdefault(gain, []).append(1e3 * (values["y_s1"] - values["y_signal"]))
         results[f"s1_step_mv_{kind}_g{gain}"] = steps[gain][-1]
-        for name in ("samples_break.txt", "samples_make.txt"):
-            faults += len(cycle_check.enable_faults(cycle_check.read_samples(work / name, names)))
+        faults += len(cycle_check.strobe_faults(work))
     for gain in S1_GAINS:
         if len(steps.get(gain, [])) < 2:
             raise SystemExit(f"run_decks: no dark and full rows at gain {gain} in column.csv")
