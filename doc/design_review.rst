@@ -345,3 +345,9 @@ control's flow and the datasheet. Their ids are those of that review.
      - minor
      - the document names Verilator, in which the ramp runs
      - ``doc/model.md`` section 4
+   * - D12
+     - the documents gave psr_100k's worst frozen term, 45.9 dB at ff_hot, as the whole column's
+       margin; a 100 kHz tone moves the held residue more
+     - costs honesty
+     - documents narrowed (``doc/notes.md``, entry 64)
+     - none; ``psr_step_agreement`` and ``psr_column_s1`` pending

@@ -82,13 +82,16 @@ gain, each gain's offset the mean error of its rows against the real-valued idea
 | 8 | 46 | 977 | 0.83 |
 
 psr_100k is met at every corner with VDD moving every supply-level node, the top-plate drivers'
-supply through `vtopreg` (45.9 dB at worst, ff_hot). The stretch row psr_5m is missed at about
-22 dB. That run ended in SIGNOFF FAIL for `column` only because `signoff/pending` still listed
-`s1_step_g8`, which read 0.093 mV at worst; the row was removed after it. Its other open rows are
-`psr_step_agreement` (2.79 dB at ss_cold against 2) and, in `blocks`, the reset switch's
-resistance, the switch charge row and the fault that depends on it. The run took 51.5 minutes
-on 8 cores and 389 CPU-minutes of user time, against the 30 minutes and 200 CPU-minutes aimed at,
-so the budget stands in `signoff/pending`.
+supply through `vtopreg`. It is the worst single term of frozen-column decks (the .ac in hold, the
+weighted .ac of RST and SIG, and the held change after a DC supply step). With a 100 kHz tone on VDD
+the whole column moves its held residue more than these terms at ff_hot, because VDD also moves
+during S1 and the terms add, so its margin over 40 dB there is smaller than the table shows
+(`doc/notes.md`, entry 64). The stretch row psr_5m is missed at about 22 dB. That run ended in
+SIGNOFF FAIL for `column` only because `signoff/pending` still listed `s1_step_g8`, which read 0.093
+mV at worst; the row was removed after it. Its other open rows are `psr_step_agreement` (2.79 dB at
+ss_cold against 2) and, in `blocks`, the reset switch's resistance, the switch charge row and the
+fault that depends on it. The run took 51.5 minutes on 8 cores and 389 CPU-minutes of user time,
+against the 30 minutes and 200 CPU-minutes aimed at, so the budget stands in `signoff/pending`.
 
 ## 3. Use
 

@@ -104,6 +104,12 @@ simulated at each corner. Only the stretch row psr_5m is missed.
 The noise row is an estimate from `.noise` in each phase, since ngspice has no periodic noise
 analysis. Power is the mean over a whole row, with the bias reference current.
 
+psr_100k is the worst single term of frozen-column decks (the .ac in hold, the weighted .ac of RST
+and SIG, and the held change after a DC supply step). With a 100 kHz tone on VDD the whole column
+moves its held residue more than these terms at ff_hot, because VDD also moves during S1 and the
+terms add, so its margin over 40 dB there is smaller than the table shows (`doc/notes.md`, entry
+64).
+
 ## 5. Area and power
 
 The drawn blocks take their area from their layouts. The switches, drivers, comparators, bias and
@@ -151,7 +157,9 @@ in the CI run of 4deb79f, and the plot gives the other gains from the same run.
 ![Input-referred noise against gain](noise.png)
 
 The supply rejection against frequency comes from the weighted .ac of `psr` at every corner, with
-every supply-level node moving with VDD through `vtopreg`.
+every supply-level node moving with VDD through `vtopreg`. That .ac reads high against the whole
+column (section 4), and 1.2 to 2.8 dB above the gain-8 supply step of `psr_step` at every corner
+(`doc/notes.md`, entry 57).
 
 ![Supply rejection against frequency](supply.png)
 

@@ -775,3 +775,37 @@ wider switch and its dummy leave more channel charge per volt of gate level. The
 ss_cold and 3.73 mV/V at ff_hot, but the resistance read 2123 Ω at ss_cold and 751 Ω at ff_hot, and
 the supply rejection of the final regulator was measured only with the 4 µm switch. The switch stays
 at 4 µm, and both rows and the fault stand in `signoff/pending`.
+
+## 64. psr_100k is the worst frozen term, not the whole column's figure
+
+The documents gave psr_100k at ff_hot, 45.94 dB in the clean-clone CI run of commit 4deb79f, as the
+whole column's margin over 40 dB. That figure is the worst single term of frozen-column decks: the
+.ac in hold, the .ac of RST and SIG weighted by 2 sin(π f T), and the held change after a DC supply
+step (entry 50, where the weighted .ac at gain 8 is the worst term at ff_hot). Reading the decks
+shows three ways in which a 100 kHz tone on VDD differs from them.
+
+1. VDD moves during S1. `psr_ac.sp` has hold, RST and SIG, `psr_step.sp` reads Y at the end of SIG,
+   and in the DC step of `psr_sampled.sp` `vtopreg` refreshes at the moved level.
+2. The terms add within one row, where the figure takes the worst alone.
+3. In `psr_sampled.sp` and `psr_ac.sp` the gate sources of `frozen_column.sp` draw nothing from
+   VTOP, and in `psr_step.sp` only the reset driver loads `vtopreg`, where in the column every
+   top-plate and reset driver does.
+
+A whole-column run at ff_hot outside the benches of this repository (its deck is not committed and
+no run here repeated it) shows what these leave out. It ran the OTA and the array extracted, every
+other block from its schematic and `column_ctrl` from its RTL, the enables through sky130 hd buffers
+on a quiet logic supply, the pixel through 5 kΩ onto 2 pF, each reference through 200 Ω and 10 µA of
+reference current, at gain 8, reset 1.2 V and signal 1.15 V, with a 50 mV sine at 100 kHz in series
+with VDD at four phases of the row against a row with a quiet VDD, and read Y 2 ns before the edge
+that ends S1, at 0.5 ns steps. The held level moved by 0.393 mV, 42.1 dB; 42.3 dB at 20 mV and 0.25
+ns steps; 41.2 and 42.6 dB at 0.1 and 0.9 of full scale; 45.8 dB at ss_hot (20 mV) and 48.3 dB at
+tt. In the same column a −50 mV step with a 10 ns edge halfway between the CDS samples moved Y at
+the end of SIG by 14.1 mV/V (37.0 dB) and VTOP by 31 % of the step, and a −50 mV step halfway
+through the transfer clocks moved the level held at the end of S1 by 9.1 mV/V. At ff_hot the whole
+column thus holds the 40 dB limit by about 2 dB, not 6.
+
+No circuit, bench or row changed. The datasheet (sections 4 and 6), the README (section 2) and the
+row `psr_step_agreement` in `signoff/pending` now call the figure the worst frozen term and say
+that the whole column's margin at ff_hot is smaller. The rows `psr_step_agreement` and
+`psr_column_s1` already stand in `signoff/pending` on the frozen decks' disagreement with the
+transient and with the whole column.
